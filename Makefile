@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL_RUN := build/signoff/salto.sim.channel/spec/channel/tt_bitrate_1000000000.0_vf_2.8
+
+.PHONY: all netlists ctrl stim sim test pytest signoff clean
+
+all: netlists ctrl stim
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, which a fresh HOME lacks
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+ctrl: build/ctrl/salto_ctrl.spice
+
+build/ctrl/salto_ctrl.spice: rtl/salto_ctrl.sv flow/synth.tcl flow/ctrl_spice.py
+	@mkdir -p $(@D)
+	LIBERTY=$(LIBERTY) OUT=$(@D) TMPDIR=/tmp yosys -q -c flow/synth.tcl
+	$(PYTHON) flow/ctrl_spice.py $(@D)/salto_ctrl.json $(CELL_SPICE) $@
+
+stim: build/stim/prbs7.inc
+
+build/stim/prbs7.inc: benches/prbs7.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/prbs7.py $@
+
+sim: all
+	signoff sim signoff/salto.toml channel --corner tt --at bitrate=1e9
+	@mkdir -p build/plots
+	$(PYTHON) benches/plot_eye.py $(CHANNEL_RUN) build/plots/eye_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+SALTO load step: ITOT 5 to 20 and IMOD 0 to 24 together, data held at zero
+.include spice/salto_core.spice
+.include benches/vcsel.spice
+.include benches/pins.inc
+.include benches/tx.inc
+
+* the VCSEL carries 2 mA before and after, while the pump load steps 2.5 to 8.5 mA
+.param ten=5n tstep=2.5u tstop={tstep+3u}
+.param itot_a=5 itot_b=20 imod_a=0 imod_b=24 tcode={tstep}
+
+* a zero: INN high
+vlap la_sourcep 0 {la_cm-la_swing}
+vlan la_sourcen 0 {la_cm+la_swing}
+
+vtiming_tstep timing_tstep 0 {tstep}
+vtiming_tstop timing_tstop 0 {tstop}
+
+.tran 0.1n {tstop} {tstep-0.5u}
+
+.control
+set num_threads=1
+save VDDOD OUT timing_tstep timing_tstop
+run
+echo > timing.txt
+foreach name tstep tstop
+  let value = v(timing_$name)[0]
+  echo "$name $&value" >> timing.txt
+end
+let vddod = v(VDDOD)
+let vout = v(OUT)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt vddod vout
+.endc
+.end

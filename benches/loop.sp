@@ -1,0 +1,56 @@
+SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
+.include spice/salto_core.spice
+.include benches/vcsel.spice
+.include benches/pins.inc
+.include benches/tx.inc
+
+* 100 MHz square wave into the coupler; the loop settles with idle data for 2 us
+.param tdata=2u lead=0.5u ui=1n span=0.3u
+.param twindow={tdata+lead}
+.param tstop={twindow+span}
+.param ten=5n itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
+
+.param la_high={la_cm+la_swing} la_low={la_cm-la_swing}
+vlap la_sourcep 0 pwl(0 {la_cm} {tdata} {la_cm} {tdata+0.1n} {la_high} {tdata+5n} {la_high}
++ {tdata+5.1n} {la_low} {tdata+10n} {la_low} {tdata+10.1n} {la_high}) r={tdata+0.1n}
+vlan la_sourcen 0 pwl(0 {la_cm} {tdata} {la_cm} {tdata+0.1n} {la_low} {tdata+5n} {la_low}
++ {tdata+5.1n} {la_high} {tdata+10n} {la_high} {tdata+10.1n} {la_low}) r={tdata+0.1n}
+
+* simulator current probes: the rail's load and the core's pump supply
+.probe i(xdriver,1)
+.probe i(xcore,1)
+
+vtiming_tdata timing_tdata 0 {tdata}
+vtiming_ui timing_ui 0 {ui}
+vtiming_twindow timing_twindow 0 {twindow}
+vtiming_tstop timing_tstop 0 {tstop}
+vtiming_vf timing_vf 0 {vf}
+vtiming_vddp timing_vddp 0 {vddp}
+
+.tran 0.1n {tstop} {twindow-0.3u}
+
+.control
+set num_threads=1
+save VDDOD v.xvcsel.vjunc#branch xdriver:vddod#branch xcore:vddp#branch
+save xcore.vc xcore.xpump.top1 xcore.xpump.top2 xdriver.tail
+save timing_tdata timing_ui timing_twindow timing_tstop timing_vf timing_vddp
+run
+echo > timing.txt
+foreach name tdata ui twindow tstop vf vddp
+  let value = v(timing_$name)[0]
+  echo "$name $&value" >> timing.txt
+end
+let ijunc = i(v.xvcsel.vjunc)
+let vddod = v(VDDOD)
+let iload = xdriver:vddod#branch
+let ipump = xcore:vddp#branch
+let vc = v(xcore.vc)
+let top1 = v(xcore.xpump.top1)
+let top2 = v(xcore.xpump.top2)
+let tail = v(xdriver.tail)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt ijunc vddod iload ipump vc top1 top2 tail
+.endc
+.end
