@@ -7,9 +7,9 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_RUN := build/signoff/salto.sim.channel/spec/channel/tt_bitrate_1000000000.0_vf_2.8
+CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
 
-.PHONY: all netlists ctrl stim sim test pytest signoff clean
+.PHONY: all netlists ctrl stim sim blocks test pytest signoff clean
 
 all: netlists ctrl stim
 
@@ -37,7 +37,13 @@ build/stim/prbs7.inc: benches/prbs7.py
 sim: all
 	signoff sim signoff/salto.toml channel --corner tt --at bitrate=1e9
 	@mkdir -p build/plots
-	$(PYTHON) benches/plot_eye.py $(CHANNEL_RUN) build/plots/eye_tt.png
+	$(PYTHON) benches/plot_eye.py $$(ls -d $(CHANNEL_RUNS)/tt_bitrate_* | head -n 1) build/plots/eye_tt.png
+
+# block benches; the kit's multi-finger devices need ngspice's hsa behaviour
+blocks: netlists
+	@mkdir -p build/blocks
+	printf 'set ngbehavior=hsa\nset num_threads=1\n' > build/blocks/.spiceinit
+	cd build/blocks && for bench in la driver core; do ngspice -b ../../benches/blocks/$$bench.sp > $$bench.log 2>&1 || exit 1; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

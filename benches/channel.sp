@@ -5,8 +5,9 @@ SALTO channel: PRBS7 into the LA, eye at the VCSEL junction
 .include benches/pins.inc
 .include build/stim/prbs7.inc
 
-* the loop settles with idle data for 2 us; the window opens 0.5 us after data starts
-.param tdata=2u lead=0.5u ui={1/bitrate}
+* the loop settles with idle data for 2.5 us; the window opens 1 us after the data starts,
+* once the sense filter has followed the shift of the average anode voltage
+.param tdata=2.5u lead=1u ui={1/bitrate}
 .param twindow={tdata+lead}
 .param tstop={tdata + (ceil(lead*bitrate/127)+2)*127/bitrate + 10n}
 .param ten=5n itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
@@ -27,7 +28,11 @@ vtiming_twindow timing_twindow 0 {twindow}
 vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
-.tran 20p {tstop} {twindow-0.3u}
+* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level,
+* so the idle data settle the loop, not the filter
+.ic v(xchannel.xcore.xfeedback.fb)={11/13*vf}
+
+.tran 0.1n {tstop} {twindow-0.3u} 1n
 
 .control
 set num_threads=1
@@ -45,7 +50,7 @@ let ivdd = -i(vvdd)
 let ivddp = -i(vvddp)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata wave.txt ijunc vddod ivdd ivddp
 .endc
 .end

@@ -5,17 +5,28 @@ SALTO load step: ITOT 5 to 20 and IMOD 0 to 24 together, data held at zero
 .include benches/tx.inc
 
 * the VCSEL carries 2 mA before and after, while the pump load steps 2.5 to 8.5 mA
-.param ten=5n tstep=2.5u tstop={tstep+3u}
+.param ten=5n tstep=3u tstop={tstep+2.5u}
 .param itot_a=5 itot_b=20 imod_a=0 imod_b=24 tcode={tstep}
 
-* a zero: INN high
-vlap la_sourcep 0 {la_cm-la_swing}
-vlan la_sourcen 0 {la_cm+la_swing}
+* the coupler's output held at a level: its common mode of 0.55 VDDP from the divider's
+* 60 kohm, with a zero held (INN high by 0.72 V)
+.param cm={0.55*vddp} half=0.36
+vgatep gate_sourcep 0 {cm-half}
+vgaten gate_sourcen 0 {cm+half}
+rgatep gate_sourcep gatep 60k
+rgaten gate_sourcen gaten 60k
 
 vtiming_tstep timing_tstep 0 {tstep}
 vtiming_tstop timing_tstop 0 {tstop}
 
-.tran 0.1n {tstop} {tstep-0.5u}
+* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level
+* for the VCSEL at 2 mA,
+* so the settling time before the step is spent on the loop, not the filter
+.ic v(xcore.xfeedback.fb)={11/13*(vf-0.2)}
+
+* KLU runs this deck a fifth faster; the channel deck keeps the default solver
+.option klu
+.tran 0.1n {tstop} {tstep-0.5u} 1n
 
 .control
 set num_threads=1
@@ -30,7 +41,7 @@ let vddod = v(VDDOD)
 let vout = v(OUT)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata wave.txt vddod vout
 .endc
 .end

@@ -4,17 +4,23 @@ SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
 .include benches/pins.inc
 .include benches/tx.inc
 
-* 100 MHz square wave into the coupler; the loop settles with idle data for 2 us
-.param tdata=2u lead=0.5u ui=1n span=0.3u
+* 100 MHz square wave into the coupler; the loop settles with idle data for 2.5 us, and the
+* window opens 1 us after the data starts, once the sense filter has followed the data
+.param tdata=2.5u lead=1u ui=1n span=0.3u
 .param twindow={tdata+lead}
 .param tstop={twindow+span}
 .param ten=5n itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
+* the LA's last stage: its 72 ohm loads and 1.0 V pp differential
+.param la_cm={vdd-0.25} la_swing=0.25 la_r=72
 .param la_high={la_cm+la_swing} la_low={la_cm-la_swing}
 vlap la_sourcep 0 pwl(0 {la_cm} {tdata} {la_cm} {tdata+0.1n} {la_high} {tdata+5n} {la_high}
 + {tdata+5.1n} {la_low} {tdata+10n} {la_low} {tdata+10.1n} {la_high}) r={tdata+0.1n}
 vlan la_sourcen 0 pwl(0 {la_cm} {tdata} {la_cm} {tdata+0.1n} {la_low} {tdata+5n} {la_low}
 + {tdata+5.1n} {la_high} {tdata+10n} {la_high} {tdata+10.1n} {la_low}) r={tdata+0.1n}
+rlap la_sourcep lap {la_r}
+rlan la_sourcen lan {la_r}
+xcoupler VDDP 0 lap lan gatep gaten salto_coupler
 
 * simulator current probes: the rail's load and the core's pump supply
 .probe i(xdriver,1)
@@ -27,12 +33,18 @@ vtiming_tstop timing_tstop 0 {tstop}
 vtiming_vf timing_vf 0 {vf}
 vtiming_vddp timing_vddp 0 {vddp}
 
-.tran 0.1n {tstop} {twindow-0.3u}
+* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level,
+* so the idle data settle the loop, not the filter
+.ic v(xcore.xfeedback.fb)={11/13*vf}
+
+* KLU runs this deck a fifth faster; the channel deck keeps the default solver
+.option klu
+.tran 0.1n {tstop} {twindow-0.3u} 1n
 
 .control
 set num_threads=1
 save VDDOD v.xvcsel.vjunc#branch xdriver:vddod#branch xcore:vddp#branch
-save xcore.vc xcore.xpump.top1 xcore.xpump.top2 xdriver.tail
+save xcore.vc xcore.xpump.t1 xcore.xpump.t2 xdriver.tail
 save timing_tdata timing_ui timing_twindow timing_tstop timing_vf timing_vddp
 run
 echo > timing.txt
@@ -45,12 +57,12 @@ let vddod = v(VDDOD)
 let iload = xdriver:vddod#branch
 let ipump = xcore:vddp#branch
 let vc = v(xcore.vc)
-let top1 = v(xcore.xpump.top1)
-let top2 = v(xcore.xpump.top2)
+let top1 = v(xcore.xpump.t1)
+let top2 = v(xcore.xpump.t2)
 let tail = v(xdriver.tail)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata wave.txt ijunc vddod iload ipump vc top1 top2 tail
 .endc
 .end

@@ -32,7 +32,8 @@ def main(folder, png):
         axes.plot(segment_time * 1e12, segment_value, color="tab:blue", linewidth=0.5)
     axes.set_xlabel("time in two unit intervals (ps)")
     axes.set_ylabel("VCSEL junction current (mA)")
-    axes.set_title(f"PRBS7 at {1e-9 / interval:g} Gb/s, schematic", fontsize=9)
+    corner = os.path.basename(os.path.normpath(folder)).split("_bitrate")[0]
+    axes.set_title(f"PRBS7 at {1e-9 / interval:g} Gb/s, {corner}, schematic", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(png)

@@ -5,7 +5,7 @@ EDGE = 0.1e-9
 # open-circuit levels a side: the 50 ohm source into the 50 ohm termination halves
 # them, so the pins see 100 mV pp differential
 SWING = 0.1
-BITS = 7 * 127
+BITS = 12 * 127
 
 
 def prbs7(count, seed=0x7F):

@@ -17,7 +17,13 @@ CELL = "salto_feedback"
 NET = "vifb"
 PORTS = "VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG"
 
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
 DECK = """stability of the V-to-I loop
+.param vf=2.8
 .include {header}
 .include {netlist}
 .include {probe}
@@ -38,7 +44,7 @@ let magnitude = abs(gain)
 let phase = 180/pi*cph(gain)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata loopgain.txt magnitude phase
 .endc
 .end
@@ -90,6 +96,8 @@ def main():
     probe = os.path.join(folder, "probe.spice")
     with open(probe, "w") as out:
         out.write(probe_subckt(open(netlist).read()))
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write(SPICEINIT)
     deck = os.path.join(folder, "stability.sp")
     with open(deck, "w") as out:
         out.write(DECK.format(header=header, netlist=netlist, probe=probe, cell=CELL, net=NET))

@@ -7,18 +7,24 @@ SALTO startup: enable from rest with an 8 mA load
 .param ten=0.1u tstop=8u
 .param itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
-* data idle at the LA's common mode
-vlap la_sourcep 0 {la_cm}
-vlan la_sourcen 0 {la_cm}
+* the coupler's output held at a level: its common mode of 0.55 VDDP from the divider's
+* 60 kohm, with 0.72 V pp differential
+.param cm={0.55*vddp} half=0.36
+vgatep gate_sourcep 0 {cm}
+vgaten gate_sourcen 0 {cm}
+rgatep gate_sourcep gatep 60k
+rgaten gate_sourcen gaten 60k
 
 vtiming_ten timing_ten 0 {ten}
 vtiming_tstop timing_tstop 0 {tstop}
 
-.tran 0.1n {tstop}
+* KLU runs this deck a fifth faster; the channel deck keeps the default solver
+.option klu
+.tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
-save VDDOD xcore.xpump.top1 xcore.xpump.top2 timing_ten timing_tstop
+save VDDOD xcore.xpump.t1 xcore.xpump.t2 timing_ten timing_tstop
 run
 echo > timing.txt
 foreach name ten tstop
@@ -26,11 +32,11 @@ foreach name ten tstop
   echo "$name $&value" >> timing.txt
 end
 let vddod = v(VDDOD)
-let top1 = v(xcore.xpump.top1)
-let top2 = v(xcore.xpump.top2)
+let top1 = v(xcore.xpump.t1)
+let top2 = v(xcore.xpump.t2)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata wave.txt vddod top1 top2
 .endc
 .end

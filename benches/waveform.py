@@ -40,8 +40,12 @@ def read_wrdata(path, names, scale="time"):
         if name not in header:
             raise MeasureError(f"{path}: no column {name}")
         columns[name] = data[:, header.index(name)]
-    if np.any(np.diff(columns[scale]) <= 0):
-        raise MeasureError(f"{path}: {scale} does not rise")
+    step = np.diff(columns[scale])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: {scale} falls")
+    # the simulator's finest steps can print as equal times; keep the last of each
+    keep = np.append(step > 0, True)
+    columns = {name: column[keep] for name, column in columns.items()}
     if not all(np.all(np.isfinite(column)) for column in columns.values()):
         raise MeasureError(f"{path}: a value is not finite")
     return columns
@@ -55,9 +59,12 @@ def span(time, value, start, stop):
 
 
 def mean(time, value, start, stop):
-    """Time average over [start, stop], on the trapezoid rule."""
-    window_time, window_value = span(time, value, start, stop)
-    return np.trapezoid(window_value, window_time) / (window_time[-1] - window_time[0])
+    """Time average over [start, stop], on the trapezoid rule with interpolated ends."""
+    span(time, value, start, stop)
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_value = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.trapezoid(window_value, window_time) / (stop - start)
 
 
 def clock_average(time, value, period=CLOCK_PERIOD, step=None):

@@ -323,3 +323,24 @@ def test_probe_refuses_two_gates():
 def test_probe_refuses_a_missing_cell():
     with pytest.raises(wf.MeasureError, match="no .subckt"):
         stability.probe_subckt(NETLIST.replace("salto_feedback", "other"))
+
+
+def test_equal_times_keep_the_last_row(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time a\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    columns = wf.read_wrdata(str(path), ["a"])
+    assert list(columns["a"]) == [1, 3, 4]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("time a\n0 1\n2e-9 2\n1e-9 3\n")
+    with pytest.raises(wf.MeasureError, match="falls"):
+        wf.read_wrdata(str(path), ["a"])
+
+
+def test_mean_between_two_samples():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.0, 2.0])
+    assert wf.mean(time, value, 0.2e-9, 0.4e-9) == pytest.approx(0.3)
+    assert wf.mean(time, value, 0.5e-9, 1.5e-9) == pytest.approx(1.0)

@@ -1,8 +1,8 @@
 SALTO core block bench: charge pump and feedback loop, typical corner
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/run_core/net/salto_pump.spice
-.include /tmp/run_core/net/salto_feedback.spice
-.include /work/main/spice/salto_core.spice
+.include ../../build/xschem/salto_pump.spice
+.include ../../build/xschem/salto_feedback.spice
+.include ../../spice/salto_core.spice
 
 .param vdd=1.8 vddp=3.3 vf=2.8
 
@@ -11,7 +11,7 @@ SALTO core block bench: charge pump and feedback loop, typical corner
 .param ilo=8.45m ihi=8.45m tstep=10u
 .param vdic=3.777 vcic=1.0 vgic=0.99 o1ic=1.77
 
-* derived levels
+* derived levels; 19.3 is the stand-in mirror's total over its reference current at 1 V of headroom
 .param kdiv={11/13} vspin={(vf-0.012)*260/261}
 .param tck={rest*(ten+20n)+1n} tlo={tck+160n}
 .param reflo={ilo/19.3} refhi={ihi/19.3}
@@ -75,6 +75,10 @@ meas tran a_t2 min v(xc.xpump.T2) from=0.9u to=1.2u
 meas tran a_iout avg i(vvf) from=0.9u to=1.2u
 meas tran a_ip avg i(vp) from=0.9u to=1.2u
 meas tran a_vp avg v(vddp) from=0.9u to=1.2u
+let fwd1 = v(xc.xpump.T1) - v(vddod)
+let fwd2 = v(xc.xpump.T2) - v(vddod)
+meas tran a_fwd1 max fwd1 from=0.9u to=1.2u
+meas tran a_fwd2 max fwd2 from=0.9u to=1.2u
 meas tran a_win1 avg v(vddod) from=0.69u to=0.7u
 meas tran a_win2 avg v(vddod) from=0.89u to=0.9u
 let a_ripple = a_vomax - a_vomin
@@ -83,7 +87,9 @@ let a_load = a_iout + 8.45e-3/19.3
 let a_pin = -a_ip*a_vp
 let a_eff = 100*a_vo*a_load/a_pin
 let a_drift = a_win2 - a_win1
-print a_dv a_dvmin a_dvmax a_ripple a_vc a_vg a_topmin a_load a_pin a_eff a_drift
+let a_rout = (a_vc + a_vp - a_vo)/a_load
+let a_wellfwd = max(a_fwd1, a_fwd2)
+print a_dv a_dvmin a_dvmax a_ripple a_vc a_vg a_topmin a_wellfwd a_load a_rout a_pin a_eff a_drift
 rusage totalcputime
 
 * (b) start from rest: supplies, en, clock and loop release in sequence
@@ -91,8 +97,8 @@ alterparam rest=1
 reset
 tran 20p 3.3u 0 100p uic
 meas tran b_peak max v(vddod)
-meas tran b_t1 min v(xc.xpump.T1)
-meas tran b_t2 min v(xc.xpump.T2)
+meas tran b_t1 min v(xc.xpump.T1) from=0.3u to=3.3u
+meas tran b_t2 min v(xc.xpump.T2) from=0.3u to=3.3u
 meas tran b_final avg v(vddod) from=3.1u to=3.3u
 meas tran b_vgfall1 when v(xc.vg)=2.8 fall=last
 meas tran b_vgfall2 when v(xc.vg)=1.8 fall=last
@@ -105,7 +111,7 @@ let ia = integ(v(vddod))
 let len = length(ia)
 let av = (ia[500,len-1] - ia[0,len-501])/10e-9
 let ta = time[500,len-1]
-let out = abs(av - $bfinal) > 0.02*$bfinal
+let out = (abs(av - $bfinal)) gt (0.02*$bfinal)
 let b_settle = 1e6*(vecmax(out*ta) - 0.3e-6)
 print b_settle
 rusage totalcputime
@@ -133,12 +139,12 @@ let ia = integ(v(vddod))
 let len = length(ia)
 let av = (ia[500,len-1] - ia[0,len-501])/10e-9
 let ta = time[500,len-1]
-let out = abs(av - $cpre) > 0.02*$cpre
+let out = (abs(av - $cpre)) gt (0.02*$cpre)
 let c_recover = 1e6*(vecmax(out*ta) - 1.0e-6)
-let after = ta > 1.0e-6
+let after = (ta) gt (1.0e-6)
 let c_first = vecmin(av*after + $cpre*(1-after)) - $cpre
-let tfirst = vecmax(ta*(av - $cpre < c_first + 1e-6)*after)
-let later = ta > tfirst
+let tfirst = vecmax(ta*((av - $cpre) lt (c_first + 1e-6))*after)
+let later = (ta) gt (tfirst)
 let c_second = vecmax(av*later + $cpre*(1-later)) - $cpre
 let c_ratio = abs(c_second/c_first)
 print c_first c_second c_ratio c_recover
@@ -181,32 +187,7 @@ let d22_topmin = min(d22_t1, d22_t2)
 print d22_dv d22_dvmin d22_rest d22_vc d22_topmin
 rusage totalcputime
 
-* (e) v-to-i loop gain on a copy of the feedback netlist with a probe in series with the m_vifb gate
-shell sh -c "sed -e '/^XM_VIFB /s/ vifb / vifb_gate /' -e '/^\.ends/i vprobe vifb_gate vifb dc 0 ac 1' /tmp/run_core/net/salto_feedback.spice > /tmp/run_core/feedback_probe.spice"
-shell sh -c "echo 'SALTO v-to-i loop gain' > /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo '.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo '.include /tmp/run_core/feedback_probe.spice' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vp vddp 0 3.3' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vd vdd 0 1.8' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vlo loop_on 0 1.8' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vref vrefin 0 1.0' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'rref vrefin vref 1k' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'ibota ibota 0 20u' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vsen sense 0 2.777' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'vdo vddod 0 3.777' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo 'x1 vddp vdd 0 vddod sense vref ibota loop_on vg salto_feedback' >> /tmp/run_core/vitoi_loop.cir"
-shell sh -c "echo '.end' >> /tmp/run_core/vitoi_loop.cir"
-source /tmp/run_core/vitoi_loop.cir
-op
-ac dec 40 1k 1g
-let t = -v(x1.vifb)/v(x1.vifb_gate)
-let ph = 180/pi*cph(t)
-meas ac e_fc when vdb(t)=0
-meas ac e_ph find ph when vdb(t)=0
-meas ac e_dc find vdb(t) at=1k
-meas ac e_phdc find ph at=1k
-let e_pm = 180 + e_ph
-print e_fc e_pm e_dc e_phdc
+* (e) the v-to-i loop gain is the stability bench of the sign-off (benches/stability.py)
 rusage totalcputime
 .endc
 .end

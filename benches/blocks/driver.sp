@@ -1,7 +1,7 @@
 salto_driver and salto_bias block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/run_drv/net/salto_driver.spice
-.include /tmp/run_drv/net/salto_bias.spice
+.include ../../build/xschem/salto_driver.spice
+.include ../../build/xschem/salto_bias.spice
 .include ../vcsel.spice
 
 .param vdd=1.8 vddp=3.3 vf=2.8

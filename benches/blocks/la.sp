@@ -1,7 +1,7 @@
 salto_la and salto_coupler, driver pair gates as load
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /tmp/run_la/net/salto_la.spice
-.include /tmp/run_la/net/salto_coupler.spice
+.include ../../build/xschem/salto_la.spice
+.include ../../build/xschem/salto_coupler.spice
 
 .param vdd=1.8 vddp=3.3 bitrate=1e9
 .param ui={1/bitrate} tdata=2n tedge=125p amp=100m

@@ -1,0 +1,24 @@
+# Benches: window refused after 2 us of idle data
+
+## Symptom
+
+The first loop run at tt (VF 2.8 V, schematic) was refused by its own window check: the 10 ns
+average of VDDOD moved 5.4 mV in the 0.2 us before the window, which opened 0.5 us after the data
+started and 2.5 us after the start. The channel runs at 1 and 1.25 Gb/s were refused the same way
+(8.4 and 6.0 mV).
+
+## Cause
+
+Every bench starts with EN low, so salto_ctrl's flip-flops are reset and the operating point is
+unique. EN then rises at 5 ns. Until LOOP_ON, 15 CLKP edges later, VG is held at VDDP and VDDOD
+falls to the VC floor. The driver had been off through the operating point, so the anode started
+near 1 V and dragged the sense filter down with it. The loop only released VG after 0.8 us and
+reached its level after 1.6 us, and the sense filter (0.32 us) was still closing the last 10 mV at
+2 us. The data then shifts the average anode by about 20 mV, which the filter follows with the
+same time constant.
+
+## Fix
+
+The sense filter node is pre-charged by .ic to its settled level, and the decks wait 3 us with
+idle data before the data starts, with the window still 0.5 us after that. The loop and channel
+windows are taken at 3.5 us. The load step is applied at 3 us.
