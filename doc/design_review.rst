@@ -65,7 +65,7 @@ First review
      - Mismatch samples run at tt only; benches settle with idle data; minutes are taken
        from the first typical runs.
      - wall time of a full sign-off run, recorded in the bench-time note
-     - over the estimate, see the bench run-time note
+     - a whole sign-off run takes 44 minutes on 8 cores against the 30-minute aim (missed, see the bench run-time note)
    * - R7
      - With 400 pF of load capacitance the ripple at ff_cold is 95 mV pp; the diode's average
        offset was missing from the budget.

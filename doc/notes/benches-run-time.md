@@ -39,4 +39,7 @@ architecture's CPU minutes per run.
 | loadstep | 4 | 3 | 11.5 |
 | stability | 4 | 0.5 | 0.05 |
 
-The whole sign-off run's time is in the CI log.
+A whole `signoff run signoff/salto.toml` in a fresh clone on the 8-core machine took 44 minutes,
+43.5 of them in the spec check, against the 30-minute aim. The benches run one after another and
+each fills the cores only while it has eight runs left, so the start-up and load-step runs at the
+end share the machine four and four.

@@ -19,6 +19,9 @@ same time constant.
 
 ## Fix
 
-The sense filter node is pre-charged by .ic to its settled level, and the decks wait 3 us with
-idle data before the data starts, with the window still 0.5 us after that. The loop and channel
-windows are taken at 3.5 us. The load step is applied at 3 us.
+The sense filter node is pre-charged by .ic to its settled level, and the decks wait 2.5 us with
+idle data. The window opens 1 us after the data starts, not 0.5 us, so that the sense filter has
+followed the shift of the average anode voltage (three time constants), and the loop and channel
+windows are taken at 3.5 us. The load step is applied at 3 us. With these changes every window
+at tt was accepted; at ff_cold (VF 2.2 and 2.8 V) and ss_hot (VF 2.2 V) the loop is still moving
+at 3.5 us and the windows are refused, which is listed with the rows.
