@@ -65,11 +65,12 @@ every row that is not met yet, with its reason.
 | efficiency (%, stretch) | at least 45 | 37.2 | | loop | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | pending: not built |
 
+A whole `signoff run signoff/salto.toml` in a fresh clone gave the same figures and ended in
+SIGNOFF OPEN. The eye at the VCSEL junction from the 1 Gb/s channel run at tt (schematic) is in
+`doc/plots/eye_tt_1g.png`. The design review and its results are in `doc/design_review.rst`, and
+the design failures met on the way in `doc/notes/`.
 
 ## Running it
-
-The eye at the VCSEL junction from the 1 Gb/s channel run at tt (schematic) is in
-`doc/plots/eye_tt_1g.png`.
 
 The project needs these tools on the machine: ngspice 45, xschem, Yosys, the sky130A PDK under
 `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command that
