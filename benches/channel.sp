@@ -28,9 +28,9 @@ vtiming_twindow timing_twindow 0 {twindow}
 vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level,
+* pre-charge the sense filter to its settled level,
 * so the idle data settle the loop, not the filter
-.ic v(xchannel.xcore.xfeedback.fb)={11/13*vf}
+.ic v(xchannel.xcore.xfeedback.fb)={ksense*vf}
 
 .tran 0.1n {tstop} {twindow-0.3u} 1n
 

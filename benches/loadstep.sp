@@ -8,21 +8,16 @@ SALTO load step: ITOT 5 to 20 and IMOD 0 to 24 together, data held at zero
 .param ten=5n tstep=3u tstop={tstep+2.5u}
 .param itot_a=5 itot_b=20 imod_a=0 imod_b=24 tcode={tstep}
 
-* the coupler's output held at a level: its common mode of 0.55 VDDP from the divider's
-* 60 kohm, with a zero held (INN high by 0.72 V)
-.param cm={0.55*vddp} half=0.36
-vgatep gate_sourcep 0 {cm-half}
-vgaten gate_sourcen 0 {cm+half}
-rgatep gate_sourcep gatep 60k
-rgaten gate_sourcen gaten 60k
+* a zero held: INN above INP by the 0.72 V that the coupler delivers
+.param gate_diff=-0.72
+.include benches/gates.inc
 
 vtiming_tstep timing_tstep 0 {tstep}
 vtiming_tstop timing_tstop 0 {tstop}
 
-* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level
-* for the VCSEL at 2 mA,
+* pre-charge the sense filter to its settled level for the VCSEL at 2 mA,
 * so the settling time before the step is spent on the loop, not the filter
-.ic v(xcore.xfeedback.fb)={11/13*(vf-0.2)}
+.ic v(xcore.xfeedback.fb)={ksense*(vf-0.2)}
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver
 .option klu

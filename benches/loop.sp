@@ -33,9 +33,9 @@ vtiming_tstop timing_tstop 0 {tstop}
 vtiming_vf timing_vf 0 {vf}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* pre-charge the sense filter (the tap of the sense divider, ratio 11/13) to its settled level,
+* pre-charge the sense filter to its settled level,
 * so the idle data settle the loop, not the filter
-.ic v(xcore.xfeedback.fb)={11/13*vf}
+.ic v(xcore.xfeedback.fb)={ksense*vf}
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver
 .option klu

@@ -39,5 +39,8 @@ rimod2 imod2_source IMOD2 1k
 rimod3 imod3_source IMOD3 1k
 rimod4 imod4_source IMOD4 1k
 
+* ratio of salto_feedback's sense divider, whose tap is the sense filter (fb)
+.param ksense={11/13}
+
 * the bench vcsel on the pad
 xvcsel OUT 0 salto_vcsel vf={vf}

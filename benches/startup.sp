@@ -7,13 +7,9 @@ SALTO startup: enable from rest with an 8 mA load
 .param ten=0.1u tstop=8u
 .param itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
-* the coupler's output held at a level: its common mode of 0.55 VDDP from the divider's
-* 60 kohm, with 0.72 V pp differential
-.param cm={0.55*vddp} half=0.36
-vgatep gate_sourcep 0 {cm}
-vgaten gate_sourcen 0 {cm}
-rgatep gate_sourcep gatep 60k
-rgaten gate_sourcen gaten 60k
+* data idle: no differential at the gates
+.param gate_diff=0
+.include benches/gates.inc
 
 vtiming_ten timing_ten 0 {ten}
 vtiming_tstop timing_tstop 0 {tstop}
