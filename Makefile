@@ -3,15 +3,21 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
+DRAWN := salto_pump salto_feedback
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice)
+LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice)
 
-.PHONY: all netlists ctrl stim sim blocks test pytest signoff clean
+.PHONY: all netlists ctrl stim layout sim blocks test pytest signoff clean
 
-all: netlists ctrl stim
+all: netlists ctrl stim layout
 
 netlists: $(NETLISTS)
 
@@ -20,6 +26,24 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# the drawn core; the layout replaces the schematic's estimated wire loads
+# (its plain C elements), so LVS compares against the netlist without them
+layout: $(LAYOUTS) $(EXTRACTED) $(LVS_NETLISTS)
+
+$(LAYOUTS) &: layout/salto_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	LAYOUT_OUT=build/layout $(MAGIC) layout/salto_core.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || exit 1; done
+
+$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl
+	LAYOUT_OUT=build/layout $(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; exit 1)
+	@for cell in $(DRAWN); do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
+
+build/layout/%.lvs.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	grep -v '^C' $< > $@
 
 ctrl: build/ctrl/salto_ctrl.spice
 

@@ -1,0 +1,676 @@
+set kit [file join $env(PDK_ROOT) sky130A libs.tech magic]
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+snap internal
+
+# drawing grid and metal stack
+set pad 0.46
+set via_size {via1 0.26 via2 0.28 via3 0.32}
+set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
+set narrow 0.3
+set spacing 0.5
+
+# supply and pump nets carry tens of milliamperes at the edges, so they rise
+# and run wider than signals
+set wide {}
+set mirror {}
+set flip_next 0
+
+proc snapped {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# every shape passes through here, so a mirrored device mirrors its wiring
+proc paint_box {layer x1 y1 x2 y2} {
+    global mirror
+    if {$mirror ne ""} {
+        lassign [list [expr {2 * $mirror - $x2}] [expr {2 * $mirror - $x1}]] x1 x2
+    }
+    box [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a via with its two landing pads
+proc via {level x y} {
+    global pad via_size via_metals
+    foreach metal [dict get $via_metals $level] {
+        square $metal $x $y $pad
+    }
+    square $level $x $y [dict get $via_size $level]
+}
+
+# a via over an area, cut as an array by Magic
+proc via_area {level x1 y1 x2 y2} {
+    global via_metals
+    foreach metal [dict get $via_metals $level] {
+        paint_box $metal $x1 $y1 $x2 $y2
+    }
+    set inset [dict get {via1 0.1 via2 0.09 via3 0.07} $level]
+    paint_box $level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+proc stack_to_m3 {from x y} {
+    if {$from eq "metal1"} {
+        via via1 $x $y
+    }
+    via via2 $x $y
+}
+
+proc width_of {net} {
+    global wide narrow
+    return [expr {[dict exists $wide $net] ? [dict get $wide $net] : $narrow}]
+}
+
+# rectangles of some layers of a saved cell, in microns; "*" takes every
+# drawn layer
+proc cell_rects {def layers} {
+    set found {}
+    set layer ""
+    set fh [open $def.mag]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        set wanted [expr {$layers eq "*" ? $layer ni {checkpaint labels properties} : [lsearch -exact $layers $layer] >= 0}]
+        if {$wanted && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend found [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $fh
+    return $found
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# place a kit device with its lower-left corner at x y; returns its offset
+# from the generator's own origin and its bounding box. A flipped device is
+# mirrored about its own centre, and so is the wiring drawn for it.
+proc place {name generator params x y} {
+    global mirror flip_next
+    box 0 0 0 0
+    set defaults [sky130::${generator}_defaults]
+    magic::gencell sky130::$generator $name {*}[dict merge $defaults $params]
+    select cell $name
+    move to [snapped $x]um [snapped $y]um
+    set def [instance list celldef $name]
+    writeall force $def
+    set own [bounds [cell_rects $def *]]
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    if {$flip_next} {
+        sideways
+        set mirror [expr {($bx1 + $bx2) * 0.0025}]
+    }
+    set dx [expr {$bx1 * 0.005 - [lindex $own 0]}]
+    set dy [expr {$by1 * 0.005 - [lindex $own 1]}]
+    select clear
+    return [dict create def $def dx $dx dy $dy \
+        box [list [expr {$bx1 * 0.005}] [expr {$by1 * 0.005}] [expr {$bx2 * 0.005}] [expr {$by2 * 0.005}]]]
+}
+
+proc shifted {rect dx dy} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# nets get one metal4 track each above the device row, as wide as their
+# risers need; risers are metal3 and are drawn once the tracks are placed
+set tracks {}
+set risers {}
+
+proc track_y {net} {
+    global track_at
+    if {![dict exists $track_at $net]} {
+        error "no track for $net"
+    }
+    return [dict get $track_at $net]
+}
+
+proc riser {net x y {width ""}} {
+    global risers mirror
+    if {$width eq ""} {
+        set width [width_of $net]
+    }
+    if {$mirror ne ""} {
+        set x [expr {2 * $mirror - $x}]
+    }
+    lappend risers [list $net [snapped $x] $y $width]
+}
+
+proc layout_tracks {base} {
+    global tracks track_at spacing
+    set track_at {}
+    set y $base
+    foreach net $tracks {
+        set half [expr {[width_of $net] / 2.0 + 0.1}]
+        set y [expr {$y + $half}]
+        dict set track_at $net $y
+        set y [expr {$y + $half + $spacing}]
+    }
+}
+
+proc draw_risers {} {
+    global risers
+    foreach r $risers {
+        lassign $r net x y width
+        set top [track_y $net]
+        set half [expr {$width / 2.0}]
+        set track_half [expr {[width_of $net] / 2.0 + 0.1}]
+        paint_box metal3 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$top + $track_half}]
+        if {$width > 0.4} {
+            via_area via3 [expr {$x - $half}] [expr {$top - $track_half}] [expr {$x + $half}] [expr {$top + $track_half}]
+        } else {
+            via via3 $x $top
+        }
+    }
+}
+
+# each track runs between its outermost risers and carries its net's name,
+# so probes reach inner nets of the extracted cell; ports keep the
+# schematic's order
+proc draw_tracks {ports} {
+    global tracks risers
+    foreach net $tracks {
+        set xs {}
+        foreach r $risers {
+            if {[lindex $r 0] eq $net} {
+                lappend xs [lindex $r 1]
+            }
+        }
+        set y [track_y $net]
+        set half [expr {[width_of $net] / 2.0 + 0.1}]
+        if {[llength $xs] == 0} {
+            set xs {0}
+        }
+        set x1 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 1.0}]
+        if {$net ni $ports} {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+        }
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+        paint_box metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+        box [snapped $x1]um [snapped [expr {$y - $half}]]um [snapped [expr {$x1 + 1}]]um [snapped [expr {$y + $half}]]um
+        label $net FreeSans 0.4um 0 0 0 c metal4
+        if {$net in $ports} {
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+        }
+    }
+}
+
+# mos device: fingers side by side, gates joined on top, source and drain on
+# metal2 straps, body through the guard ring. Wide nets of large devices get
+# taller straps and a wide riser every sixteen stripes. Where the stripes
+# are too close for two via pads (short gates), source and drain leave
+# sideways on metal1 over the ring instead.
+proc mos {name type w l fingers d g s b x y} {
+    set placed [place $name sky130_fd_pr__$type [dict create w $w l $l nf $fingers] $x $y]
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set def [dict get $placed def]
+    set contacts [cell_rects $def viali]
+    set rings [cell_rects $def {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}]
+    set ring_li [bounds [cell_rects $def locali]]
+    set ring [bounds $rings]
+
+    # stripes and gate contacts
+    set stripes {}
+    set gates {}
+    set bottom_gates {}
+    foreach r $contacts {
+        lassign $r x1 y1 x2 y2
+        if {$x1 <= [lindex $ring 0] + 0.2 || $x2 >= [lindex $ring 2] - 0.2} continue
+        if {$y1 <= [lindex $ring 1] + 0.2 || $y2 >= [lindex $ring 3] - 0.2} continue
+        if {$y2 - $y1 > 0.5 * $w} {
+            lappend stripes [shifted $r $dx $dy]
+        } elseif {$y1 > 0} {
+            lappend gates [shifted $r $dx $dy]
+        } else {
+            lappend bottom_gates [shifted $r $dx $dy]
+        }
+    }
+    set stripes [lsort -real -index 0 $stripes]
+    set gates [lsort -real -index 0 $gates]
+    set ring [shifted $ring $dx $dy]
+    set ring_li [shifted $ring_li $dx $dy]
+    set mid [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    set left [lindex $ring_li 0]
+    set right [lindex $ring_li 2]
+    set centres {}
+    foreach r $stripes {
+        lappend centres [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+    }
+    set pitch [expr {[llength $centres] > 1 ? [lindex $centres 1] - [lindex $centres 0] : 1.0}]
+    set tight [expr {$pitch < 0.75 && [llength $centres] == 2}]
+    set big [expr {[llength $stripes] >= 16 && $w >= 3}]
+
+    # gate bars on both ends, and the top one's hop out over the ring
+    if {[llength $bottom_gates] > 0} {
+        lassign [bounds $bottom_gates] bx1 by1 bx2 by2
+        paint_box metal1 [expr {$bx1 - 0.06}] [expr {$by1 - 0.2}] [expr {$bx2 + 0.06}] [expr {$by2 + 0.03}]
+    }
+    lassign [bounds $gates] gx1 gy1 gx2 gy2
+    paint_box metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy1 + 0.5}]
+    set hop_y [expr {$gy1 + 0.25}]
+    via via1 [expr {$gx1 + 0.2}] $hop_y
+    set out_x [expr {$left - ($big || $tight ? 1.8 : 0.6)}]
+    paint_box metal2 [expr {$out_x - 0.23}] [expr {$hop_y - 0.23}] [expr {$gx1 + 0.4}] [expr {$hop_y + 0.23}]
+    via via2 $out_x $hop_y
+    riser $g $out_x $hop_y 0.3
+
+    if {$tight} {
+        # one source and one drain stripe, each led out over the ring
+        foreach {net xc side} [list $s [lindex $centres 0] -1 $d [lindex $centres end] 1] {
+            set edge [expr {$side < 0 ? $left : $right}]
+            set pin_x [expr {$edge + $side * 0.75}]
+            paint_box metal1 [expr {min($xc, $pin_x) - 0.1}] [expr {$mid - 0.1}] [expr {max($xc, $pin_x) + 0.1}] [expr {$mid + 0.1}]
+            stack_to_m3 metal1 $pin_x $mid
+            riser $net $pin_x $mid 0.3
+        }
+    } else {
+        # source and drain straps, clear of the body hop across the middle
+        set reach [expr {$big ? min($w / 2.0 - 0.6, 2.0) : 0.46}]
+        set gap [expr {$big ? 0.5 : ($fingers > 1 ? 0.12 : -0.23)}]
+        foreach {net first sign} [list $s 0 1 $d 1 -1] {
+            set y1 [expr {$mid + $sign * $gap}]
+            set y2 [expr {$y1 + $sign * $reach}]
+            lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+            set centre [expr {($y1 + $y2) / 2.0}]
+            set xs {}
+            for {set i $first} {$i < [llength $centres]} {incr i 2} {
+                set xc [lindex $centres $i]
+                lappend xs $xc
+                paint_box metal1 [expr {$xc - 0.23}] $y1 [expr {$xc + 0.23}] $y2
+                via_area via1 [expr {$xc - 0.23}] $y1 [expr {$xc + 0.23}] $y2
+            }
+            if {[llength $xs] > 1} {
+                paint_box metal2 [expr {[lindex $xs 0] - 0.23}] $y1 [expr {[lindex $xs end] + 0.23}] $y2
+            }
+            set width [expr {$big ? max([width_of $net], 0.46) : 0.46}]
+            set step [expr {[llength $xs] >= 8 ? 8 : [llength $xs]}]
+            set start [expr {$first == 0 ? 0 : min(4, [llength $xs] - 1)}]
+            if {[llength $xs] < 8 && $first == 1} {
+                set start [expr {[llength $xs] - 1}]
+            }
+            for {set i $start} {$i < [llength $xs]} {incr i $step} {
+                set xc [lindex $xs $i]
+                via_area via2 [expr {$xc - $width / 2.0}] $y1 [expr {$xc + $width / 2.0}] $y2
+                riser $net $xc $centre [expr {$big ? $width : 0.3}]
+            }
+        }
+    }
+
+    # body from the low end of the ring's right side; the generator's own
+    # ring vias break mcon spacing at the corners, so one contact is drawn here
+    set body_x [expr {$right - 0.085}]
+    set body_y [expr {[lindex $ring 1] + 0.4}]
+    set body_out [expr {$body_x + ($tight || $big ? 1.7 : 0.7)}]
+    paint_box viali [expr {$body_x - 0.085}] [expr {$body_y - 0.2}] [expr {$body_x + 0.085}] [expr {$body_y + 0.2}]
+    paint_box metal1 [expr {$body_x - 0.115}] [expr {$body_y - 0.26}] [expr {$body_x + 0.115}] [expr {$body_y + 0.26}]
+    via via1 $body_x $body_y
+    paint_box metal2 [expr {$body_x - 0.23}] [expr {$body_y - 0.23}] [expr {$body_out + 0.23}] [expr {$body_y + 0.23}]
+    via via2 $body_out $body_y
+    riser $b $body_out $body_y 0.3
+    return [dict get $placed box]
+}
+
+# poly resistor units side by side under one guard ring; each unit is a list
+# of its two nets, top first, or "dummy" for an end unit tied to VSS
+proc resistors {name w l units x y} {
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set placed [place $name $generator [dict create l $l nx [llength $units]] $x $y]
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set heads [lsort -real -index 0 [cell_rects [dict get $placed def] xpolycontact]]
+    set tops {}
+    set bottoms {}
+    foreach r $heads {
+        set r [shifted $r $dx $dy]
+        if {[lindex $r 1] > $dy} { lappend tops $r } else { lappend bottoms $r }
+    }
+    set pitch [expr {[llength $units] > 1 ? [lindex $tops 1 0] - [lindex $tops 0 0] : 2.0}]
+    set ring_vss [lindex [dict get $placed box] 2]
+    set index 0
+    foreach unit $units {
+        lassign [lindex $tops $index] tx1 ty1 tx2 ty2
+        lassign [lindex $bottoms $index] bx1 by1 bx2 by2
+        set cx [expr {($tx1 + $tx2) / 2.0}]
+        set ty [expr {($ty1 + $ty2) / 2.0}]
+        set by [expr {($by1 + $by2) / 2.0}]
+        if {$unit eq "dummy"} {
+            set unit {VSS VSS}
+        }
+        lassign $unit top bottom
+        stack_to_m3 metal1 $cx $ty
+        riser $top $cx $ty 0.3
+
+        # bottom end jogs to the gap beside its unit before rising
+        set jog_x [expr {$cx + $pitch / 2.0}]
+        via via1 $cx $by
+        paint_box metal2 [expr {$cx - 0.23}] [expr {$by - 0.23}] [expr {$jog_x + 0.23}] [expr {$by + 0.23}]
+        via via2 $jog_x $by
+        riser $bottom $jog_x $by 0.3
+        incr index
+    }
+    return [dict get $placed box]
+}
+
+# one resistor drawn as units in series, joined alternately at the top and
+# the bottom ends
+proc resistor_chain {name w l count top bottom x y} {
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend units [list ${name}_$i ${name}_$i]
+    }
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set placed [place $name $generator [dict create l $l nx $count] $x $y]
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set heads [lsort -real -index 0 [cell_rects [dict get $placed def] xpolycontact]]
+    set tops {}
+    set bottoms {}
+    foreach r $heads {
+        set r [shifted $r $dx $dy]
+        if {[lindex $r 1] > $dy} { lappend tops $r } else { lappend bottoms $r }
+    }
+
+    # links between neighbours
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set ends [expr {$i % 2 == 0 ? $bottoms : $tops}]
+        lassign [lindex $ends $i] ax1 ay1 ax2 ay2
+        lassign [lindex $ends [expr {$i + 1}]] bx1 by1 bx2 by2
+        paint_box metal1 $ax1 $ay1 $bx2 $ay2
+    }
+
+    # outer ends
+    lassign [lindex $tops 0] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    stack_to_m3 metal1 $cx [expr {($y1 + $y2) / 2.0}]
+    riser $top $cx [expr {($y1 + $y2) / 2.0}] 0.3
+    set last [expr {$count % 2 == 1 ? [lindex $bottoms end] : [lindex $tops end]}]
+    lassign $last x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set ey [expr {($y1 + $y2) / 2.0}]
+    set box [dict get $placed box]
+    if {$count % 2 == 1} {
+        set jog_x [expr {[lindex $box 2] + 0.6}]
+        via via1 $cx $ey
+        paint_box metal2 [expr {$cx - 0.23}] [expr {$ey - 0.23}] [expr {$jog_x + 0.23}] [expr {$ey + 0.23}]
+        via via2 $jog_x $ey
+        riser $bottom $jog_x $ey 0.3
+    } else {
+        stack_to_m3 metal1 $cx $ey
+        riser $bottom $cx $ey 0.3
+    }
+    return $box
+}
+
+# mim capacitor array: the generator joins the units of each column, and
+# every column's top plate leaves through a metal4 stub and via3 above the
+# bottom plate, which rises on metal3 itself
+proc mim {name w l columns rows top bottom x y} {
+    set placed [place $name sky130_fd_pr__cap_mim_m3_1 [dict create w $w l $l nx $columns ny $rows] $x $y]
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set plates [cell_rects [dict get $placed def] mimcapcontact]
+    set bottom_plate [shifted [bounds [cell_rects [dict get $placed def] metal3]] $dx $dy]
+    set via_y [expr {[lindex $bottom_plate 3] + 1.6}]
+    set highest [lindex [bounds $plates] 3]
+    foreach plate $plates {
+        if {[lindex $plate 3] < $highest - 0.01} continue
+        lassign [shifted $plate $dx $dy] px1 py1 px2 py2
+        set qx [expr {($px2 - $px1) / 4.0}]
+        set stub_x [expr {$px1 + $qx}]
+        set half [expr {max([width_of $top], 0.6) / 2.0}]
+        paint_box metal4 [expr {$stub_x - $half}] [expr {$py2 - 1.0}] [expr {$stub_x + $half}] [expr {$via_y + 0.3}]
+        via_area via3 [expr {$stub_x - $half}] [expr {$via_y - 0.3}] [expr {$stub_x + $half}] [expr {$via_y + 0.3}]
+        riser $top $stub_x $via_y
+        riser $bottom [expr {$px2 - $qx}] [expr {$py2 - 0.3}]
+    }
+    return [dict get $placed box]
+}
+
+# devices in one row from left to right, with a fixed gap; an item that
+# starts with "flip" is drawn mirrored
+proc row {items x0 y0 gap} {
+    global mirror flip_next
+    set x $x0
+    set top $y0
+    foreach item $items {
+        set flip_next [expr {[lindex $item 0] eq "flip"}]
+        if {$flip_next} {
+            set item [lrange $item 1 end]
+        }
+        set box [[lindex $item 0] {*}[lrange $item 1 end] $x $y0]
+        set mirror {}
+        set flip_next 0
+        set x [expr {[lindex $box 2] + $gap}]
+        set top [expr {max($top, [lindex $box 3])}]
+    }
+    return [list $x $top]
+}
+
+# one cell: its row, then tracks above it, then the risers between
+proc draw_cell {name items ports} {
+    global risers
+    file delete -force $name.mag
+    load $name
+    set risers {}
+    lassign [row $items 0 0 5.0] right top
+    layout_tracks [expr {$top + 3.0}]
+    draw_risers
+    draw_tracks $ports
+    save $name
+    gds write $name.gds
+}
+
+# salto_feedback
+
+set tracks {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG
+    fa fb ra1 rb1 rab1 rab2 rab3 rab4 rab5 rab6 rab7 rab8 rab9 rab10
+    rbb1 rbb2 rbb3 rbb4 rbb5 rbb6 rbb7 rbb8 rbb9 rbb10 rv vifb vcz vo1
+    vrs lox vis vid vio nb o1d o1 sa sb cz lon ovt ovs ovd ovg}
+# matched dividers, R1 and R2 interleaved, dummies at both ends
+set divider {dummy}
+foreach a {{ra1 VDDOD} {fa ra1} {rab1 fa} {rab2 rab1} {rab3 rab2} {rab4 rab3} {rab5 rab4}
+           {rab6 rab5} {rab7 rab6} {rab8 rab7} {rab9 rab8} {rab10 rab9} {VSS rab10}} \
+        b {{rb1 SENSE} {fb rb1} {rbb1 fb} {rbb2 rbb1} {rbb3 rbb2} {rbb4 rbb3} {rbb5 rbb4}
+           {rbb6 rbb5} {rbb7 rbb6} {rbb8 rbb7} {rbb9 rbb8} {rbb10 rbb9} {VSS rbb10}} {
+    lappend divider $a $b
+    if {$a eq {fa ra1}} {
+        lappend divider {rv vifb} {VSS rv}
+    }
+}
+lappend divider {vcz vo1} dummy
+
+# input pair split for a common centroid, a b b a
+set feedback_row [list \
+    [list resistors rdiv 1.41 85.5 $divider] \
+    {resistor_chain rss 0.69 52.5 2 vrs VREF} \
+    {resistor_chain rdeg 1.41 100 2 sb sa} \
+    {resistor_chain rz 1.41 86 5 cz o1} \
+    {resistor_chain rovt 0.69 84.6 5 ovt VDDOD} \
+    {resistor_chain rovb 0.69 63.15 2 VSS ovt} \
+    {mos mssd nfet_g5v0d10v5 1 0.5 1 vrs lox VSS VSS} \
+    {mos mvit pfet_g5v0d10v5 10 2 1 vis IBOTA VDDP VDDP} \
+    {mos m_vifb pfet_g5v0d10v5 2 2 1 vid vifb vis VDDP} \
+    {mos m_viref pfet_g5v0d10v5 2 2 1 vo1 vrs vis VDDP} \
+    {mos mvil1 nfet_g5v0d10v5 2 2 1 vid vid VSS VSS} \
+    {mos mvil2 nfet_g5v0d10v5 2 2 1 vo1 vid VSS VSS} \
+    {mos mvi2l pfet_g5v0d10v5 10 2 1 vio IBOTA VDDP VDDP} \
+    {mos mvi2 nfet_g5v0d10v5 4 2 1 vio vo1 VSS VSS} \
+    {mos mi1 nfet_g5v0d10v5 10 1 2 fa vio vifb VSS} \
+    {mos mbd pfet_g5v0d10v5 10 2 1 IBOTA IBOTA VDDP VDDP} \
+    {mos mbn pfet_g5v0d10v5 10 2 1 nb IBOTA VDDP VDDP} \
+    {mos mbnd nfet_g5v0d10v5 10 2 1 nb nb VSS VSS} \
+    {mos mld pfet_g5v0d10v5 4 2 1 o1d o1d VDDP VDDP} \
+    {mos mlo pfet_g5v0d10v5 4 2 1 o1 o1d VDDP VDDP} \
+    {mos mins_a nfet_g5v0d10v5 5 1 1 o1d fb sa VSS} \
+    {mos minf_a nfet_g5v0d10v5 5 1 1 o1 fa sb VSS} \
+    {mos minf_b nfet_g5v0d10v5 5 1 1 o1 fa sb VSS} \
+    {mos mins_b nfet_g5v0d10v5 5 1 1 o1d fb sa VSS} \
+    {mos mta nfet_g5v0d10v5 10 2 1 sa nb VSS VSS} \
+    {mos mtb nfet_g5v0d10v5 10 2 1 sb nb VSS VSS} \
+    {mos m2 pfet_g5v0d10v5 4 2 1 VG o1 VDDP VDDP} \
+    {mos ms2 nfet_g5v0d10v5 10 2 1 VG nb VSS VSS} \
+    {mos mlow pfet_g5v0d10v5 0.5 20 1 lox VSS VDDP VDDP} \
+    {mos mlon nfet_g5v0d10v5 2 0.5 1 lox LOOP_ON VSS VSS} \
+    {mos mloip pfet_g5v0d10v5 1 0.5 1 lon lox VDDP VDDP} \
+    {mos mloin nfet_g5v0d10v5 1 0.5 1 lon lox VSS VSS} \
+    {mos mvgpu pfet_g5v0d10v5 4 0.5 1 VG lon VDDP VDDP} \
+    {mos movt pfet_g5v0d10v5 10 2 1 ovs IBOTA VDDP VDDP} \
+    {mos mova pfet_g5v0d10v5 2 2 1 VSS ovt ovs VDDP} \
+    {mos movb pfet_g5v0d10v5 2 2 1 ovd VREF ovs VDDP} \
+    {mos movd nfet_g5v0d10v5 2 2 1 ovd ovd VSS VSS} \
+    {mos movn nfet_g5v0d10v5 2 2 1 ovg ovd VSS VSS} \
+    {mos movpu pfet_g5v0d10v5 10 2 1 ovg IBOTA VDDP VDDP} \
+    {mos movp pfet_g5v0d10v5 4 0.5 1 VG ovg VDDP VDDP} \
+    {mim ccomp 30 21.4 1 1 cz VG} \
+    {mim cvi 15 15 1 1 vcz vio} \
+    {mim css 30 25 2 1 vrs VSS} \
+    {mim csf 30 26 6 1 fb VSS}]
+
+set wide {}
+draw_cell salto_feedback $feedback_row {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG}
+
+# salto_pump: the two halves are mirror images about the centre, so both
+# half-cycles see equal wires from the drivers to the bottom plates and from
+# the top plates to the switches
+
+set wide {VDDP 2.0 VSS 2.0 VDDOD 2.0 VC 2.0 T1 2.0 T2 2.0 B1 2.0 B2 2.0}
+set tracks {VDDP VDD VSS VDDOD VC T1 T2 B1 B2 VG VREF CLKP EN IFLR
+    ck ckb lsa lsb da1 da2 da3 db1 db2 db3 w1 w2 wh hold hla enb run runb rn1 rn2
+    dta dtb vsd flg fls csum pb ctl cda cov}
+
+set half_a {
+    {mim cl_a 30 30 11 11 VDDOD VSS}
+    {mim cl_a2 30 30 3 1 VDDOD VSS}
+    {mim cvc_a 30 30 2 11 VC VSS}
+    {mim cf1 30 30 6 11 T1 B1}
+    {mos mtn1 nfet_g5v0d10v5 7.5 0.5 28 T1 T2 VC VSS}
+    {mos mtp1 pfet_g5v0d10v5 10 0.5 60 VDDOD T2 T1 w1}
+    {mos mwa1 pfet_g5v0d10v5 2 0.5 1 w1 T2 T1 w1}
+    {mos mwb1 pfet_g5v0d10v5 2 0.5 1 w1 T1 VDDOD w1}
+    {mos mda3n nfet_g5v0d10v5 7 0.5 80 B1 da3 VSS VSS}
+    {mos mda3p pfet_g5v0d10v5 9 0.5 200 B1 da3 VDDP VDDP}
+    {mos mda2n nfet_g5v0d10v5 10 0.5 10 da3 da2 VSS VSS}
+    {mos mda2p pfet_g5v0d10v5 15 0.5 20 da3 da2 VDDP VDDP}
+    {mos mda1n nfet_g5v0d10v5 5 0.5 3 da2 da1 VSS VSS}
+    {mos mda1p pfet_g5v0d10v5 10 0.5 5 da2 da1 VDDP VDDP}
+    {mos mda0n nfet_g5v0d10v5 2 0.5 1 da1 lsa VSS VSS}
+    {mos mda0p pfet_g5v0d10v5 6 0.5 1 da1 lsa VDDP VDDP}
+    {mos mxan nfet_g5v0d10v5 2 0.5 1 db1 da1 VSS VSS}
+    {mos mxap pfet_g5v0d10v5 6 0.5 1 db1 da1 VDDP VDDP}
+    {mos mlsan nfet_g5v0d10v5 8 0.5 1 lsa ck VSS VSS}
+    {mos mlsap pfet_g5v0d10v5 2 0.5 1 lsa lsb VDDP VDDP}
+}
+
+# the B half, in reverse order and mirrored
+set half_b {
+    {mim cl_b 30 30 11 11 VDDOD VSS}
+    {mim cl_b2 30 30 3 1 VDDOD VSS}
+    {mim cvc_b 30 30 2 11 VC VSS}
+    {mim cf2 30 30 6 11 T2 B2}
+    {mos mtn2 nfet_g5v0d10v5 7.5 0.5 28 T2 T1 VC VSS}
+    {mos mtp2 pfet_g5v0d10v5 10 0.5 60 VDDOD T1 T2 w2}
+    {mos mwa2 pfet_g5v0d10v5 2 0.5 1 w2 T1 T2 w2}
+    {mos mwb2 pfet_g5v0d10v5 2 0.5 1 w2 T2 VDDOD w2}
+    {mos mdb3n nfet_g5v0d10v5 7 0.5 80 B2 db3 VSS VSS}
+    {mos mdb3p pfet_g5v0d10v5 9 0.5 200 B2 db3 VDDP VDDP}
+    {mos mdb2n nfet_g5v0d10v5 10 0.5 10 db3 db2 VSS VSS}
+    {mos mdb2p pfet_g5v0d10v5 15 0.5 20 db3 db2 VDDP VDDP}
+    {mos mdb1n nfet_g5v0d10v5 5 0.5 3 db2 db1 VSS VSS}
+    {mos mdb1p pfet_g5v0d10v5 10 0.5 5 db2 db1 VDDP VDDP}
+    {mos mdb0n nfet_g5v0d10v5 2 0.5 1 db1 lsb VSS VSS}
+    {mos mdb0p pfet_g5v0d10v5 6 0.5 1 db1 lsb VDDP VDDP}
+    {mos mxbn nfet_g5v0d10v5 2 0.5 1 da1 db1 VSS VSS}
+    {mos mxbp pfet_g5v0d10v5 6 0.5 1 da1 db1 VDDP VDDP}
+    {mos mlsbn nfet_g5v0d10v5 8 0.5 1 lsb ckb VSS VSS}
+    {mos mlsbp pfet_g5v0d10v5 2 0.5 1 lsb lsa VDDP VDDP}
+}
+
+set centre {
+    {mos mckap pfet_01v8 2 0.15 1 ckb CLKP VDD VDD}
+    {mos mckan nfet_01v8 1 0.15 1 ckb CLKP VSS VSS}
+    {mos mckbp pfet_01v8 2 0.15 1 ck ckb VDD VDD}
+    {mos mckbn nfet_01v8 1 0.15 1 ck ckb VSS VSS}
+    {mos menip pfet_01v8 2 0.15 1 enb EN VDD VDD}
+    {mos menin nfet_01v8 1 0.15 1 enb EN VSS VSS}
+    {mos mdtap pfet_01v8 0.42 8 1 dta VSS VDD VDD}
+    {mos mdtan nfet_01v8 0.42 0.15 1 dta ck VSS VSS}
+    {mos mdtbp pfet_01v8 0.42 8 1 dtb VSS VDD VDD}
+    {mos mdtbn nfet_01v8 0.42 0.15 1 dtb ckb VSS VSS}
+    {mos mrnp1 pfet_01v8 2 1 1 rn1 dta VDD VDD}
+    {mos mrnp2 pfet_01v8 2 1 1 rn2 dtb rn1 VDD}
+    {mos mrnp3 pfet_01v8 2 1 1 run enb rn2 VDD}
+    {mos mrnna nfet_01v8 1 1 1 run dta VSS VSS}
+    {mos mrnnb nfet_01v8 1 1 1 run dtb VSS VSS}
+    {mos mrnne nfet_01v8 1 1 1 run enb VSS VSS}
+    {mos mrip pfet_01v8 2 0.15 1 runb run VDD VDD}
+    {mos mrin nfet_01v8 1 0.15 1 runb run VSS VSS}
+    {mos mhlap pfet_g5v0d10v5 1 0.5 1 hla hold VDDOD VDDOD}
+    {mos mhlbp pfet_g5v0d10v5 1 0.5 1 hold hla VDDOD VDDOD}
+    {mos mhlan nfet_g5v0d10v5 4 0.5 1 hla run VSS VSS}
+    {mos mhlbn nfet_g5v0d10v5 4 0.5 1 hold runb VSS VSS}
+    {mos mhold pfet_g5v0d10v5 5 0.5 60 VDDOD hold VDDP wh}
+    {mos mhwa pfet_g5v0d10v5 2 0.5 1 wh VDDOD VDDP wh}
+    {mos mhwb pfet_g5v0d10v5 2 0.5 1 wh VDDP VDDOD wh}
+    {mos mvgh pfet_g5v0d10v5 4 0.5 1 VG hold VDDP VDDP}
+    {mos mser pfet_g5v0d10v5 5 0.5 40 VC VG vsd vsd}
+    {resistors rser 5.73 7.53 {{vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}
+                              {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}}}
+    {mos mfld pfet_g5v0d10v5 10 1 1 IFLR IFLR VDDP VDDP}
+    {mos mflm pfet_g5v0d10v5 10 1 1 flg IFLR VDDP VDDP}
+    {mos mflr nfet_g5v0d10v5 2 0.5 1 flg flg fls VSS}
+    {resistor_chain rfl 1.41 32 1 VSS fls}
+    {mos mfl nfet_g5v0d10v5 2 0.5 320 VDDP flg VC VSS}
+    {resistor_chain rcs1 0.69 52.5 2 csum VDDP}
+    {resistor_chain rcs2 0.69 52.5 2 csum VC}
+    {resistor_chain rcs3 0.69 43 1 VSS csum}
+    {resistor_chain rcb 0.35 75 2 VSS pb}
+    {mos mcbd pfet_g5v0d10v5 4 2 1 pb pb VDDP VDDP}
+    {mos mct pfet_g5v0d10v5 4 2 1 ctl pb VDDP VDDP}
+    {mos mca pfet_g5v0d10v5 4 2 1 cda csum ctl ctl}
+    {mos mcb pfet_g5v0d10v5 4 2 1 cov VREF ctl ctl}
+    {mos mcdn nfet_g5v0d10v5 2 2 1 cda cda VSS VSS}
+    {mos mcmn nfet_g5v0d10v5 2 2 1 cov cda VSS VSS}
+    {mos mceil nfet_g5v0d10v5 5 0.5 60 VC cov VSS VSS}
+}
+
+set pump_row [concat $half_a $centre]
+foreach item [lreverse $half_b] {
+    lappend pump_row [concat flip $item]
+}
+draw_cell salto_pump $pump_row {VDDP VDD VSS CLKP EN VG VC VDDOD IFLR VREF}
+
+# salto_core: the feedback sits above the pump's tracks, centred on the pump's
+# axis of symmetry, away from the drivers and switches
+
+file delete -force salto_core.mag
+load salto_core
+box 0 0 0 0
+select cell [getcell salto_pump]
+set pump [box values]
+box 0 0 0 0
+set feedback_inst [getcell salto_feedback]
+select cell $feedback_inst
+set feedback [box values]
+set x [expr {(([lindex $pump 0] + [lindex $pump 2]) - ([lindex $feedback 2] - [lindex $feedback 0])) / 2 * 0.005}]
+set y [expr {[lindex $pump 3] * 0.005 + 20}]
+move to [snapped $x]um [snapped $y]um
+select clear
+save salto_core
+gds write salto_core.gds
+quit -noprompt
