@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -15,7 +16,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice)
 LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice)
 
-.PHONY: all netlists ctrl stim layout sim blocks test pytest signoff clean
+.PHONY: all netlists ctrl stim layout plots sim blocks test pytest signoff clean
 
 all: netlists ctrl stim layout
 
@@ -40,6 +41,10 @@ $(LAYOUTS) &: layout/salto_core.tcl
 $(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl
 	LAYOUT_OUT=build/layout $(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; exit 1)
 	@for cell in $(DRAWN); do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
+
+# committed plot of the drawn core, made from the script's own layout
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/salto_core.gds doc/plots/core_layout.png
 
 build/layout/%.lvs.spice: build/xschem/%.spice
 	@mkdir -p $(@D)

@@ -11,6 +11,7 @@ def main():
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     view.load_layer_props(layers)
     view.max_hier()

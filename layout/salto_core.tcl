@@ -462,13 +462,37 @@ proc row {items x0 y0 gap} {
     return [list $x $top]
 }
 
+# substrate ring around a row, on VSS through one riser at its right end
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {layer inset} {psubdiff 0 psubdiffcont 0.215 locali 0.13 viali 0.215 metal1 0.15} {
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        set w [expr {0.6 - 2 * $inset}]
+        paint_box $layer $a $b $c [expr {$b + $w}]
+        paint_box $layer $a [expr {$d - $w}] $c $d
+        paint_box $layer $a $b [expr {$a + $w}] $d
+        paint_box $layer [expr {$c - $w}] $b $c $d
+    }
+    set x [expr {$x2 - 0.3}]
+    set y [expr {$y2 - 0.3}]
+    paint_box metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    stack_to_m3 metal1 $x $y
+    riser VSS $x $y 0.3
+}
+
 # one cell: its row, then tracks above it, then the risers between
-proc draw_cell {name items ports} {
+proc draw_cell {name items ports {ring 0}} {
     global risers
     file delete -force $name.mag
     load $name
     set risers {}
     lassign [row $items 0 0 5.0] right top
+    if {$ring} {
+        guard_ring -3.0 -3.0 [expr {$right - 2.0}] [expr {$top + 2.0}]
+        set top [expr {$top + 2.0}]
+    }
     layout_tracks [expr {$top + 3.0}]
     draw_risers
     draw_tracks $ports
@@ -504,16 +528,16 @@ set feedback_row [list \
     {resistor_chain rovt 0.69 84.6 5 ovt VDDOD} \
     {resistor_chain rovb 0.69 63.15 2 VSS ovt} \
     {mos mssd nfet_g5v0d10v5 1 0.5 1 vrs lox VSS VSS} \
-    {mos mvit pfet_g5v0d10v5 10 2 1 vis IBOTA VDDP VDDP} \
+    {mos mvit pfet_g5v0d10v5 10 2 2 vis IBOTA VDDP VDDP} \
     {mos m_vifb pfet_g5v0d10v5 2 2 1 vid vifb vis VDDP} \
     {mos m_viref pfet_g5v0d10v5 2 2 1 vo1 vrs vis VDDP} \
     {mos mvil1 nfet_g5v0d10v5 2 2 1 vid vid VSS VSS} \
     {mos mvil2 nfet_g5v0d10v5 2 2 1 vo1 vid VSS VSS} \
-    {mos mvi2l pfet_g5v0d10v5 10 2 1 vio IBOTA VDDP VDDP} \
+    {mos mvi2l pfet_g5v0d10v5 10 2 2 vio IBOTA VDDP VDDP} \
     {mos mvi2 nfet_g5v0d10v5 4 2 1 vio vo1 VSS VSS} \
     {mos mi1 nfet_g5v0d10v5 10 1 2 fa vio vifb VSS} \
-    {mos mbd pfet_g5v0d10v5 10 2 1 IBOTA IBOTA VDDP VDDP} \
-    {mos mbn pfet_g5v0d10v5 10 2 1 nb IBOTA VDDP VDDP} \
+    {mos mbd pfet_g5v0d10v5 10 2 4 IBOTA IBOTA VDDP VDDP} \
+    {mos mbn pfet_g5v0d10v5 10 2 2 nb IBOTA VDDP VDDP} \
     {mos mbnd nfet_g5v0d10v5 10 2 1 nb nb VSS VSS} \
     {mos mld pfet_g5v0d10v5 4 2 1 o1d o1d VDDP VDDP} \
     {mos mlo pfet_g5v0d10v5 4 2 1 o1 o1d VDDP VDDP} \
@@ -523,8 +547,8 @@ set feedback_row [list \
     {mos mins_b nfet_g5v0d10v5 5 1 1 o1d fb sa VSS} \
     {mos mta nfet_g5v0d10v5 10 2 1 sa nb VSS VSS} \
     {mos mtb nfet_g5v0d10v5 10 2 1 sb nb VSS VSS} \
-    {mos m2 pfet_g5v0d10v5 4 2 1 VG o1 VDDP VDDP} \
-    {mos ms2 nfet_g5v0d10v5 10 2 1 VG nb VSS VSS} \
+    {mos m2 pfet_g5v0d10v5 4 2 4 VG o1 VDDP VDDP} \
+    {mos ms2 nfet_g5v0d10v5 10 2 4 VG nb VSS VSS} \
     {mos mlow pfet_g5v0d10v5 0.5 20 1 lox VSS VDDP VDDP} \
     {mos mlon nfet_g5v0d10v5 2 0.5 1 lox LOOP_ON VSS VSS} \
     {mos mloip pfet_g5v0d10v5 1 0.5 1 lon lox VDDP VDDP} \
@@ -534,7 +558,7 @@ set feedback_row [list \
     {mos mova pfet_g5v0d10v5 2 2 1 VSS ovt ovs VDDP} \
     {mos movb pfet_g5v0d10v5 2 2 1 ovd VREF ovs VDDP} \
     {mos movd nfet_g5v0d10v5 2 2 1 ovd ovd VSS VSS} \
-    {mos movn nfet_g5v0d10v5 2 2 1 ovg ovd VSS VSS} \
+    {mos movn nfet_g5v0d10v5 2 2 2 ovg ovd VSS VSS} \
     {mos movpu pfet_g5v0d10v5 10 2 1 ovg IBOTA VDDP VDDP} \
     {mos movp pfet_g5v0d10v5 4 0.5 1 VG ovg VDDP VDDP} \
     {mim ccomp 30 21.4 1 1 cz VG} \
@@ -543,7 +567,9 @@ set feedback_row [list \
     {mim csf 30 26 6 1 fb VSS}]
 
 set wide {}
-draw_cell salto_feedback $feedback_row {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG}
+# the feedback's substrate ring keeps the pump's injected current out of
+# the dividers and the OTA
+draw_cell salto_feedback $feedback_row {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG} 1
 
 # salto_pump: the two halves are mirror images about the centre, so both
 # half-cycles see equal wires from the drivers to the bottom plates and from
