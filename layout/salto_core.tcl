@@ -523,7 +523,7 @@ lappend divider {vcz vo1} dummy
 set feedback_row [list \
     [list resistors rdiv 1.41 85.5 $divider] \
     {resistor_chain rss 0.69 52.5 2 vrs VREF} \
-    {resistor_chain rdeg 1.41 100 2 sb sa} \
+    {resistor_chain rdeg 1.41 92.5 2 sb sa} \
     {resistor_chain rz 1.41 86 5 cz o1} \
     {resistor_chain rovt 0.69 84.6 5 ovt VDDOD} \
     {resistor_chain rovb 0.69 63.15 2 VSS ovt} \
@@ -561,8 +561,9 @@ set feedback_row [list \
     {mos movn nfet_g5v0d10v5 2 2 2 ovg ovd VSS VSS} \
     {mos movpu pfet_g5v0d10v5 10 2 1 ovg IBOTA VDDP VDDP} \
     {mos movp pfet_g5v0d10v5 4 0.5 1 VG ovg VDDP VDDP} \
-    {mim ccomp 30 21.4 1 1 cz VG} \
+    {mim ccomp 30 21.4 2 1 cz VG} \
     {mim cvi 15 15 1 1 vcz vio} \
+    {mim cfa 6 6 1 1 fa VSS} \
     {mim css 30 25 2 1 vrs VSS} \
     {mim csf 30 26 6 1 fb VSS}]
 
@@ -577,26 +578,30 @@ draw_cell salto_feedback $feedback_row {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP
 
 set wide {VDDP 2.0 VSS 2.0 VDDOD 2.0 VC 2.0 T1 2.0 T2 2.0 B1 2.0 B2 2.0}
 set tracks {VDDP VDD VSS VDDOD VC T1 T2 B1 B2 VG VREF CLKP EN IFLR
-    ck ckb lsa lsb da1 da2 da3 db1 db2 db3 w1 w2 wh hold hla enb run runb rn1 rn2
-    dta dtb vsd flg fls csum pb ctl cda cov}
+    ck ckb lsa lsb ina inb da1 da2 da3 db1 db2 db3 w1 w2 wh hold hla enb run runb rn1 rn2
+    dta dtb vsd flg fls fd csum pb ctl cda cov}
 
 set half_a {
     {mim cl_a 30 30 11 11 VDDOD VSS}
     {mim cl_a2 30 30 3 1 VDDOD VSS}
     {mim cvc_a 30 30 2 11 VC VSS}
     {mim cf1 30 30 6 11 T1 B1}
-    {mos mtn1 nfet_g5v0d10v5 7.5 0.5 28 T1 T2 VC VSS}
-    {mos mtp1 pfet_g5v0d10v5 10 0.5 60 VDDOD T2 T1 w1}
-    {mos mwa1 pfet_g5v0d10v5 2 0.5 1 w1 T2 T1 w1}
-    {mos mwb1 pfet_g5v0d10v5 2 0.5 1 w1 T1 VDDOD w1}
+    {mos mtn1 nfet_g5v0d10v5 7.5 0.5 56 T1 T2 VC VSS}
+    {mos mtp1 pfet_g5v0d10v5 10 0.5 100 VDDOD T2 T1 w1}
+    {mos mwa1 pfet_g5v0d10v5 0.5 1 1 w1 T2 T1 w1}
+    {mos mwb1 pfet_g5v0d10v5 20 0.5 1 w1 T1 VDDOD w1}
+    {mos mstn nfet_g5v0d10v5 2 0.5 1 ina hla T1 VSS}
+    {mos mstp pfet_g5v0d10v5 2 0.5 1 ina hold T1 w1}
+    {mos msan nfet_g5v0d10v5 2 0.5 1 ina hold lsa VSS}
+    {mos msap pfet_g5v0d10v5 2 0.5 1 ina hla lsa w1}
     {mos mda3n nfet_g5v0d10v5 7 0.5 80 B1 da3 VSS VSS}
     {mos mda3p pfet_g5v0d10v5 9 0.5 200 B1 da3 VDDP VDDP}
     {mos mda2n nfet_g5v0d10v5 10 0.5 10 da3 da2 VSS VSS}
     {mos mda2p pfet_g5v0d10v5 15 0.5 20 da3 da2 VDDP VDDP}
     {mos mda1n nfet_g5v0d10v5 5 0.5 3 da2 da1 VSS VSS}
     {mos mda1p pfet_g5v0d10v5 10 0.5 5 da2 da1 VDDP VDDP}
-    {mos mda0n nfet_g5v0d10v5 2 0.5 1 da1 lsa VSS VSS}
-    {mos mda0p pfet_g5v0d10v5 6 0.5 1 da1 lsa VDDP VDDP}
+    {mos mda0n nfet_g5v0d10v5 2 0.5 1 da1 ina VSS VSS}
+    {mos mda0p pfet_g5v0d10v5 6 0.5 1 da1 ina VDDP VDDP}
     {mos mxan nfet_g5v0d10v5 2 0.5 1 db1 da1 VSS VSS}
     {mos mxap pfet_g5v0d10v5 6 0.5 1 db1 da1 VDDP VDDP}
     {mos mlsan nfet_g5v0d10v5 8 0.5 1 lsa ck VSS VSS}
@@ -609,18 +614,22 @@ set half_b {
     {mim cl_b2 30 30 3 1 VDDOD VSS}
     {mim cvc_b 30 30 2 11 VC VSS}
     {mim cf2 30 30 6 11 T2 B2}
-    {mos mtn2 nfet_g5v0d10v5 7.5 0.5 28 T2 T1 VC VSS}
-    {mos mtp2 pfet_g5v0d10v5 10 0.5 60 VDDOD T1 T2 w2}
-    {mos mwa2 pfet_g5v0d10v5 2 0.5 1 w2 T1 T2 w2}
-    {mos mwb2 pfet_g5v0d10v5 2 0.5 1 w2 T2 VDDOD w2}
+    {mos mtn2 nfet_g5v0d10v5 7.5 0.5 56 T2 T1 VC VSS}
+    {mos mtp2 pfet_g5v0d10v5 10 0.5 100 VDDOD T1 T2 w2}
+    {mos mwa2 pfet_g5v0d10v5 0.5 1 1 w2 T1 T2 w2}
+    {mos mwb2 pfet_g5v0d10v5 20 0.5 1 w2 T2 VDDOD w2}
+    {mos msun nfet_g5v0d10v5 2 0.5 1 inb hla T2 VSS}
+    {mos msup pfet_g5v0d10v5 2 0.5 1 inb hold T2 w2}
+    {mos msbn nfet_g5v0d10v5 2 0.5 1 inb hold lsb VSS}
+    {mos msbp pfet_g5v0d10v5 2 0.5 1 inb hla lsb w2}
     {mos mdb3n nfet_g5v0d10v5 7 0.5 80 B2 db3 VSS VSS}
     {mos mdb3p pfet_g5v0d10v5 9 0.5 200 B2 db3 VDDP VDDP}
     {mos mdb2n nfet_g5v0d10v5 10 0.5 10 db3 db2 VSS VSS}
     {mos mdb2p pfet_g5v0d10v5 15 0.5 20 db3 db2 VDDP VDDP}
     {mos mdb1n nfet_g5v0d10v5 5 0.5 3 db2 db1 VSS VSS}
     {mos mdb1p pfet_g5v0d10v5 10 0.5 5 db2 db1 VDDP VDDP}
-    {mos mdb0n nfet_g5v0d10v5 2 0.5 1 db1 lsb VSS VSS}
-    {mos mdb0p pfet_g5v0d10v5 6 0.5 1 db1 lsb VDDP VDDP}
+    {mos mdb0n nfet_g5v0d10v5 2 0.5 1 db1 inb VSS VSS}
+    {mos mdb0p pfet_g5v0d10v5 6 0.5 1 db1 inb VDDP VDDP}
     {mos mxbn nfet_g5v0d10v5 2 0.5 1 da1 db1 VSS VSS}
     {mos mxbp pfet_g5v0d10v5 6 0.5 1 da1 db1 VDDP VDDP}
     {mos mlsbn nfet_g5v0d10v5 8 0.5 1 lsb ckb VSS VSS}
@@ -660,19 +669,21 @@ set centre {
     {mos mfld pfet_g5v0d10v5 10 1 1 IFLR IFLR VDDP VDDP}
     {mos mflm pfet_g5v0d10v5 10 1 1 flg IFLR VDDP VDDP}
     {mos mflr nfet_g5v0d10v5 2 0.5 1 flg flg fls VSS}
-    {resistor_chain rfl 1.41 32 1 VSS fls}
-    {mos mfl nfet_g5v0d10v5 2 0.5 320 VDDP flg VC VSS}
-    {resistor_chain rcs1 0.69 52.5 2 csum VDDP}
-    {resistor_chain rcs2 0.69 52.5 2 csum VC}
-    {resistor_chain rcs3 0.69 43 1 VSS csum}
-    {resistor_chain rcb 0.35 75 2 VSS pb}
+    {resistor_chain rfl 1.41 40.4 1 VSS fls}
+    {mos mfle nfet_g5v0d10v5 5 0.5 16 VDDP VG fd VSS}
+    {mos mfl nfet_g5v0d10v5 2 0.5 320 fd flg VC VSS}
+    {resistor_chain rcs1 0.69 105 1 csum VDDP}
+    {resistor_chain rcs2 0.69 105 1 csum VC}
+    {resistor_chain rcs3 0.69 42.4 1 VSS csum}
+    {mim ccf 20 20 1 1 csum VSS}
+    {resistor_chain rcb 0.35 150 1 VSS pb}
     {mos mcbd pfet_g5v0d10v5 4 2 1 pb pb VDDP VDDP}
     {mos mct pfet_g5v0d10v5 4 2 1 ctl pb VDDP VDDP}
     {mos mca pfet_g5v0d10v5 4 2 1 cda csum ctl ctl}
     {mos mcb pfet_g5v0d10v5 4 2 1 cov VREF ctl ctl}
     {mos mcdn nfet_g5v0d10v5 2 2 1 cda cda VSS VSS}
     {mos mcmn nfet_g5v0d10v5 2 2 1 cov cda VSS VSS}
-    {mos mceil nfet_g5v0d10v5 5 0.5 60 VC cov VSS VSS}
+    {mos mceil nfet_g5v0d10v5 5 0.5 120 VC cov VSS VSS}
 }
 
 set pump_row [concat $half_a $centre]
