@@ -1,7 +1,8 @@
-"""Phase margin of the V-to-I loop in salto_feedback, by voltage injection at the vifb gate.
+"""Phase margins of salto_feedback's two amplifier loops, by injection at one transistor gate.
 
-The loop closes on the gate of one input device, so a series source there sees an open
-gate and the ratio of the two sides of the source is the loop gain.
+The V-to-I loop is broken at the vifb gate and run in .ac. The regulation loop runs through the
+switched pump, so it is broken at the OTA's fa gate and driven with tones in a transient run; the
+loop gain at each tone is the ratio of the two sides of the injection over whole tone periods.
 """
 import os
 import re
@@ -10,19 +11,47 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from waveform import MeasureError, read_wrdata  # noqa: E402
 
 CELL = "salto_feedback"
-NET = "vifb"
-PORTS = "VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG"
+VTOI_NET = "vifb"
+REGULATION_NET = "fa"
+CORE = os.path.join(ROOT, "spice", "salto_core.spice")
+LOOP_DECK = os.path.join(ROOT, "benches", "stability_loop.sp")
+
+TONES = (1e6, 2e6, 4e6, 8e6)
+FIT_START = 0.8e-6
+FIT_SPAN = 1.0e-6
+MIN_TONE = 1e-6
+
+# pump loads with the data held at zero, as in the load-step bench: (itot, imod) codes
+LOADS = {"2.5mA": (5, 0), "8.5mA": (20, 24)}
+
+# settled VC, VG and OTA first-stage levels (V) at VF 2.8 V, from scratch runs of this deck;
+# a level a few tens of mV off only lengthens the settling before the fit window
+SETTLED = {
+    ("tt", "2.5mA"): (0.53, 1.87, 1.767),
+    ("tt", "8.5mA"): (0.83, 1.00, 1.775),
+    ("ss_cold", "2.5mA"): (0.78, 1.42, 1.387),
+    ("ss_cold", "8.5mA"): (1.02, 0.58, 1.405),
+    ("ss_hot", "2.5mA"): (0.82, 1.53, 1.467),
+    ("ss_hot", "8.5mA"): (1.16, 0.44, 1.50),
+    ("ff_cold", "2.5mA"): (0.30, 2.31, 2.055),
+    ("ff_cold", "8.5mA"): (0.62, 2.31, 2.05),
+}
+
+# the anode with 2 mA in the bench VCSEL, below its 5 mA level vf
+ANODE_DROP = 0.2
+DELTA_V = 1.0
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
 
-DECK = """stability of the V-to-I loop
+VTOI_DECK = """stability of the V-to-I loop
 .param vf=2.8
 .include {header}
 .include {netlist}
@@ -51,13 +80,15 @@ wrdata loopgain.txt magnitude phase
 """
 
 
-def probe_subckt(netlist_text, cell=CELL, net=NET):
-    """The cell's subcircuit with a 0 V, 1 V ac source between net and its one gate."""
+def probe_subckt(netlist_text, net=VTOI_NET, sources=None, cell=CELL, name=None):
+    """The cell's subcircuit with sources between net and its one gate (net_gate), by default a 1 V ac one."""
+    if sources is None:
+        sources = [f"vloop_probe {net}_gate {net} dc 0 ac 1"]
     match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise MeasureError(f"no .subckt {cell} in the netlist")
     lines = match.group(0).splitlines()
-    lines[0] = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {cell}_probe", lines[0], flags=re.I)
+    lines[0] = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {name or cell + '_probe'}", lines[0], flags=re.I)
     gates = []
     for index, line in enumerate(lines):
         fields = line.split()
@@ -68,15 +99,42 @@ def probe_subckt(netlist_text, cell=CELL, net=NET):
     fields = lines[gates[0]].split()
     fields[2] = f"{net}_gate"
     lines[gates[0]] = " ".join(fields)
-    lines.insert(-1, f"vloop_probe {net}_gate {net} dc 0 ac 1")
+    for source in sources:
+        lines.insert(-1, source)
     return "\n".join(lines) + "\n"
+
+
+def tone_sources(net, count):
+    """Sine sources in series from net_gate down to net, one per tone parameter."""
+    nodes = [f"{net}_gate"] + [f"{net}_tone{index}" for index in range(1, count)] + [net]
+    return [
+        f"vtone{index} {nodes[index - 1]} {nodes[index]} dc 0 sin(0 {{tone_amplitude}} {{tone{index}}})"
+        for index in range(1, count + 1)
+    ]
+
+
+def core_probe(core_text, cell=CELL):
+    """salto_core with the feedback cell replaced by its probed copy."""
+    if not re.search(rf"\s{cell}\s*$", core_text, re.M):
+        raise MeasureError(f"no instance of {cell} in salto_core")
+    return re.sub(rf"(\s){cell}(\s*)$", rf"\1{cell}_probe\2", core_text, flags=re.M)
 
 
 def phase_margin(frequency, magnitude, phase):
     """180 degrees plus the loop gain's phase where its magnitude falls through one."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if len(frequency) < 2 or not (len(frequency) == len(magnitude) == len(phase)):
+        raise MeasureError("the loop gain needs two or more points of equal length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude)) and np.all(np.isfinite(phase))):
+        raise MeasureError("the loop gain is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise MeasureError("the loop gain needs rising positive frequencies and positive magnitudes")
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(below) == 0:
-        raise MeasureError("the loop gain never falls through unity")
+        raise MeasureError(
+            f"the loop gain never falls through unity ({magnitude[0]:.3g} to {magnitude[-1]:.3g})")
     index = below[0]
     unwrapped = np.degrees(np.unwrap(np.radians(phase)))
     fraction = (np.log(magnitude[index])) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
@@ -87,29 +145,170 @@ def phase_margin(frequency, magnitude, phase):
     return margin, crossover
 
 
+def phasors(time, value, frequencies, start, stop):
+    """Complex amplitude of each tone over [start, stop], which must hold whole periods of each."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a waveform value is not finite")
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"fit window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    span = stop - start
+    for frequency in frequencies:
+        periods = span * frequency
+        if abs(periods - round(periods)) > 1e-6 * max(periods, 1) or round(periods) < 1:
+            raise MeasureError(f"the fit window holds {periods:.4g} periods of {frequency:g} Hz, not a whole number")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    if np.min(np.diff(grid)) <= 0:
+        raise MeasureError("time does not rise through the fit window")
+    result = []
+    for frequency in frequencies:
+        kernel = np.exp(-2j * np.pi * frequency * grid)
+        result.append(2 / span * np.trapezoid(samples * kernel, grid))
+    return np.array(result)
+
+
+def loop_gain(time, forward, returned, frequencies, start, stop):
+    """L = -v(returned)/v(forward) at each tone, forward on the gate side of the injection."""
+    ahead = phasors(time, forward, frequencies, start, stop)
+    back = phasors(time, returned, frequencies, start, stop)
+    if np.any(np.abs(ahead) < MIN_TONE):
+        raise MeasureError("no tone on the forward side of the injection")
+    return -back / ahead
+
+
+def least_margin(margins):
+    """The smallest of named margins, with its name; a missing or non-finite one fails."""
+    if not margins:
+        raise MeasureError("no margin to judge")
+    for name, value in margins.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"margin {name} is missing or not finite")
+    name = min(margins, key=lambda key: margins[key])
+    return name, margins[name]
+
+
+def run_ngspice(folder, deck, log):
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, log), "w") as out:
+        out.write(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^Error", text, re.M):
+        raise MeasureError(f"ngspice failed, see {folder}/{log}")
+    elapsed = re.findall(r"Total elapsed time \(seconds\) = ([0-9.]+)", text)
+    return float(elapsed[-1]) if elapsed else float("nan")
+
+
+def vtoi_margin(folder, header, netlist):
+    probe = os.path.join(folder, "vtoi_probe.spice")
+    with open(probe, "w") as out:
+        out.write(probe_subckt(open(netlist).read(), VTOI_NET))
+    deck = os.path.join(folder, "stability_vtoi.sp")
+    with open(deck, "w") as out:
+        out.write(VTOI_DECK.format(header=header, netlist=netlist, probe=probe, cell=CELL, net=VTOI_NET))
+    run_ngspice(folder, deck, "stability_vtoi.log")
+    wave = read_wrdata(os.path.join(folder, "loopgain.txt"), ["magnitude", "phase"], scale="frequency")
+    return phase_margin(wave["frequency"], wave["magnitude"], wave["phase"])
+
+
+def regulation_deck(header, netlist, probe, corner, load, vf):
+    itot, imod = LOADS[load]
+    if (corner, load) not in SETTLED:
+        raise MeasureError(f"no settled levels for corner {corner} at {load}")
+    vc, vg, o1 = SETTLED[(corner, load)]
+    anode = vf - ANODE_DROP
+    values = {
+        "HEADER": header, "NETLIST": netlist, "PROBE": probe, "ROOT": ROOT,
+        "ITOT": itot, "IMOD": imod, "TSTART": f"{FIT_START:g}", "TSTOP": f"{FIT_START + FIT_SPAN:g}",
+        "VDDOD": f"{anode + DELTA_V:g}", "VC": vc, "VG": vg, "O1": o1, "SENSE": f"{anode:g}",
+        "TONES": " ".join(f"tone{index}={frequency:g}" for index, frequency in enumerate(TONES, start=1)),
+    }
+    text = open(LOOP_DECK).read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if re.search(r"@[A-Z]+@", text):
+        raise MeasureError("a placeholder of the regulation deck is left unfilled")
+    return text
+
+
+def regulation_margin(folder, header, netlist, corner, load, vf):
+    probe = os.path.join(folder, "regulation_probe.spice")
+    with open(probe, "w") as out:
+        out.write(probe_subckt(open(netlist).read(), REGULATION_NET, tone_sources(REGULATION_NET, len(TONES))))
+        out.write(core_probe(open(CORE).read()))
+    tag = load.replace(".", "p")
+    deck = os.path.join(folder, f"stability_loop_{tag}.sp")
+    with open(deck, "w") as out:
+        out.write(regulation_deck(header, netlist, probe, corner, load, vf))
+    elapsed = run_ngspice(folder, deck, f"stability_loop_{tag}.log")
+    print(f"# {load}: ngspice {elapsed:.0f} s", file=sys.stderr)
+    wave_path = os.path.join(folder, f"loopgain_{tag}.txt")
+    os.replace(os.path.join(folder, "loopgain_tran.txt"), wave_path)
+    wave = read_wrdata(wave_path, ["forward", "returned", "vc", "vg", "tstart", "tstop"])
+    start, stop = wave["tstart"][0], wave["tstop"][0]
+    gain = loop_gain(wave["time"], wave["forward"], wave["returned"], TONES, start, stop)
+
+    # the loop's state in the window, for a corner where the floor or the ceiling holds VC
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    print(f"# {load}: VC {np.mean(wave['vc'][inside]):.3f} V, VG {np.mean(wave['vg'][inside]):.3f} V in the window",
+          file=sys.stderr)
+    for frequency, value in zip(TONES, gain):
+        print(f"# {load} {frequency / 1e6:g} MHz: |L| {abs(value):.4g}, {np.degrees(np.angle(value)):.1f} deg",
+              file=sys.stderr)
+    return tone_margin(TONES, gain)
+
+
+def tone_margin(frequencies, gain):
+    """Phase margin from the tones; a gain that rises from one tone to the next is no settled loop's."""
+    magnitude = np.abs(np.asarray(gain))
+    rising = np.nonzero(np.diff(magnitude) > 0)[0]
+    if len(rising):
+        index = rising[0]
+        raise MeasureError(
+            f"|L| rises from {magnitude[index]:.3g} at {frequencies[index] / 1e6:g} MHz to "
+            f"{magnitude[index + 1]:.3g} at {frequencies[index + 1] / 1e6:g} MHz: the tones do not show a settled loop")
+    return phase_margin(frequencies, magnitude, np.degrees(np.angle(gain)))
+
+
 def main():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-    probe = os.path.join(folder, "probe.spice")
-    with open(probe, "w") as out:
-        out.write(probe_subckt(open(netlist).read()))
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not (header and netlist and folder and corner):
+        raise MeasureError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+    vf = float(os.environ.get("SIGNOFF_VF", "2.8"))
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write(SPICEINIT)
-    deck = os.path.join(folder, "stability.sp")
-    with open(deck, "w") as out:
-        out.write(DECK.format(header=header, netlist=netlist, probe=probe, cell=CELL, net=NET))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "stability.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise MeasureError(f"ngspice failed, see {folder}/stability.log")
-    wave = read_wrdata(os.path.join(folder, "loopgain.txt"), ["magnitude", "phase"], scale="frequency")
-    margin, crossover = phase_margin(wave["frequency"], wave["magnitude"], wave["phase"])
-    print(f"pm_deg = {margin:.4g}")
-    print(f"crossover_mhz = {crossover / 1e6:.4g}")
+
+    margins = {}
+    vtoi, vtoi_crossover = vtoi_margin(folder, header, netlist)
+    margins["vtoi"] = vtoi
+    figures = {"pm_vtoi_deg": vtoi, "crossover_vtoi_mhz": vtoi_crossover / 1e6}
+    failures = []
+    for load in LOADS:
+        try:
+            margin, crossover = regulation_margin(folder, header, netlist, corner, load, vf)
+        except MeasureError as error:
+            failures.append(f"regulation loop at {load}: {error}")
+            continue
+        margins[f"regulation {load}"] = margin
+        tag = load.replace(".", "p").replace("mA", "ma")
+        figures[f"pm_reg_{tag}_deg"] = margin
+        figures[f"crossover_{tag}_mhz"] = crossover / 1e6
+
+    # the other load still runs and logs its tones, but a margin that can't be measured fails the corner
+    if failures:
+        raise MeasureError("; ".join(failures))
+    _, least = least_margin(margins)
+    print(f"pm_deg = {least:.4g}")
+    print(f"pm_reg_deg = {min(margins[f'regulation {load}'] for load in LOADS):.4g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

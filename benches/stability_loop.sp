@@ -1,0 +1,90 @@
+SALTO regulation loop gain: tones in series with the OTA's fa input, pump loaded by the driver
+.param vf=2.8
+.include @HEADER@
+.include @NETLIST@
+.include @PROBE@
+.include @ROOT@/benches/vcsel.spice
+
+* case, written by benches/stability.py
+.param itot=@ITOT@ imod=@IMOD@ tstart=@TSTART@ tstop=@TSTOP@
+.param vddod_ic=@VDDOD@ vc_ic=@VC@ vg_ic=@VG@ o1_ic=@O1@ sense_ic=@SENSE@
+
+* tones at fa: a few mV each, the return side stays in its small-signal range
+.param tone_amplitude=3m @TONES@
+
+vvdd VDD 0 {vdd}
+vvddp VDDP 0 {vddp}
+iiref 0 IREF dc 50u
+vvref vref_source 0 1.0
+rvref vref_source VREF 1k
+
+* clock from 50 ohm with 100 ps edges, enable high throughout
+vclk clk_source 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
+rclk clk_source CLK 50
+ven en_source 0 {vdd}
+ren en_source EN 50
+
+* static codes through 1k
+.func bit(code, index) {floor(code/2**index) - 2*floor(code/2**(index+1))}
+vitot0 ITOT0 0 {vdd*bit(itot,0)}
+vitot1 ITOT1 0 {vdd*bit(itot,1)}
+vitot2 ITOT2 0 {vdd*bit(itot,2)}
+vitot3 ITOT3 0 {vdd*bit(itot,3)}
+vitot4 ITOT4 0 {vdd*bit(itot,4)}
+vimod0 IMOD0 0 {vdd*bit(imod,0)}
+vimod1 IMOD1 0 {vdd*bit(imod,1)}
+vimod2 IMOD2 0 {vdd*bit(imod,2)}
+vimod3 IMOD3 0 {vdd*bit(imod,3)}
+vimod4 IMOD4 0 {vdd*bit(imod,4)}
+
+* a zero held at the driver's gates, as the load-step bench holds it
+.param gate_diff=-0.72
+.include @ROOT@/benches/gates.inc
+
+xvcsel OUT 0 salto_vcsel vf={vf}
+xbias VDD VDDP 0 IREF EN nbias nbdrv ibota salto_bias
+xdriver VDDOD VDD 0 gatep gaten OUT nbdrv
++ ITOT0 ITOT1 ITOT2 ITOT3 ITOT4 IMOD0 IMOD1 IMOD2 IMOD3 IMOD4 iflr salto_driver
+xctrl VDD 0 CLK EN clkp loop_on salto_ctrl
+xcore VDDP VDD 0 clkp EN loop_on VREF ibota OUT VDDOD iflr salto_core
+
+* settled start: loop levels, the pump's phase at a low clock, and the logic after release
+* (en_meta, en_sync, the lfsr and loop_on all one; the slave latches hold with the clock low)
+.ic v(VDDOD)={vddod_ic} v(xcore.vc)={vc_ic} v(xcore.vg)={vg_ic}
++ v(xcore.xpump.T1)={vc_ic+vddp-0.05} v(xcore.xpump.T2)={vc_ic-0.02}
++ v(xcore.xfeedback.fb)={sense_ic*11/13} v(xcore.xfeedback.o1)={o1_ic} v(xcore.xfeedback.cz)={o1_ic}
++ v(xctrl.x3.a_1108_47#)={vdd} v(xctrl.x3.a_1283_21#)=0
++ v(xctrl.x4.a_1108_47#)={vdd} v(xctrl.x4.a_1283_21#)=0
++ v(xctrl.x8.a_1108_47#)={vdd} v(xctrl.x8.a_1283_21#)=0
++ v(xctrl.x9.a_1108_47#)={vdd} v(xctrl.x9.a_1283_21#)=0
++ v(xctrl.x5.a_1032_413#)={vdd} v(xctrl.x5.a_1182_261#)=0
++ v(xctrl.x6.a_1032_413#)={vdd} v(xctrl.x6.a_1182_261#)=0
++ v(xctrl.x7.a_1032_413#)={vdd} v(xctrl.x7.a_1182_261#)=0
+
+vtiming_tstart timing_tstart 0 {tstart}
+vtiming_tstop timing_tstop 0 {tstop}
+
+.option klu
+.tran 0.1n {tstop} 0 1n
+
+.control
+set num_threads=1
+save VDDOD loop_on xcore.vc xcore.vg xcore.xfeedback.fa xcore.xfeedback.fa_gate xcore.xfeedback.o1
+save timing_tstart timing_tstop
+run
+let vddod = v(VDDOD)
+let loop_on = v(loop_on)
+let vc = v(xcore.vc)
+let vg = v(xcore.vg)
+let forward = v(xcore.xfeedback.fa_gate)
+let returned = v(xcore.xfeedback.fa)
+let o1 = v(xcore.xfeedback.o1)
+let tstart = v(timing_tstart)
+let tstop = v(timing_tstop)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata loopgain_tran.txt forward returned vddod vc vg o1 loop_on tstart tstop
+rusage totalcputime
+.endc
+.end

@@ -1,0 +1,96 @@
+# salto_feedback: phase margin of the regulation loop
+
+## Measurement
+
+The regulation loop runs from the OTA through VG, the series device, VC, the doubler, VDDOD and
+the divider back to the OTA's fa input. The pump is switched, so the loop is measured in a
+transient run. The stability bench breaks it at the only gate on fa (the OTA's MINF) with four
+3 mV tones in series (1, 2, 4 and 8 MHz), takes the Fourier coefficient of both sides of the
+injection over one whole microsecond, and forms L = -v(fa)/v(fa_gate) at each tone. The
+crossover is interpolated in log |L| against log f and the margin is 180° plus the phase of L
+there, also interpolated. Each run starts settled (VDDOD, VC, VG, the OTA's first stage and the
+sense filter by .ic, salto_ctrl's flops held after release with the clock low), so the fit window
+opens at 0.8 us. A tone set whose |L| rises from one tone to the next is refused, because no
+settled loop of this shape gives one.
+
+## Symptom
+
+With the first cut (CC 1.28 pF, RZ 100 kohm, RDEG 46 kohm, no capacitor on fa) the light load was
+short of the 60° row, on the schematic, from stability runs of 2026-12-20:
+
+| Corner | Load | Crossover | Margin |
+|---|---|---|---|
+| tt | 2.5 mA | 2.89 MHz | 57.7° |
+| tt | 8.5 mA | 2.70 MHz | 83.8° |
+| ss_cold | 2.5 mA | 2.65 MHz | 56.4° |
+| ss_hot | 2.5 mA | 2.04 MHz | 55.1° |
+
+## Cause
+
+At light load the plant from VG to VDDOD is an integrator on CVC + CL, so with the OTA's own
+integrator the loop is a double integrator whose phase comes back only through the nulling zero
+RZ·CC at 1.24 MHz. Against that ideal shape the tones show an extra lag of about 3.5° per MHz
+(4.6° at 2 MHz, 11.5° at 4 MHz, 29° at 8 MHz at tt), which fits the pump's transfer delay and
+its half-period hold (about 5 ns together) and the Rout pole near 55 MHz. With the zero a factor
+of 2.3 below crossover the loop is left with about 58°.
+
+## Fix
+
+CC is doubled to 2.57 pF, which puts the zero at 0.62 MHz and adds about 10° at crossover
+without moving it much. The doubled CC lowered the crossover by about 10%, so the degeneration
+resistor RDEG goes from 46 to 43 kohm, which brings the light-load crossover at ss_hot back above
+2 MHz (46 kohm gave 1.95 MHz there, 40 kohm gave 2.84 MHz and only 61.9° at tt). The bottom-plate
+estimate on VG doubles with CC to 80 fF. CFA, 80 fF from fa to VSS, filters the pump ripple on the
+divider tap with a pole near 58 MHz and costs about 2.5° at crossover.
+
+## Result
+
+From `signoff sim signoff/salto.toml stability` at each corner, schematic, 2026-12-20, with VF
+2.8 V and the data held at zero:
+
+| Corner | V-to-I loop | 2.5 mA: crossover, margin | 8.5 mA: crossover, margin | pm_deg |
+|---|---|---|---|---|
+| tt | 89.9° at 5.37 MHz | 2.71 MHz, 64.5° | 2.62 MHz, 91.9° | 64.5 |
+| ss_cold | 95.6° at 5.52 MHz | 2.51 MHz, 64.9° | 3.08 MHz, 62.7° | 62.7 |
+| ss_hot | 90.1° at 4.05 MHz | 2.09 MHz, 67.0° | 2.28 MHz, 65.2° | 65.2 |
+| ff_cold | 90.3° at 7.52 MHz (a run with RDEG 40 kohm) | not measured | not measured | none, the run fails |
+
+Within one run, moving the fit window from 0.6 to 0.8 us changes a margin by about 1°. Between
+runs of slightly different circuits the 4 MHz tone moved by up to 10°, so a margin within 3° of
+the row is not read as met with confidence. The four corners took 14.9 CPU minutes of ngspice,
+3.3 to 4.2 minutes a corner.
+
+At ff_cold (VDDP 3.6 V) VC sits at the floor follower's level at both loads (0.30 V at 2.5 mA,
+0.61 V at 8.5 mA) and VG stands near 2.3 to 2.6 V and still climbs through the window. The
+follower then carries part of VC's current, the series device's control of VC is weak, and the
+tones give |L| that rises between tones (0.68 at 1 MHz to 0.97 at 2 MHz at 2.5 mA, 0.39 at
+2 MHz to 1.5 at 4 MHz at 8.5 mA). The bench refuses these, so the row is not measured at ff_cold
+until the pump's floor leaves room under the regulated VC at VDDP 3.6 V.
+
+## Cost: VG slew
+
+The larger CC halves VG's large-signal rate. A scratch run of the feedback cell with the pump as
+VG's load, VDDOD stepped by 1.2 V each way and VG timed between 0.8 and 1.6 V (its range between
+the two loads), gave:
+
+| Corner | First cut, rising / falling | Now, rising / falling |
+|---|---|---|
+| tt | 10.4 / 10.2 V/us | 5.5 / 5.3 V/us |
+| ss_hot | 6.2 / 7.1 V/us | 3.3 V/us rising, falling not read |
+| ss_cold | 7.4 / 7.8 V/us | 4.0 V/us rising, falling not read |
+| ff_cold | not run | 7.5 / 7.3 V/us |
+
+So the 5 V/us target now holds at tt and ff_cold but not at ss_hot and ss_cold, where the rate
+scales with 1/CC. A clamp across RZ and an output stage twice as wide (M2 and MS2 at 8 units)
+were tried in scratch copies and changed the rising rate by less than 5%, so the first stage's
+current into CC sets it. Raising that current without moving the zero or the crossover is the
+open step; it trades against the 3 to 5° of margin that this change bought at ss.
+
+## Static error
+
+A scratch estimate of the static ΔV error holds the feedback cell's loop closed in DC through a
+stand-in for the pump (VDDOD = 3.6 V + 5·(1.0 V - VG)) with the sense input at 2.6 V, and draws
+the kit's mismatch with 60 seeds at tt. ΔV came out 1.0011 V mean with 18.0 mV sigma for the
+first cut and 1.0027 V mean with 18.5 mV sigma now, so 3 sigma is 54 and 56 mV against the
+50 mV budget. The change does not move it, and the budget was already exceeded by the first cut
+on this estimate. The mismatch rows of the loop bench were not rerun.
