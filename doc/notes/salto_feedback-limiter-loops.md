@@ -5,8 +5,9 @@ ceiling in salto_pump shunts VC to VSS once VC + VDDP passes 0.824·3·VDD (4.45
 and the over-voltage limiter in salto_feedback pulls VG towards VDDP once VDDOD passes about
 4.33 V. In both cases the OTA rails VG low, because the anode it senses sits below its target,
 and the local loop alone sets the rail. Each was run once at tt from the settled start of the
-stability bench (8.5 mA or 2.5 mA codes, data held at zero, logic held by .ic), for 4 us, with the
-schematic as committed with this note (CC 2.6 pF, CFA 80 fF, RDEG 40 kohm), on 2026-12-20.
+stability bench (8.5 mA or 2.5 mA codes, data held at zero, logic held by .ic), for 4 us, on the
+schematic of 2026-12-20 with CC 2.57 pF and CFA 80 fF. RDEG was then 40 kohm, one step before
+the 43 kohm now drawn; the OTA is railed in both runs, so it does not enter.
 
 ## Runs
 

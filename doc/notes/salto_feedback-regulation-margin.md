@@ -86,6 +86,33 @@ were tried in scratch copies and changed the rising rate by less than 5%, so the
 current into CC sets it. Raising that current without moving the zero or the crossover is the
 open step; it trades against the 3 to 5° of margin that this change bought at ss.
 
+## Cost: load-step recovery
+
+The load-step bench steps ITOT and IMOD together, and the anode dips at the step, so the sense
+filter (fb) falls by 0.3 V and the OTA winds VG up towards VDDP before it comes back. On the way
+back the OTA works in its linear range, where VG moves at gm1 times the error over CC, so the
+doubled CC halves that rate (scratch copies of the tt run, first cut against now: VG 3.05 to
+1.12 V in 1.2 us against 2.86 to 1.31 V). From `signoff sim signoff/salto.toml loadstep`,
+schematic, 2026-12-20:
+
+| Corner | First cut (README) | Now |
+|---|---|---|
+| tt | 1.45 us | end window refused: VDDOD moved 9.2 mV in the last 0.2 us; 2% reached after 1.79 us |
+| ss_cold | 1.17 us | window before the step refused: VDDOD moved 5.2 mV in 0.2 us |
+| ss_hot | 1.17 us | 1.51 us, ringing 0.004 |
+
+The ss_cold run starts from EN low, so its 3 us before the step include the start-up, which the
+lower low-frequency gain also slows.
+
+A Miller capacitor of 1.5 times the first cut (1.93 pF, zero at 0.83 MHz) was tried as a middle
+way. It gave 1.61 us of recovery at tt with the window accepted, but the margin fell to 61.9° at
+tt, 60.4° at ss_cold and 56.7° at ss_hot (2.5 mA, 2.08 MHz), so the row failed again. In this
+topology the margin needs the zero low while the recovery from wind-up needs the low-frequency
+gain that the same zero sets, and the two locked rows cannot both be met by CC alone. Keeping VG
+from winding up to VDDP on a sense transient, or taking lag out of the pump's side of the loop,
+are the next steps. The load-step rows at tt and ss_cold go from met to not measured with this
+change.
+
 ## Static error
 
 A scratch estimate of the static ΔV error holds the feedback cell's loop closed in DC through a
