@@ -289,6 +289,13 @@ def main():
     vtoi, vtoi_crossover = vtoi_margin(folder, header, netlist)
     margins["vtoi"] = vtoi
     figures = {"pm_vtoi_deg": vtoi, "crossover_vtoi_mhz": vtoi_crossover / 1e6}
+
+    # the V-to-I loop alone, a fraction of a second at each corner
+    if "--vtoi" in sys.argv[1:]:
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        return
+
     failures = []
     for load in LOADS:
         try:

@@ -195,8 +195,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -300 0 0 {name=MI1 L=1 W=20 nf=2 mult=1
 C {lab_pin.sym} 1420 -330 0 1 {name=l132 lab=fa}
 C {lab_pin.sym} 1380 -300 0 0 {name=l133 lab=vio}
 C {lab_pin.sym} 1420 -270 0 1 {name=l134 lab=vifb}
-C {lab_pin.sym} 1420 -300 0 1 {name=l135 lab=vifb}
-T {i1 sink in deep n-well, no body effect, so vio stays low} 1445 -320 0 0 0.20 0.20 {}
+C {lab_pin.sym} 1420 -300 0 1 {name=l135 lab=VSS}
+T {i1 sink, body on the substrate; the v-to-i loop absorbs its body effect} 1445 -320 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 1380 -100 0 0 {name=RV1 W=1.41 L=85.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1380 -130 0 1 {name=l136 lab=vifb}
 C {lab_pin.sym} 1380 -70 0 1 {name=l137 lab=rv}
