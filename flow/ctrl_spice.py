@@ -10,6 +10,7 @@ import sys
 
 PORTS = ["VDD", "VSS", "CLK", "EN", "CLKP", "LOOP_ON"]
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+OUTPUTS = ["Q", "GCLK", "X", "Y"]
 
 
 def kit_subckts(path):
@@ -42,6 +43,16 @@ def port_net(bit, names):
     return name.upper() if name.upper() in PORTS else name
 
 
+def instance_name(index, cell, names):
+    """Each cell is named after the net it drives, so benches can address a flop's nodes."""
+    for pin in OUTPUTS:
+        if pin in cell["connections"]:
+            bit = cell["connections"][pin][0]
+            if isinstance(bit, int) and bit in names:
+                return "x" + names[bit].lower()
+    return f"x{index}"
+
+
 def main(json_path, kit_spice, out_path):
     module = json.load(open(json_path))["modules"]["salto_ctrl"]
     names = net_names(module)
@@ -61,7 +72,7 @@ def main(json_path, kit_spice, out_path):
                 nodes.append(port_net(cell["connections"][pin][0], names))
             else:
                 raise SystemExit(f"ctrl_spice: pin {pin} of {inst} is not connected")
-        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        lines.append(f"{instance_name(index, cell, names)} {' '.join(nodes)} {kind}")
         if kind not in used:
             used.append(kind)
     lines.append(".ends salto_ctrl")

@@ -8,8 +8,8 @@ module salto_ctrl (
 );
 
   logic en_meta, en_sync;
-  logic count_clk;
-  logic [3:0] lfsr;
+  logic count_clk, loop_off;
+  logic [3:0] count, count_n;
 
   // en clears at once and is released through two stages, so the pump stops
   // the moment en falls and starts only on a clean clock. en_meta takes en
@@ -34,20 +34,29 @@ module salto_ctrl (
   // the counter's clock stops once the loop is on, which also holds loop_on
   sky130_fd_sc_hd__dlclkp_1 count_gate (
       .CLK (clkp),
-      .GATE(~loop_on),
+      .GATE(loop_off),
       .GCLK(count_clk)
   );
 
-  // release the loop on the 15th clkp edge; a 4-bit maximal lfsr needs one
-  // gate, and 4'b1111 is its 15th state counted from 4'b1110
-  always_ff @(posedge count_clk or negedge en) begin
-    if (!en) begin
-      lfsr    <= 4'b1110;
-      loop_on <= 1'b0;
-    end else begin
-      lfsr    <= {lfsr[2:0], lfsr[3] ^ lfsr[2]};
-      loop_on <= &lfsr;
-    end
-  end
+  // ripple counter: each stage toggles through its own Q_N and clocks the
+  // next on its falling Q, so every state leads to the wrap and none locks
+  // up when en is strapped high at power-up
+  sky130_fd_sc_hd__dfrbp_1 count_0 (
+      .CLK(count_clk), .D(count_n[0]), .RESET_B(en), .Q(count[0]), .Q_N(count_n[0])
+  );
+  sky130_fd_sc_hd__dfrbp_1 count_1 (
+      .CLK(count_n[0]), .D(count_n[1]), .RESET_B(en), .Q(count[1]), .Q_N(count_n[1])
+  );
+  sky130_fd_sc_hd__dfrbp_1 count_2 (
+      .CLK(count_n[1]), .D(count_n[2]), .RESET_B(en), .Q(count[2]), .Q_N(count_n[2])
+  );
+  sky130_fd_sc_hd__dfrbp_1 count_3 (
+      .CLK(count_n[2]), .D(count_n[3]), .RESET_B(en), .Q(count[3]), .Q_N(count_n[3])
+  );
+
+  // the wrap from 15 to 0 is the 16th clkp edge after reset
+  sky130_fd_sc_hd__dfrbp_1 loop_flop (
+      .CLK(count_n[3]), .D(en), .RESET_B(en), .Q(loop_on), .Q_N(loop_off)
+  );
 
 endmodule
