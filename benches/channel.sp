@@ -5,12 +5,12 @@ SALTO channel: PRBS7 into the LA, eye at the VCSEL junction
 .include benches/pins.inc
 .include build/stim/prbs7.inc
 
-* the loop settles with idle data for 2.5 us; the window opens 1 us after the data starts,
-* once the sense filter has followed the shift of the average anode voltage
-.param tdata=2.5u lead=1u ui={1/bitrate}
+* the channel starts settled with the data at its mean level through the operating point;
+* the window opens at the first pattern period after the lead
+.param tdata=10n lead=1.0u ui={1/bitrate}
 .param twindow={tdata+lead}
 .param tstop={tdata + (ceil(lead*bitrate/127)+2)*127/bitrate + 10n}
-.param ten=5n itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
+.param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
 * data from 50 ohm a side through the board's coupling caps
 rdatap datap inp_board 50
@@ -28,9 +28,19 @@ vtiming_twindow timing_twindow 0 {twindow}
 vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* pre-charge the sense filter to its settled level,
-* so the idle data settle the loop, not the filter
-.ic v(xchannel.xcore.xfeedback.fb)={ksense*vf}
+* settled start at 8.5 mA, as in the loop deck
+.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m vc_floor=0.6 vg_drop=2.356
+.include benches/levels.inc
+.ic v(xchannel.xcore.xfeedback.fb)={ksense*vsense}
+.ic v(VDDOD)={vddod_level} v(xchannel.xcore.vc)={vc_level} v(xchannel.xcore.vg)={vg_level}
+.ic v(xchannel.xcore.xpump.t1)={vddod_level} v(xchannel.xcore.xpump.t2)={vc_level}
+.ic v(xchannel.xctrl.xen_meta.a_1108_47#)={vdd} v(xchannel.xctrl.xen_meta.a_1283_21#)=0
+.ic v(xchannel.xctrl.xen_sync.a_1108_47#)={vdd} v(xchannel.xctrl.xen_sync.a_1283_21#)=0
+.ic v(xchannel.xctrl.xloop_on.a_1108_47#)={vdd} v(xchannel.xctrl.xloop_on.a_1283_21#)=0
+.ic v(xchannel.xctrl.xcount_0.a_1108_47#)={vdd} v(xchannel.xctrl.xcount_0.a_1283_21#)=0
+.ic v(xchannel.xctrl.xcount_1.a_1108_47#)={vdd} v(xchannel.xctrl.xcount_1.a_1283_21#)=0
+.ic v(xchannel.xctrl.xcount_2.a_1108_47#)={vdd} v(xchannel.xctrl.xcount_2.a_1283_21#)=0
+.ic v(xchannel.xctrl.xcount_3.a_1108_47#)={vdd} v(xchannel.xctrl.xcount_3.a_1283_21#)=0
 
 .tran 0.1n {tstop} {twindow-0.3u} 1n
 

@@ -4,14 +4,15 @@ SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
 .include benches/pins.inc
 .include benches/tx.inc
 
-* 100 MHz square wave into the coupler; the loop settles with idle data for 2.5 us, and the
-* window opens 1 us after the data starts, once the sense filter has followed the data
-.param tdata=2.5u lead=1u ui=1n span=0.3u
+* 100 MHz square wave into the coupler from 10 ns; the loop starts settled, and the window
+* opens once the 10 ns average of VDDOD has been quiet for 0.2 us
+.param tdata=10n lead=1.5u ui=1n span=0.3u
 .param twindow={tdata+lead}
 .param tstop={twindow+span}
-.param ten=5n itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
+.param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
-* the LA's last stage: its 72 ohm loads and 1.0 V pp differential
+* the LA's last stage: its 72 ohm loads and 1.0 V pp differential, at its mean level
+* through the operating point
 .param la_cm={vdd-0.25} la_swing=0.25 la_r=72
 .param la_high={la_cm+la_swing} la_low={la_cm-la_swing}
 vlap la_sourcep 0 pwl(0 {la_cm} {tdata} {la_cm} {tdata+0.1n} {la_high} {tdata+5n} {la_high}
@@ -33,9 +34,11 @@ vtiming_tstop timing_tstop 0 {tstop}
 vtiming_vf timing_vf 0 {vf}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* pre-charge the sense filter to its settled level,
-* so the idle data settle the loop, not the filter
-.ic v(xcore.xfeedback.fb)={ksense*vf}
+* settled start at 8.5 mA. With data the mean anode lies below vf by the diode's average over
+* the two levels and by the ITOT mirror's shortfall, which grows at ss: 17.5 mV at tt, 30 to 42 mV
+* at ss and 10 mV at ff_cold (loop bench, schematic). VDDP stands for the corner here.
+.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m vc_floor=0.6 vg_drop=2.356
+.include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver
 .option klu
@@ -44,7 +47,7 @@ vtiming_vddp timing_vddp 0 {vddp}
 .control
 set num_threads=1
 save VDDOD v.xvcsel.vjunc#branch xdriver:vddod#branch xcore:vddp#branch
-save xcore.vc xcore.xpump.t1 xcore.xpump.t2 xdriver.tail
+save xcore.vc xcore.xpump.t1 xcore.xpump.t2 xdriver.tail xcore.xfeedback.fb
 save timing_tdata timing_ui timing_twindow timing_tstop timing_vf timing_vddp
 run
 echo > timing.txt
@@ -60,9 +63,10 @@ let vc = v(xcore.vc)
 let top1 = v(xcore.xpump.t1)
 let top2 = v(xcore.xpump.t2)
 let tail = v(xdriver.tail)
+let fb = v(xcore.xfeedback.fb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt ijunc vddod iload ipump vc top1 top2 tail
+wrdata wave.txt ijunc vddod iload ipump vc top1 top2 tail fb
 .endc
 .end

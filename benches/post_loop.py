@@ -6,7 +6,7 @@ BITS_PER_HALF = 5
 
 
 def measure():
-    timing, wave = load(["ijunc", "vddod", "iload", "ipump", "vc", "top1", "top2", "tail"])
+    timing, wave = load(["ijunc", "vddod", "iload", "ipump", "vc", "top1", "top2", "tail", "fb"])
     data_start, interval, window_start, window_stop, vf, vddp = need(
         timing, "tdata", "ui", "twindow", "tstop", "vf", "vddp")
     time = wave["time"]
@@ -26,6 +26,7 @@ def measure():
     _, top1 = span(time, wave["top1"], start, stop)
     _, top2 = span(time, wave["top2"], start, stop)
     _, tail = span(time, wave["tail"], start, stop)
+    _, sense = span(time, wave["fb"], start, stop)
     delivered = mean(time, wave["vddod"] * wave["iload"], start, stop)
     drawn = mean(time, vddp * wave["ipump"], start, stop)
 
@@ -38,6 +39,7 @@ def measure():
         "vc_min_v": vc.min(),
         "top_min_v": min(top1.min(), top2.min()),
         "tail_min_v": tail.min(),
+        "fb_min_v": sense.min(),
     })
 
 

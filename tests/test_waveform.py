@@ -270,6 +270,39 @@ def test_loadstep_post_on_a_known_step(tmp_path):
     assert peak_time > 0
 
 
+def loop_run(folder, sense_dip=0.0, names=None):
+    timing = {"tdata": 0.0, "ui": UI, "twindow": 0.6e-6, "tstop": 0.9e-6, "vf": 2.8, "vddp": 3.3}
+    time = np.arange(0.3e-6, 0.9e-6 + 1e-12, 20e-12)
+    bits = [1 if (index // 5) % 2 == 0 else 0 for index in range(900)]
+    _, current = nrz(bits, 8e-3, 2e-3, step=20e-12, pad=0)
+    current = np.interp(time, np.arange(len(current)) * 20e-12, current)
+    sense = 2.354 - sense_dip * np.exp(-((time - 0.75e-6) / 10e-9) ** 2)
+    columns = {"ijunc": current, "vddod": 3.78 + 0 * time, "iload": 8.5e-3 + 0 * time,
+               "ipump": 0.02 + 0 * time, "vc": 1.0 + 0 * time, "top1": 0.7 + 0 * time,
+               "top2": 0.8 + 0 * time, "tail": 0.72 + 0 * time, "fb": sense}
+    names = names or list(columns)
+    write_run(folder, names, [time] + [columns[name] for name in names], timing)
+
+
+def test_loop_post_on_a_known_wave(tmp_path):
+    loop_run(tmp_path, sense_dip=0.02)
+    result = run_post("post_loop.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["mod_ma"] == pytest.approx(6.0, abs=0.02)
+    assert values["dv_min_v"] == pytest.approx(0.98, abs=1e-6)
+    assert values["top_min_v"] == pytest.approx(0.7, abs=1e-6)
+    assert values["fb_min_v"] == pytest.approx(2.334, abs=1e-4)
+    assert values["eff_pct"] == pytest.approx(100 * 3.78 * 8.5e-3 / (3.3 * 0.02), rel=1e-3)
+
+
+def test_loop_post_fails_without_the_sense_node(tmp_path):
+    loop_run(tmp_path, names=["ijunc", "vddod", "iload", "ipump", "vc", "top1", "top2", "tail"])
+    result = run_post("post_loop.py", tmp_path)
+    assert result.returncode != 0
+    assert "no column fb" in result.stderr
+
+
 # loop gain
 
 
@@ -344,3 +377,54 @@ def test_mean_between_two_samples():
     value = np.array([0.0, 1.0, 2.0])
     assert wf.mean(time, value, 0.2e-9, 0.4e-9) == pytest.approx(0.3)
     assert wf.mean(time, value, 0.5e-9, 1.5e-9) == pytest.approx(1.0)
+
+
+# review runs
+
+
+def review_run(folder, top_dip=0.0, hold_dip=0.0, sequence=False):
+    time = np.arange(0, 1e-6, 1e-9)
+    vddod = 3.8 - hold_dip * (time > 0.5e-6)
+    low = np.floor(time / 5e-9) % 2
+    top1 = vddod - (vddod - 1.0) * low - top_dip * (np.abs(time - 0.3075e-6) < 2e-9)
+    top2 = 1.0 + (vddod - 1.0) * low
+    columns = [time, vddod, 3.3 + 0 * time, 1.0 + 0 * time, top1, top2]
+    names = ["vddod", "vddp", "vc", "top1", "top2"]
+    if sequence:
+        clock = 1.8 * ((time > 0.2e-6) & (np.mod(time, 10e-9) < 5e-9))
+        loop_on = 1.8 * (time > 0.2e-6 + 15.7 * 10e-9)
+        columns += [clock, loop_on, 1.8 + 0 * time]
+        names += ["clkp", "loop_on", "vdd"]
+    write_run(folder, names, columns, {})
+
+
+def test_review_post_finds_the_worst_junction(tmp_path):
+    review_run(tmp_path, top_dip=1.4, hold_dip=0.5)
+    result = run_post("review/post_review.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["top_min_v"] == pytest.approx(-0.4, abs=1e-3)
+    assert values["bias_max_v"] == pytest.approx(0.4, abs=1e-3)
+    assert values["peak_v"] == pytest.approx(3.8, abs=1e-6)
+
+
+def test_review_post_sees_vddp_above_the_rail(tmp_path):
+    review_run(tmp_path, hold_dip=0.9)
+    result = run_post("review/post_review.py", tmp_path)
+    values = figures(result.stdout)
+    assert values["bias_max_v"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_review_post_counts_the_release_edges(tmp_path):
+    review_run(tmp_path, sequence=True)
+    result = run_post("review/post_review.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["release_edges"] == 16
+
+
+def test_review_post_fails_without_a_top_plate(tmp_path):
+    time = np.arange(0, 1e-6, 1e-9)
+    write_run(tmp_path, ["vddod", "vddp", "vc", "top1"], [time] + [3.3 + 0 * time] * 4, {})
+    result = run_post("review/post_review.py", tmp_path)
+    assert result.returncode != 0
+    assert "no column top2" in result.stderr

@@ -1,0 +1,46 @@
+SALTO review: pump clock stopped for 1 us while enabled, then restarted
+.include spice/salto_core.spice
+.include benches/vcsel.spice
+.include benches/codes.inc
+.include benches/tx.inc
+
+.param itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
+.param tstop_clock=0.5u gap=1u tstop=3.5u
+
+vvdd VDD 0 {vdd}
+vvddp VDDP 0 {vddp}
+ven en_source 0 {vdd}
+ren en_source EN 50
+
+* the first source gives 50 cycles and stops low, the second resumes in phase after the gap
+vclk clk_source clk_resume pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {round(tstop_clock/10n)})
+vclk_resume clk_resume 0 pulse(0 {vdd} {tstop_clock+gap+5n} 0.1n 0.1n 4.9n 10n)
+rclk clk_source CLK 50
+
+xvcsel OUT 0 salto_vcsel vf={vf}
+
+* data idle, so the VCSEL carries 5 mA at vf
+.param gate_diff=0
+.include benches/gates.inc
+
+.param vsense={vf} iload=8.5m vc_floor=0.6 vg_drop=2.356
+.include benches/settled.inc
+
+.option klu
+.tran 0.1n {tstop} 0 1n
+
+.control
+set num_threads=1
+save VDDOD VDDP xcore.vc xcore.xpump.t1 xcore.xpump.t2
+run
+let vddod = v(VDDOD)
+let vddp = v(VDDP)
+let vc = v(xcore.vc)
+let top1 = v(xcore.xpump.t1)
+let top2 = v(xcore.xpump.t2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata wave.txt vddod vddp vc top1 top2
+.endc
+.end

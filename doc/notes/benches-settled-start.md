@@ -1,0 +1,44 @@
+# Benches: settled start
+
+Every bench except startup starts regulating. EN is high from the start, and the operating point
+is taken with the data at its mean level (no differential at the driver's gates) and with these
+nodes forced by `.ic`, which holds them only during the operating point:
+
+| Node | Level | Reason |
+|---|---|---|
+| VDDOD | VDDP + VC - 63 ohm x load | the pump's output resistance at 8.5 mA |
+| xcore.vc | VF + 1.0 V - VDDP + 63 ohm x load, kept between the VC floor and 2.474 VDD - VDDP | the floor and the present ceiling clamp VC |
+| xcore.vg | VDDP - 2.356 V at 8.5 mA and 1.9 V at 2.5 mA while regulating, VDDP - 0.085 V on the floor, 0 at the ceiling | the OTA rails VG where a clamp holds VC |
+| xcore.xpump.t1, t2 | VDDOD and VC | the clock is low at the start, so the first flying capacitor transfers and the second charges |
+| xcore.xfeedback.fb | ksense x mean anode voltage with data | so the sense filter does not have to follow the data's start |
+| salto_ctrl slave latches | en_meta, en_sync and loop_on set, counter at 15 | every flop holds with its clock low, and the counter's clock is gated off |
+
+The levels are written in `benches/levels.inc` and `benches/settled.inc` as expressions of
+{vf}, {vdd} and {vddp}, with the load, the VC floor and the regulating VG drop given by each deck.
+The kit's standard cells are simulated on transistors throughout, and their storage nodes are
+reached by name because `flow/ctrl_spice.py` names each cell after the net it drives
+(xctrl.xloop_on, for example).
+
+## Failures met on the way
+
+With VG left free, the operating point rails the OTA, because fa and fb differ by a millivolt
+with VDDOD forced, and the first loop run at tt (VF 2.8 V, schematic) dipped 0.3 V and took
+0.9 us to settle. VG is therefore forced too.
+
+With VC forced to the regulation need at ss (1.32 V at VF 2.8 V), the VDD-based ceiling clamp
+(threshold 4.23 V at VDD 1.71 V) found VC above its threshold in the operating point and
+discharged VC to 0.24 V within 5 ns, which pulled VDDOD down 0.64 V. VC is now limited to the
+ceiling in the level expressions. When the ceiling is moved to a VREF reference, the 2.474 VDD
+term in `benches/levels.inc` must follow it.
+
+The load-step bench at tt first forced VC to the 0.6 V floor of the 8.5 mA benches. The floor
+follows the ITOT code through IFLR and sits near 0.25 V at code 5, so the loop was regulating
+below it, and the forced start fell 0.43 V and was refused at the step. The deck now gives its
+own floor.
+
+The settled level of VG and of the mean anode voltage depend on the corner (VG 0.94 V at tt,
+about 1.47 V at ff_cold and 0 to 1.45 V at ss for VF 2.2 and 2.8 V). A deck parameter cannot see
+the temperature, so the mean anode offset is keyed on VDDP, and VG takes the tt drop. At ss_cold
+the loop then settles slowly: the ITOT mirror loses current as VDDOD falls, the anode and the
+sense follow, and the window check refused the loop windows at VF 2.2 and 2.8 V 1.2 us after the
+start (6.6 and 7.3 mV). The loop window opens 1.5 us after the start.
