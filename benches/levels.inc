@@ -1,12 +1,13 @@
 * settled levels of the rail for the decks that start regulating
-* expects .param vsense (mean anode voltage), iload (pump load), vc_floor (the VC floor, which
-* follows the ITOT code) and vg_drop (VDDP - VG while the OTA regulates at that load, at tt)
+* expects .param vsense (mean anode voltage), iload (pump load), rout (the pump's output
+* resistance at that load), vc_floor (the VC floor, which follows the ITOT code) and vg_drop
+* (VDDP - VG while the OTA regulates at that load, at tt)
 
-* the target lies 1.0 V (VREF R2/R1) above the sensed anode. The pump's output resistance is
-* about 63 ohm, and the ceiling holds VC + VDDP below 2.474 VDD.
+* the target lies 1.0 V (VREF R2/R1) above the sensed anode, and the ceiling holds VC + VDDP
+* below 2.474 VDD.
 * Where the floor holds VC the OTA rails VG high, and where the ceiling does it rails VG low.
 .param vc_ceiling={2.474*vdd-vddp-0.01}
-.param vc_need={vsense+1.0-vddp+63*iload}
+.param vc_need={vsense+1.0-vddp+rout*iload}
 .param vc_level={min(max(vc_need, vc_floor), vc_ceiling)}
-.param vddod_level={vddp+vc_level-63*iload}
+.param vddod_level={vddp+vc_level-rout*iload}
 .param vg_level={vc_need < vc_floor ? vddp-0.085 : vc_need > vc_ceiling ? 0 : vddp-vg_drop}

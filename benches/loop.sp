@@ -37,7 +37,7 @@ vtiming_vddp timing_vddp 0 {vddp}
 * settled start at 8.5 mA. With data the mean anode lies below vf by the diode's average over
 * the two levels and by the ITOT mirror's shortfall, which grows at ss: 17.5 mV at tt, 30 to 42 mV
 * at ss and 10 mV at ff_cold (loop bench, schematic). VDDP stands for the corner here.
-.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m vc_floor=0.6 vg_drop=2.356
+.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver

@@ -5,16 +5,16 @@ SALTO review: pump clock stopped for 1 us while enabled, then restarted
 .include benches/tx.inc
 
 .param itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
-.param tstop_clock=0.5u gap=1u tstop=3.5u
+.param cycles=50 gap=1u tstop=3.5u
 
 vvdd VDD 0 {vdd}
 vvddp VDDP 0 {vddp}
 ven en_source 0 {vdd}
 ren en_source EN 50
 
-* the first source gives 50 cycles and stops low, the second resumes in phase after the gap
-vclk clk_source clk_resume pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {round(tstop_clock/10n)})
-vclk_resume clk_resume 0 pulse(0 {vdd} {tstop_clock+gap+5n} 0.1n 0.1n 4.9n 10n)
+* the first source gives its cycles and stops low, the second resumes in phase after the gap
+vclk clk_source clk_resume pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n {cycles})
+vclk_resume clk_resume 0 pulse(0 {vdd} {cycles*10n+gap+5n} 0.1n 0.1n 4.9n 10n)
 rclk clk_source CLK 50
 
 xvcsel OUT 0 salto_vcsel vf={vf}
@@ -23,7 +23,7 @@ xvcsel OUT 0 salto_vcsel vf={vf}
 .param gate_diff=0
 .include benches/gates.inc
 
-.param vsense={vf} iload=8.5m vc_floor=0.6 vg_drop=2.356
+.param vsense={vf} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
 .include benches/settled.inc
 
 .option klu

@@ -25,3 +25,7 @@ followed the shift of the average anode voltage (three time constants), and the 
 windows are taken at 3.5 us. The load step is applied at 3 us. With these changes every window
 at tt was accepted; at ff_cold (VF 2.2 and 2.8 V) and ss_hot (VF 2.2 V) the loop is still moving
 at 3.5 us and the windows are refused, which is listed with the rows.
+
+The benches have since been changed to start settled instead of waiting with idle data, which
+the settled-start note describes. The sense-filter pre-charge and the window check above are
+kept.
