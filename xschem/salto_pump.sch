@@ -9,10 +9,11 @@ C {iopin.sym} -400 -1360 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -400 -1320 0 0 {name=p3 lab=VSS}
 C {ipin.sym} -400 -1280 0 0 {name=p4 lab=CLKP}
 C {ipin.sym} -400 -1240 0 0 {name=p5 lab=EN}
-C {ipin.sym} -400 -1200 0 0 {name=p6 lab=VG}
+C {iopin.sym} -400 -1200 0 0 {name=p6 lab=VG}
 C {iopin.sym} -400 -1160 0 0 {name=p7 lab=VC}
 C {iopin.sym} -400 -1120 0 0 {name=p8 lab=VDDOD}
 C {iopin.sym} -400 -1080 0 0 {name=p9 lab=IFLR}
+C {ipin.sym} -400 -1040 0 0 {name=p10 lab=VREF}
 T {clock input, level shift to vddp} -40 -1480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MCKAP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1430 0 1 {name=l10 lab=VDD}
@@ -58,12 +59,12 @@ C {lab_pin.sym} 720 -1280 0 1 {name=l41 lab=VSS}
 T {bottom-plate drivers on vddp, fanout about 5 per stage} -40 -1080 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1000 0 0 {name=MDA0P L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 1 {name=l42 lab=VDDP}
-C {lab_pin.sym} -20 -1000 0 0 {name=l43 lab=lsa}
+C {lab_pin.sym} -20 -1000 0 0 {name=l43 lab=ina}
 C {lab_pin.sym} 20 -970 0 1 {name=l44 lab=da1}
 C {lab_pin.sym} 20 -1000 0 1 {name=l45 lab=VDDP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -880 0 0 {name=MDA0N L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -910 0 1 {name=l46 lab=da1}
-C {lab_pin.sym} -20 -880 0 0 {name=l47 lab=lsa}
+C {lab_pin.sym} -20 -880 0 0 {name=l47 lab=ina}
 C {lab_pin.sym} 20 -850 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 20 -880 0 1 {name=l49 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -1000 0 0 {name=MDA1P L=0.5 W=10 nf=1 mult=5 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -99,12 +100,12 @@ C {lab_pin.sym} 680 -850 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 680 -880 0 1 {name=l73 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -680 0 0 {name=MDB0P L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 1 {name=l74 lab=VDDP}
-C {lab_pin.sym} -20 -680 0 0 {name=l75 lab=lsb}
+C {lab_pin.sym} -20 -680 0 0 {name=l75 lab=inb}
 C {lab_pin.sym} 20 -650 0 1 {name=l76 lab=db1}
 C {lab_pin.sym} 20 -680 0 1 {name=l77 lab=VDDP}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -560 0 0 {name=MDB0N L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l78 lab=db1}
-C {lab_pin.sym} -20 -560 0 0 {name=l79 lab=lsb}
+C {lab_pin.sym} -20 -560 0 0 {name=l79 lab=inb}
 C {lab_pin.sym} 20 -530 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 20 -560 0 1 {name=l81 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 -680 0 0 {name=MDB1P L=0.5 W=10 nf=1 mult=5 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -159,50 +160,50 @@ C {lab_pin.sym} 200 -200 0 0 {name=l119 lab=db1}
 C {lab_pin.sym} 240 -170 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 240 -200 0 1 {name=l121 lab=VSS}
 T {doubler: nmos charge from vc, pmos transfer to vddod} 1160 -1480 0 0 0.30 0.30 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1400 0 0 {name=MTP1 L=0.5 W=20 nf=2 mult=30 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -1400 0 0 {name=MTP1 L=0.5 W=20 nf=2 mult=50 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -1430 0 1 {name=l122 lab=T1}
 C {lab_pin.sym} 1180 -1400 0 0 {name=l123 lab=T2}
 C {lab_pin.sym} 1220 -1370 0 1 {name=l124 lab=VDDOD}
-C {lab_pin.sym} 1220 -1400 0 1 {name=l125 lab=VDDOD}
-T {600 um; wider only adds reverse flow at the edges} 1245 -1420 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -1200 0 0 {name=MTN1 L=0.5 W=15 nf=2 mult=14 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 -1400 0 1 {name=l125 lab=w1}
+T {1000 um, for rout at ss and 85 C; wider only adds reverse flow at the edges} 1245 -1420 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -1200 0 0 {name=MTN1 L=0.5 W=15 nf=2 mult=28 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -1230 0 1 {name=l126 lab=T1}
 C {lab_pin.sym} 1180 -1200 0 0 {name=l127 lab=T2}
 C {lab_pin.sym} 1220 -1170 0 1 {name=l128 lab=VC}
 C {lab_pin.sym} 1220 -1200 0 1 {name=l129 lab=VSS}
-T {210 um; bulk on vss keeps top-plate junctions reversed} 1245 -1220 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1000 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
+T {420 um; bulk on vss keeps top-plate junctions reversed} 1245 -1220 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -1000 0 0 {name=CF1 model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
 C {lab_pin.sym} 1440 -1030 0 1 {name=l130 lab=T1}
 C {lab_pin.sym} 1440 -970 0 1 {name=l131 lab=B1}
-T {100 pF flying} 1485 -1020 0 0 0.20 0.20 {}
-C {capa.sym} 1440 -840 0 0 {name=CB1 m=1 value=2p}
+T {120 pF flying, 1/(2 f cfly) 42 ohm} 1485 -1020 0 0 0.20 0.20 {}
+C {capa.sym} 1440 -840 0 0 {name=CB1 m=1 value=2.4p}
 C {lab_pin.sym} 1440 -870 0 1 {name=l132 lab=B1}
 C {lab_pin.sym} 1440 -810 0 1 {name=l133 lab=VSS}
 T {bottom-plate estimate, 2%} 1485 -860 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -1400 0 0 {name=MTP2 L=0.5 W=20 nf=2 mult=30 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -1400 0 0 {name=MTP2 L=0.5 W=20 nf=2 mult=50 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 -1430 0 1 {name=l134 lab=T2}
 C {lab_pin.sym} 1680 -1400 0 0 {name=l135 lab=T1}
 C {lab_pin.sym} 1720 -1370 0 1 {name=l136 lab=VDDOD}
-C {lab_pin.sym} 1720 -1400 0 1 {name=l137 lab=VDDOD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -1200 0 0 {name=MTN2 L=0.5 W=15 nf=2 mult=14 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 -1400 0 1 {name=l137 lab=w2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -1200 0 0 {name=MTN2 L=0.5 W=15 nf=2 mult=28 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 -1230 0 1 {name=l138 lab=T2}
 C {lab_pin.sym} 1680 -1200 0 0 {name=l139 lab=T1}
 C {lab_pin.sym} 1720 -1170 0 1 {name=l140 lab=VC}
 C {lab_pin.sym} 1720 -1200 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -1000 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 -1000 0 0 {name=CF2 model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
 C {lab_pin.sym} 1940 -1030 0 1 {name=l142 lab=T2}
 C {lab_pin.sym} 1940 -970 0 1 {name=l143 lab=B2}
-C {capa.sym} 1940 -840 0 0 {name=CB2 m=1 value=2p}
+C {capa.sym} 1940 -840 0 0 {name=CB2 m=1 value=2.4p}
 C {lab_pin.sym} 1940 -870 0 1 {name=l144 lab=B2}
 C {lab_pin.sym} 1940 -810 0 1 {name=l145 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1000 0 0 {name=CL model=cap_mim_m3_1 W=30 L=30 MF=286 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1000 0 0 {name=CL model=cap_mim_m3_1 W=30 L=30 MF=248 spiceprefix=X}
 C {lab_pin.sym} 2200 -1030 0 1 {name=l146 lab=VDDOD}
 C {lab_pin.sym} 2200 -970 0 1 {name=l147 lab=VSS}
-T {520 pF load} 2245 -1020 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1000 0 0 {name=CVC model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+T {450 pF load; with cfly it sets the ripple} 2245 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1000 0 0 {name=CVC model=cap_mim_m3_1 W=30 L=30 MF=44 spiceprefix=X}
 C {lab_pin.sym} 2400 -1030 0 1 {name=l148 lab=VC}
 C {lab_pin.sym} 2400 -970 0 1 {name=l149 lab=VSS}
-T {50 pF on vc} 2445 -1020 0 0 0.20 0.20 {}
+T {80 pF on vc, which shortens its sawtooth} 2445 -1020 0 0 0.20 0.20 {}
 T {bottom plates of cl and cvc sit on vss, so their estimate is shorted} 2200 -900 0 0 0.20 0.20 {}
 T {series device sets the charge level vc} 1160 -680 0 0 0.30 0.30 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -600 0 0 {name=RSER W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=10}
@@ -240,12 +241,12 @@ C {lab_pin.sym} 2020 -230 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 2000 -260 0 0 {name=l171 lab=VSS}
 T {9.6k, 0.48 V at 50 uA} 2065 -280 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 -420 0 0 {name=MFL L=0.5 W=2 nf=1 mult=320 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2320 -450 0 1 {name=l172 lab=VDDP}
+C {lab_pin.sym} 2320 -450 0 1 {name=l172 lab=fd}
 C {lab_pin.sym} 2280 -420 0 0 {name=l173 lab=flg}
 C {lab_pin.sym} 2320 -390 0 1 {name=l174 lab=VC}
 C {lab_pin.sym} 2320 -420 0 1 {name=l175 lab=VSS}
 T {320 units, half the replica density adds about 0.1 V} 2345 -440 0 0 0.20 0.20 {}
-T {start hold, en shifted to the vddod domain} 2560 -1480 0 0 0.30 0.30 {}
+T {start hold, run shifted to the vddod domain} 2560 -1480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -1400 0 0 {name=MENIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -1430 0 1 {name=l176 lab=VDD}
 C {lab_pin.sym} 2580 -1400 0 0 {name=l177 lab=EN}
@@ -268,81 +269,227 @@ C {lab_pin.sym} 3100 -1370 0 1 {name=l190 lab=hold}
 C {lab_pin.sym} 3100 -1400 0 1 {name=l191 lab=VDDOD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2860 -1260 0 0 {name=MHLAN L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2880 -1290 0 1 {name=l192 lab=hla}
-C {lab_pin.sym} 2840 -1260 0 0 {name=l193 lab=EN}
+C {lab_pin.sym} 2840 -1260 0 0 {name=l193 lab=run}
 C {lab_pin.sym} 2880 -1230 0 1 {name=l194 lab=VSS}
 C {lab_pin.sym} 2880 -1260 0 1 {name=l195 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 -1260 0 0 {name=MHLBN L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3100 -1290 0 1 {name=l196 lab=hold}
-C {lab_pin.sym} 3060 -1260 0 0 {name=l197 lab=enb}
+C {lab_pin.sym} 3060 -1260 0 0 {name=l197 lab=runb}
 C {lab_pin.sym} 3100 -1230 0 1 {name=l198 lab=VSS}
 C {lab_pin.sym} 3100 -1260 0 1 {name=l199 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 -1400 0 0 {name=MHOLD L=0.5 W=10 nf=2 mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3360 -1400 0 0 {name=MHOLD L=0.5 W=10 nf=2 mult=30 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3380 -1430 0 1 {name=l200 lab=VDDP}
 C {lab_pin.sym} 3340 -1400 0 0 {name=l201 lab=hold}
 C {lab_pin.sym} 3380 -1370 0 1 {name=l202 lab=VDDOD}
-C {lab_pin.sym} 3380 -1400 0 1 {name=l203 lab=VDDOD}
-T {100 um, charges cl to vddp in about 50 ns} 3405 -1420 0 0 0.20 0.20 {}
-T {vc ceiling, shunt on when vc + vddp passes 4.45 V} 2560 -1080 0 0 0.30 0.30 {}
+C {lab_pin.sym} 3380 -1400 0 1 {name=l203 lab=wh}
+T {300 um, carries the load within 0.2 V of vddp} 3405 -1420 0 0 0.20 0.20 {}
+T {well selectors: each transfer well on its top plate while it transfers, else on vddod} 1160 200 0 0 0.30 0.30 {}
+T {the pull to the top plate is weak and the pull to vddod strong, so the well never falls below vddod at an edge} 1160 240 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 280 0 0 {name=MWA1 L=1 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 250 0 1 {name=l1001 lab=T1}
+C {lab_pin.sym} 1180 280 0 0 {name=l1002 lab=T2}
+C {lab_pin.sym} 1220 310 0 1 {name=l1003 lab=w1}
+C {lab_pin.sym} 1220 280 0 1 {name=l1004 lab=w1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1420 280 0 0 {name=MWB1 L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1440 250 0 1 {name=l1005 lab=VDDOD}
+C {lab_pin.sym} 1400 280 0 0 {name=l1006 lab=T1}
+C {lab_pin.sym} 1440 310 0 1 {name=l1007 lab=w1}
+C {lab_pin.sym} 1440 280 0 1 {name=l1008 lab=w1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 280 0 0 {name=MWA2 L=1 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 250 0 1 {name=l1009 lab=T2}
+C {lab_pin.sym} 1680 280 0 0 {name=l1010 lab=T1}
+C {lab_pin.sym} 1720 310 0 1 {name=l1011 lab=w2}
+C {lab_pin.sym} 1720 280 0 1 {name=l1012 lab=w2}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 280 0 0 {name=MWB2 L=0.5 W=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1940 250 0 1 {name=l1013 lab=VDDOD}
+C {lab_pin.sym} 1900 280 0 0 {name=l1014 lab=T2}
+C {lab_pin.sym} 1940 310 0 1 {name=l1015 lab=w2}
+C {lab_pin.sym} 1940 280 0 1 {name=l1016 lab=w2}
+T {hold well on the higher of vddp and vddod} 2160 200 0 0 0.30 0.30 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 280 0 0 {name=MHWA L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 250 0 1 {name=l1017 lab=VDDP}
+C {lab_pin.sym} 2180 280 0 0 {name=l1018 lab=VDDOD}
+C {lab_pin.sym} 2220 310 0 1 {name=l1019 lab=wh}
+C {lab_pin.sym} 2220 280 0 1 {name=l1020 lab=wh}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 280 0 0 {name=MHWB L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2440 250 0 1 {name=l1021 lab=VDDOD}
+C {lab_pin.sym} 2400 280 0 0 {name=l1022 lab=VDDP}
+C {lab_pin.sym} 2440 310 0 1 {name=l1023 lab=wh}
+C {lab_pin.sym} 2440 280 0 1 {name=l1024 lab=wh}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 280 0 0 {name=MVGH L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2720 250 0 1 {name=l1025 lab=VDDP}
+C {lab_pin.sym} 2680 280 0 0 {name=l1026 lab=hold}
+C {lab_pin.sym} 2720 310 0 1 {name=l1027 lab=VG}
+C {lab_pin.sym} 2720 280 0 1 {name=l1028 lab=VDDP}
+T {holds the series device off with the pump} 2745 260 0 0 0.20 0.20 {}
+T {missing clock: either phase held about 14 ns stops the pump like en low} -40 600 0 0 0.30 0.30 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 680 0 0 {name=MDTAP L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 650 0 1 {name=l1029 lab=VDD}
+C {lab_pin.sym} -20 680 0 0 {name=l1030 lab=VSS}
+C {lab_pin.sym} 20 710 0 1 {name=l1031 lab=dta}
+C {lab_pin.sym} 20 680 0 1 {name=l1032 lab=VDD}
+T {weak charge: about 14 ns to the nor threshold at tt} 45 660 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MDTAN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l1033 lab=dta}
+C {lab_pin.sym} -20 800 0 0 {name=l1034 lab=ck}
+C {lab_pin.sym} 20 830 0 1 {name=l1035 lab=VSS}
+C {lab_pin.sym} 20 800 0 1 {name=l1036 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 220 680 0 0 {name=MDTBP L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 650 0 1 {name=l1037 lab=VDD}
+C {lab_pin.sym} 200 680 0 0 {name=l1038 lab=VSS}
+C {lab_pin.sym} 240 710 0 1 {name=l1039 lab=dtb}
+C {lab_pin.sym} 240 680 0 1 {name=l1040 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=MDTBN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 770 0 1 {name=l1041 lab=dtb}
+C {lab_pin.sym} 200 800 0 0 {name=l1042 lab=ckb}
+C {lab_pin.sym} 240 830 0 1 {name=l1043 lab=VSS}
+C {lab_pin.sym} 240 800 0 1 {name=l1044 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 480 560 0 0 {name=MRNP1 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 530 0 1 {name=l1045 lab=VDD}
+C {lab_pin.sym} 460 560 0 0 {name=l1046 lab=dta}
+C {lab_pin.sym} 500 590 0 1 {name=l1047 lab=rn1}
+C {lab_pin.sym} 500 560 0 1 {name=l1048 lab=VDD}
+T {l 1 gates hold the timing charge} 525 540 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 680 0 0 {name=MRNP2 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 650 0 1 {name=l1049 lab=rn1}
+C {lab_pin.sym} 460 680 0 0 {name=l1050 lab=dtb}
+C {lab_pin.sym} 500 710 0 1 {name=l1051 lab=rn2}
+C {lab_pin.sym} 500 680 0 1 {name=l1052 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=MRNP3 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 770 0 1 {name=l1053 lab=rn2}
+C {lab_pin.sym} 460 800 0 0 {name=l1054 lab=enb}
+C {lab_pin.sym} 500 830 0 1 {name=l1055 lab=run}
+C {lab_pin.sym} 500 800 0 1 {name=l1056 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=MRNNA L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 770 0 1 {name=l1057 lab=run}
+C {lab_pin.sym} 680 800 0 0 {name=l1058 lab=dta}
+C {lab_pin.sym} 720 830 0 1 {name=l1059 lab=VSS}
+C {lab_pin.sym} 720 800 0 1 {name=l1060 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MRNNB L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 770 0 1 {name=l1061 lab=run}
+C {lab_pin.sym} 880 800 0 0 {name=l1062 lab=dtb}
+C {lab_pin.sym} 920 830 0 1 {name=l1063 lab=VSS}
+C {lab_pin.sym} 920 800 0 1 {name=l1064 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MRNNE L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 770 0 1 {name=l1065 lab=run}
+C {lab_pin.sym} 1080 800 0 0 {name=l1066 lab=enb}
+C {lab_pin.sym} 1120 830 0 1 {name=l1067 lab=VSS}
+C {lab_pin.sym} 1120 800 0 1 {name=l1068 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 680 0 0 {name=MRIP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 650 0 1 {name=l1069 lab=VDD}
+C {lab_pin.sym} 1280 680 0 0 {name=l1070 lab=run}
+C {lab_pin.sym} 1320 710 0 1 {name=l1071 lab=runb}
+C {lab_pin.sym} 1320 680 0 1 {name=l1072 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=MRIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l1073 lab=runb}
+C {lab_pin.sym} 1280 800 0 0 {name=l1074 lab=run}
+C {lab_pin.sym} 1320 830 0 1 {name=l1075 lab=VSS}
+C {lab_pin.sym} 1320 800 0 1 {name=l1076 lab=VSS}
+T {vc ceiling from vref: shunt on when vc + vddp passes about 4.40 V} 2560 -1080 0 0 0.30 0.30 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -1000 0 0 {name=RCS1 W=0.69 L=105.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 -1030 0 1 {name=l204 lab=VDDP}
-C {lab_pin.sym} 2600 -970 0 1 {name=l205 lab=csum}
-C {lab_pin.sym} 2580 -1000 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 2600 -1030 0 1 {name=l1077 lab=VDDP}
+C {lab_pin.sym} 2600 -970 0 1 {name=l1078 lab=csum}
+C {lab_pin.sym} 2580 -1000 0 0 {name=l1079 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2760 -1000 0 0 {name=RCS2 W=0.69 L=105.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2760 -1030 0 1 {name=l207 lab=VC}
-C {lab_pin.sym} 2760 -970 0 1 {name=l208 lab=csum}
-C {lab_pin.sym} 2740 -1000 0 0 {name=l209 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2920 -1000 0 0 {name=RCS3 W=0.69 L=105.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2920 -1030 0 1 {name=l210 lab=csum}
-C {lab_pin.sym} 2920 -970 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 2900 -1000 0 0 {name=l212 lab=VSS}
-T {3 x 50k sum} 2965 -1020 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 3080 -1000 0 0 {name=RCR1 W=0.69 L=21.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3080 -1030 0 1 {name=l213 lab=VDD}
-C {lab_pin.sym} 3080 -970 0 1 {name=l214 lab=cref}
-C {lab_pin.sym} 3060 -1000 0 0 {name=l215 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3240 -1000 0 0 {name=RCR2 W=0.69 L=105.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3240 -1030 0 1 {name=l216 lab=cref}
-C {lab_pin.sym} 3240 -970 0 1 {name=l217 lab=VSS}
-C {lab_pin.sym} 3220 -1000 0 0 {name=l218 lab=VSS}
-T {0.824 of vdd, 4.45 V at 1.8 V} 3285 -1020 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 -620 0 0 {name=RCB W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 -650 0 1 {name=l219 lab=VDD}
-C {lab_pin.sym} 2600 -590 0 1 {name=l220 lab=cbn}
-C {lab_pin.sym} 2580 -620 0 0 {name=l221 lab=VSS}
-T {11 uA tail from vdd} 2645 -640 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2760 -480 0 0 {name=MCBD L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2780 -510 0 1 {name=l222 lab=cbn}
-C {lab_pin.sym} 2740 -480 0 0 {name=l223 lab=cbn}
-C {lab_pin.sym} 2780 -450 0 1 {name=l224 lab=VSS}
-C {lab_pin.sym} 2780 -480 0 1 {name=l225 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3130 -480 0 0 {name=MCT L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3150 -510 0 1 {name=l226 lab=ctl}
-C {lab_pin.sym} 3110 -480 0 0 {name=l227 lab=cbn}
-C {lab_pin.sym} 3150 -450 0 1 {name=l228 lab=VSS}
-C {lab_pin.sym} 3150 -480 0 1 {name=l229 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3020 -620 0 0 {name=MCA L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3040 -650 0 1 {name=l230 lab=cda}
-C {lab_pin.sym} 3000 -620 0 0 {name=l231 lab=csum}
-C {lab_pin.sym} 3040 -590 0 1 {name=l232 lab=ctl}
-C {lab_pin.sym} 3040 -620 0 1 {name=l233 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3240 -620 0 0 {name=MCB L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3260 -650 0 1 {name=l234 lab=cov}
-C {lab_pin.sym} 3220 -620 0 0 {name=l235 lab=cref}
-C {lab_pin.sym} 3260 -590 0 1 {name=l236 lab=ctl}
-C {lab_pin.sym} 3260 -620 0 1 {name=l237 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -780 0 0 {name=MCDP L=2 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3040 -810 0 1 {name=l238 lab=VDDP}
-C {lab_pin.sym} 3000 -780 0 0 {name=l239 lab=cda}
-C {lab_pin.sym} 3040 -750 0 1 {name=l240 lab=cda}
-C {lab_pin.sym} 3040 -780 0 1 {name=l241 lab=VDDP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 -780 0 0 {name=MCMP L=2 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3260 -810 0 1 {name=l242 lab=VDDP}
-C {lab_pin.sym} 3220 -780 0 0 {name=l243 lab=cda}
-C {lab_pin.sym} 3260 -750 0 1 {name=l244 lab=cov}
-C {lab_pin.sym} 3260 -780 0 1 {name=l245 lab=VDDP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -620 0 0 {name=MCEIL L=0.5 W=10 nf=2 mult=30 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3520 -650 0 1 {name=l246 lab=VC}
-C {lab_pin.sym} 3480 -620 0 0 {name=l247 lab=cov}
-C {lab_pin.sym} 3520 -590 0 1 {name=l248 lab=VSS}
-C {lab_pin.sym} 3520 -620 0 1 {name=l249 lab=VSS}
+C {lab_pin.sym} 2760 -1030 0 1 {name=l1080 lab=VC}
+C {lab_pin.sym} 2760 -970 0 1 {name=l1081 lab=csum}
+C {lab_pin.sym} 2740 -1000 0 0 {name=l1082 lab=VSS}
+T {2 x 50k sum} 2805 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 2920 -1000 0 0 {name=RCS3 W=0.69 L=42.4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2920 -1030 0 1 {name=l1083 lab=csum}
+C {lab_pin.sym} 2920 -970 0 1 {name=l1084 lab=VSS}
+C {lab_pin.sym} 2900 -1000 0 0 {name=l1085 lab=VSS}
+T {csum is the sum over 4.4} 2965 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 -620 0 0 {name=RCB W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -650 0 1 {name=l1086 lab=pb}
+C {lab_pin.sym} 2600 -590 0 1 {name=l1087 lab=VSS}
+C {lab_pin.sym} 2580 -620 0 0 {name=l1088 lab=VSS}
+T {10 uA from vddp} 2645 -640 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 -780 0 0 {name=MCBD L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2780 -810 0 1 {name=l1089 lab=VDDP}
+C {lab_pin.sym} 2740 -780 0 0 {name=l1090 lab=pb}
+C {lab_pin.sym} 2780 -750 0 1 {name=l1091 lab=pb}
+C {lab_pin.sym} 2780 -780 0 1 {name=l1092 lab=VDDP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3130 -900 0 0 {name=MCT L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3150 -930 0 1 {name=l1093 lab=VDDP}
+C {lab_pin.sym} 3110 -900 0 0 {name=l1094 lab=pb}
+C {lab_pin.sym} 3150 -870 0 1 {name=l1095 lab=ctl}
+C {lab_pin.sym} 3150 -900 0 1 {name=l1096 lab=VDDP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3020 -760 0 0 {name=MCA L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3040 -790 0 1 {name=l1097 lab=ctl}
+C {lab_pin.sym} 3000 -760 0 0 {name=l1098 lab=csum}
+C {lab_pin.sym} 3040 -730 0 1 {name=l1099 lab=cda}
+C {lab_pin.sym} 3040 -760 0 1 {name=l1100 lab=ctl}
+T {pmos pair, since vref sits at 1 V} 3065 -740 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3240 -760 0 0 {name=MCB L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3260 -790 0 1 {name=l1101 lab=ctl}
+C {lab_pin.sym} 3220 -760 0 0 {name=l1102 lab=VREF}
+C {lab_pin.sym} 3260 -730 0 1 {name=l1103 lab=cov}
+C {lab_pin.sym} 3260 -760 0 1 {name=l1104 lab=ctl}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3020 -600 0 0 {name=MCDN L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3040 -630 0 1 {name=l1105 lab=cda}
+C {lab_pin.sym} 3000 -600 0 0 {name=l1106 lab=cda}
+C {lab_pin.sym} 3040 -570 0 1 {name=l1107 lab=VSS}
+C {lab_pin.sym} 3040 -600 0 1 {name=l1108 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3240 -600 0 0 {name=MCMN L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3260 -630 0 1 {name=l1109 lab=cov}
+C {lab_pin.sym} 3220 -600 0 0 {name=l1110 lab=cda}
+C {lab_pin.sym} 3260 -570 0 1 {name=l1111 lab=VSS}
+C {lab_pin.sym} 3260 -600 0 1 {name=l1112 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3500 -620 0 0 {name=MCEIL L=0.5 W=10 nf=2 mult=60 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3520 -650 0 1 {name=l1113 lab=VC}
+C {lab_pin.sym} 3480 -620 0 0 {name=l1114 lab=cov}
+C {lab_pin.sym} 3520 -590 0 1 {name=l1115 lab=VSS}
+C {lab_pin.sym} 3520 -620 0 1 {name=l1116 lab=VSS}
 T {sinks the series device at full drive} 3545 -640 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 -160 0 0 {name=MFLE L=0.5 W=10 nf=2 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2320 -190 0 1 {name=l2001 lab=VDDP}
+C {lab_pin.sym} 2280 -160 0 0 {name=l2002 lab=VG}
+C {lab_pin.sym} 2320 -130 0 1 {name=l2003 lab=fd}
+C {lab_pin.sym} 2320 -160 0 1 {name=l2004 lab=VSS}
+T {floor fed only while vg holds the series device off, so it stays out of regulation} 2345 -180 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -860 0 0 {name=CCF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2920 -890 0 1 {name=l2005 lab=csum}
+C {lab_pin.sym} 2920 -830 0 1 {name=l2006 lab=VSS}
+T {0.8 pF, 10 ns: the comparator sees the average of vc, not its sawtooth peaks} 2965 -880 0 0 0.20 0.20 {}
+T {driver inputs: the clock while running, else the top plate above, so a start from any latch state begins consistent} -40 1000 0 0 0.30 0.30 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1100 0 0 {name=MSAN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l3001 lab=ina}
+C {lab_pin.sym} -20 1100 0 0 {name=l3002 lab=hold}
+C {lab_pin.sym} 20 1130 0 1 {name=l3003 lab=lsa}
+C {lab_pin.sym} 20 1100 0 1 {name=l3004 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 1100 0 0 {name=MSAP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 1070 0 1 {name=l3005 lab=lsa}
+C {lab_pin.sym} 200 1100 0 0 {name=l3006 lab=hla}
+C {lab_pin.sym} 240 1130 0 1 {name=l3007 lab=ina}
+C {lab_pin.sym} 240 1100 0 1 {name=l3008 lab=w1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1100 0 0 {name=MSTN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 1070 0 1 {name=l3009 lab=ina}
+C {lab_pin.sym} 420 1100 0 0 {name=l3010 lab=hla}
+C {lab_pin.sym} 460 1130 0 1 {name=l3011 lab=T1}
+C {lab_pin.sym} 460 1100 0 1 {name=l3012 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 1100 0 0 {name=MSTP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 1070 0 1 {name=l3013 lab=T1}
+C {lab_pin.sym} 640 1100 0 0 {name=l3014 lab=hold}
+C {lab_pin.sym} 680 1130 0 1 {name=l3015 lab=ina}
+C {lab_pin.sym} 680 1100 0 1 {name=l3016 lab=w1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MSBN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l3017 lab=inb}
+C {lab_pin.sym} -20 1300 0 0 {name=l3018 lab=hold}
+C {lab_pin.sym} 20 1330 0 1 {name=l3019 lab=lsb}
+C {lab_pin.sym} 20 1300 0 1 {name=l3020 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 1300 0 0 {name=MSBP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 1270 0 1 {name=l3021 lab=lsb}
+C {lab_pin.sym} 200 1300 0 0 {name=l3022 lab=hla}
+C {lab_pin.sym} 240 1330 0 1 {name=l3023 lab=inb}
+C {lab_pin.sym} 240 1300 0 1 {name=l3024 lab=w2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1300 0 0 {name=MSUN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 1270 0 1 {name=l3025 lab=inb}
+C {lab_pin.sym} 420 1300 0 0 {name=l3026 lab=hla}
+C {lab_pin.sym} 460 1330 0 1 {name=l3027 lab=T2}
+C {lab_pin.sym} 460 1300 0 1 {name=l3028 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 1300 0 0 {name=MSUP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 1270 0 1 {name=l3029 lab=T2}
+C {lab_pin.sym} 640 1300 0 0 {name=l3030 lab=hold}
+C {lab_pin.sym} 680 1330 0 1 {name=l3031 lab=inb}
+C {lab_pin.sym} 680 1300 0 1 {name=l3032 lab=w2}

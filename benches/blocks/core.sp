@@ -9,6 +9,7 @@ SALTO core block bench: charge pump and feedback loop, typical corner
 * case settings, changed with alterparam between runs
 .param rest=0 ten=0.3u
 .param ilo=8.45m ihi=8.45m tstep=10u
+.param tlost=1 tback=1
 .param vdic=3.777 vcic=1.0 vgic=0.99 o1ic=1.77
 
 * derived levels; 19.3 is the stand-in mirror's total over its reference current at 1 V of headroom
@@ -25,7 +26,9 @@ vd vdd 0 pwl(0 {vdd*icon} 50n {vdd})
 * standard-cell outputs: en, pump clock, loop release
 ven enin 0 pwl(0 {vdd*icon} {ten} {vdd*icon} {ten+100p} {vdd})
 ren enin en 200
-vck ckin 0 pulse(0 {vdd} {tck} 100p 100p 4.9n 10n)
+* pump clock, held low from tlost to tback in the lost-clock case
+vckraw ckraw 0 pulse(0 {vdd} {tck} 100p 100p 4.9n 10n)
+bck ckin 0 v = (time < {tlost} || time > {tback}) ? v(ckraw) : 0
 rck ckin clkp 200
 vlo loin 0 pwl(0 {vdd*icon} {tlo} {vdd*icon} {tlo+100p} {vdd})
 rlo loin loop_on 200
@@ -58,6 +61,7 @@ iflr iflr 0 pwl(0 {flrlo*icon} {ten} {flrlo*icon} {ten+5n} {flrlo} {tstep} {flrl
 set num_threads=1
 set nomoremode
 save v(vddp) v(vddod) v(sense) v(xc.vc) v(xc.vg) v(xc.xpump.T1) v(xc.xpump.T2) i(vp) i(vvf)
+save v(xc.xpump.w1) v(xc.xpump.w2) v(xc.xpump.wh)
 
 * (a) settled regulation at 8.5 mA
 tran 20p 1.2u 0 100p
@@ -75,10 +79,14 @@ meas tran a_t2 min v(xc.xpump.T2) from=0.9u to=1.2u
 meas tran a_iout avg i(vvf) from=0.9u to=1.2u
 meas tran a_ip avg i(vp) from=0.9u to=1.2u
 meas tran a_vp avg v(vddp) from=0.9u to=1.2u
-let fwd1 = v(xc.xpump.T1) - v(vddod)
-let fwd2 = v(xc.xpump.T2) - v(vddod)
+let fwd1 = v(xc.xpump.T1) - v(xc.xpump.w1)
+let fwd2 = v(xc.xpump.T2) - v(xc.xpump.w2)
+let fwd3 = v(vddod) - v(xc.xpump.w1)
+let fwd4 = v(vddod) - v(xc.xpump.w2)
 meas tran a_fwd1 max fwd1 from=0.9u to=1.2u
 meas tran a_fwd2 max fwd2 from=0.9u to=1.2u
+meas tran a_fwd3 max fwd3 from=0.9u to=1.2u
+meas tran a_fwd4 max fwd4 from=0.9u to=1.2u
 meas tran a_win1 avg v(vddod) from=0.69u to=0.7u
 meas tran a_win2 avg v(vddod) from=0.89u to=0.9u
 let a_ripple = a_vomax - a_vomin
@@ -88,8 +96,9 @@ let a_pin = -a_ip*a_vp
 let a_eff = 100*a_vo*a_load/a_pin
 let a_drift = a_win2 - a_win1
 let a_rout = (a_vc + a_vp - a_vo)/a_load
-let a_wellfwd = max(a_fwd1, a_fwd2)
-print a_dv a_dvmin a_dvmax a_ripple a_vc a_vg a_topmin a_wellfwd a_load a_rout a_pin a_eff a_drift
+let a_wellfwd = max(max(a_fwd1, a_fwd2), max(a_fwd3, a_fwd4))
+let a_ceilneed = a_vc + a_vp
+print a_dv a_dvmin a_dvmax a_ripple a_vc a_vg a_topmin a_wellfwd a_load a_rout a_pin a_eff a_drift a_ceilneed
 rusage totalcputime
 
 * (b) start from rest: supplies, en, clock and loop release in sequence
@@ -185,6 +194,39 @@ meas tran d22_vp avg v(vddp) from=0.6u to=0.8u
 let d22_rest = d22_vo - d22_vp
 let d22_topmin = min(d22_t1, d22_t2)
 print d22_dv d22_dvmin d22_rest d22_vc d22_topmin
+rusage totalcputime
+
+* (f) clock lost for 1 us with en high, vf 2.8 V, 8.5 mA
+alterparam vf=2.8
+alterparam vdic=3.777
+alterparam vcic=1.0
+alterparam vgic=0.99
+alterparam o1ic=1.77
+alterparam tlost=0.6025u
+alterparam tback=1.6025u
+reset
+tran 20p 2.2u 0 100p
+meas tran f_before avg v(vddod) from=0.5u to=0.6u
+meas tran f_held avg v(vddod) from=1.4u to=1.6u
+meas tran f_vg avg v(xc.vg) from=1.4u to=1.6u
+meas tran f_peak max v(vddod) from=1.6u to=2.2u
+meas tran f_t1 min v(xc.xpump.T1) from=0.5u to=2.2u
+meas tran f_t2 min v(xc.xpump.T2) from=0.5u to=2.2u
+let fwd1 = v(xc.xpump.T1) - v(xc.xpump.w1)
+let fwd2 = v(xc.xpump.T2) - v(xc.xpump.w2)
+let fwd3 = v(vddod) - v(xc.xpump.w1)
+let fwd4 = v(vddod) - v(xc.xpump.w2)
+let fwd5 = v(vddp) - v(xc.xpump.wh)
+let fwd6 = v(vddod) - v(xc.xpump.wh)
+meas tran f_fwd1 max fwd1 from=0.5u to=2.2u
+meas tran f_fwd2 max fwd2 from=0.5u to=2.2u
+meas tran f_fwd3 max fwd3 from=0.5u to=2.2u
+meas tran f_fwd4 max fwd4 from=0.5u to=2.2u
+meas tran f_fwd5 max fwd5 from=0.5u to=2.2u
+meas tran f_fwd6 max fwd6 from=0.5u to=2.2u
+let f_topmin = min(f_t1, f_t2)
+let f_wellfwd = max(max(max(f_fwd1, f_fwd2), max(f_fwd3, f_fwd4)), max(f_fwd5, f_fwd6))
+print f_before f_held f_vg f_peak f_topmin f_wellfwd
 rusage totalcputime
 
 * (e) the v-to-i loop gain is the stability bench of the sign-off (benches/stability.py)

@@ -2,19 +2,20 @@
 
 ## Symptom
 
-At 8.6 mA the top plate rises 0.33 V above VDDOD at the start of each transfer (schematic, tt). The transfer PMOS has its n-well on VDDOD, so its source junction is forward-biased by that much for a fraction of a nanosecond every 5 ns. The architecture's device budget allows 0.3 V.
+At 8.6 mA the top plate rose 0.33 V above VDDOD at the start of each transfer (schematic, tt). The transfer PMOS had its n-well on VDDOD, so its source junction was forward-biased by that much for a fraction of a nanosecond every 5 ns, against the 0.3 V of the architecture's device budget.
 
 ## Cause
 
-The top plate starts each transfer at VC + VDDP and VDDOD sits Iload·Rout below it. The step is shared between the switch channel and the driver, and the junction sees the part across the channel.
+The top plate starts each transfer at VC + VDDP and VDDOD sits Iload·Rout below it. The step is shared between the switch channel and the driver, and the junction sees the part across the channel. A wider transfer PMOS lowers the step but raises the reverse flow at the clock edges, which costs more output resistance than it saves.
 
-## Options
+## Fix
 
-- Switch each well to the higher of its top plate and VDDOD with a small cross-coupled PMOS pair, the usual bulk selector of charge pumps.
-- A wider transfer PMOS lowers the step but raises the reverse flow at the clock edges, which costs more output resistance than it saves.
+Each transfer well (w1, w2) now has its own selector of two PMOS. MWA ties the well to its top plate while the other top plate is low, which is the whole transfer phase, and MWB ties it to VDDOD while its own top plate is low. The usual selector gated by VDDOD would not work here, because a 0.33 V step never turns a PMOS on.
 
-The charge NMOS has its body on VSS rather than on VC for the same reason: with the body on VC its drain would be forward-biased by about 0.45 V each time the bottom plate falls.
+The first sizing (both selector devices 2 µm) kept the top plate below its well but let the well follow the falling top plate at each edge for a moment, so VDDOD's p+ drain was forward-biased by 0.44 V into the well (core block bench, tt). Both devices conduct while the top plates cross. MWA is now weak (0.5/1 µm) and MWB strong (20/0.5 µm), so MWB wins the crossing and the well never falls far below VDDOD.
 
-## Status
+## Result
 
-Open. The first cut keeps the well on VDDOD.
+Core block bench, tt, 8.6 mA, schematic, 2026-12-21: the top plate stays 0.52 V below its well at the highest point of the transfer (it had been 0.33 V above VDDOD), and VDDOD lies at most 0.15 V above a well at an edge. With the clock lost for 1 µs and restarted, the largest forward bias of any pump junction was 0.25 V in the same bench and 0.27 to 0.28 V in the loop deck (lost-clock note). Between refreshes the well floats up with its top plate, which only reverses the junctions further.
+
+The charge NMOS keeps its body on VSS: with the body on VC its drain would be forward-biased by about 0.45 V each time the bottom plate falls.

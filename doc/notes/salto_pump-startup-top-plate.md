@@ -1,0 +1,24 @@
+# salto_pump: top plate below VSS in the first cycles from rest
+
+## Symptom
+
+Starting from rest with EN, a top plate reached -0.37 V at tt and about -1.2 V at ff_cold in the first cycles (startup bench, schematic), against the -0.3 V junction budget.
+
+## Cause
+
+Two things set the first edges. The hold on VDDOD was released with EN, while the clock only started after the logic's synchroniser, so the driver's load pulled VDDOD below VDDP before the first edge and the flying capacitor over the high bottom plate was left charged negative. At ff_cold a second cause dominated: the startup deck's operating point leaves the cross-coupled switches at their symmetric point (both top plates at 1.96 V, the switches in a crowbar through VC), and when that resolves the switches' latch need not agree with the bottom plates. In the run at ff_cold it settled with T1 low over a high bottom plate, so Cfly1 held -3.6 V and T1 fell to -1.15 V at the first clock edge.
+
+## Fix
+
+The hold and the VG pull-up now stay on until the clock actually runs (the missing-clock detector of the lost-clock note), so VDDOD stays within about 0.2 V of VDDP up to the first edge. While the clock is stopped the bottom-plate drivers take their input from their own top plates instead of the level shifter, so whichever way the switches' latch has settled, each bottom plate sits on the same side as its top plate and the first edge is an ordinary one.
+
+A weak NMOS pulling the top plate over the low bottom plate to VC was tried first. The operating point stays at the switches' symmetric point whatever such a device does, and the transient then resolves the latch the other way, so the device was dropped.
+
+## Result
+
+| Run (startup bench, VF 2.8 V, schematic, 2026-12-21) | least top plate from EN (V) | least top plate from 0 (V) | peak VDDOD (V) |
+|---|---|---|---|
+| tt | 0.118 | 0.118 | 3.781 |
+| ff_cold | -0.037 | -0.893 | 3.827 |
+
+Both runs were refused by the bench's own window check at 7.98 µs (6.4 and 9.3 mV in 0.2 µs), so the post script printed no figure; the table is read from their waveforms. At tt the top plate now stays positive. At ff_cold the -0.893 V falls 25 ns into the run, 75 ns before EN rises, while the switches leave the symmetric operating point, and the 3.827 V peak belongs to the same moment. From EN on the least top plate is -0.037 V. A deck that starts the switches on one side (a supply ramp, or an initial condition consistent with the bottom plates) would not show that event; the start-up bench is not part of this block's files, so this is listed rather than changed.
