@@ -493,3 +493,10 @@ C {lab_pin.sym} 680 1270 0 1 {name=l3029 lab=T2}
 C {lab_pin.sym} 640 1300 0 0 {name=l3030 lab=hold}
 C {lab_pin.sym} 680 1330 0 1 {name=l3031 lab=inb}
 C {lab_pin.sym} 680 1300 0 1 {name=l3032 lab=w2}
+C {capa.sym} 1640 280 0 0 {name=CW1 m=1 value=0.7p}
+C {lab_pin.sym} 1640 250 0 1 {name=l5001 lab=w1}
+C {lab_pin.sym} 1640 310 0 1 {name=l5002 lab=VSS}
+C {capa.sym} 2140 380 0 0 {name=CW2 m=1 value=0.7p}
+C {lab_pin.sym} 2140 350 0 1 {name=l5003 lab=w2}
+C {lab_pin.sym} 2140 410 0 1 {name=l5004 lab=VSS}
+T {n-well estimate of each transfer pmos, about 4500 um2; the models have none, and without it the floating well swings with its top plate} 1160 340 0 0 0.20 0.20 {}

@@ -8,7 +8,7 @@ The stretch row asks for 45% at tt and VF 2.8 V. The doubler's bound is VDDOD/(2
 
 ## Attempt 1 of 3
 
-The ceiling work first widened the switches to 420/1000 µm and the flying capacitors to 120 pF, which lowered the efficiency to 34.7% (loop bench, tt, VF 2.8 V, schematic). The attempt then aimed at the drivers, in the core block bench at tt, VF 2.8 V, 8.6 mA (schematic, 2026-12-20), where the same design gives 35.2%.
+The ceiling work first widened the switches to 420/1000 µm and the flying capacitors to 120 pF, which lowered the efficiency to 34.2% (loop bench, tt, VF 2.8 V, schematic, 2026-12-21). The attempt then aimed at the drivers, in the core block bench at tt, VF 2.8 V, 8.6 mA (schematic, 2026-12-20), where the same design gives 35.2%.
 
 | Change | Efficiency (%) | Rout (ohm) |
 |---|---|---|
@@ -21,4 +21,4 @@ Break-before-make made both figures worse: the slower bottom-plate edges lengthe
 
 ## Status
 
-34.7% at tt, VF 2.8 V (loop bench, schematic), one attempt of three made. The row gates nothing. The losses that remain are at the crossing, so a further attempt would separate the transfer switches' gates from the top plates (a non-overlapping drive) rather than trim the drivers.
+34.2% at tt, VF 2.8 V (loop bench, schematic, 2026-12-21), one attempt of three made. The row gates nothing. The losses that remain are at the crossing, so a further attempt would separate the transfer switches' gates from the top plates (a non-overlapping drive) rather than trim the drivers.

@@ -27,11 +27,11 @@ Scratch runs of the loop deck with the clock held low from 2.0025 to 3.0025 µs,
 
 | Figure | VF 1.6 V | VF 2.8 V |
 |---|---|---|
-| VDDOD before the stop (V) | 3.325 | 3.755 |
+| VDDOD before the stop (V) | 3.327 | 3.755 |
 | VDDOD held during the stop (V) | 3.082 | 3.106 |
 | VG during the stop (V) | 3.26 | 3.22 |
-| least top plate (V) | 0.165 | 0.147 |
-| largest junction forward bias (V) | 0.275 | 0.269 |
-| peak VDDOD after the restart (V) | 3.342 | 3.785 |
+| least top plate (V) | 0.197 | 0.144 |
+| largest junction forward bias (V) | 0.207 | 0.245 |
+| peak VDDOD after the restart (V) | 3.343 | 3.783 |
 
-Before the fix the same stop at tt took VDDOD to 2.25 V, forward-biased the hold PMOS's source by about 1 V and drove a top plate to -0.44 V. The largest forward bias left is VDDOD's p+ drain against a transfer well at the first edge after the restart (see the transfer-well note).
+Before the fix the same stop at tt took VDDOD to 2.25 V, forward-biased the hold PMOS's source by about 1 V and drove a top plate to -0.44 V. The largest forward bias left is a top plate or VDDOD against a transfer well at the first edges after the restart (see the transfer-well note).

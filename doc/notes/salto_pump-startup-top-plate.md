@@ -16,9 +16,9 @@ A weak NMOS pulling the top plate over the low bottom plate to VC was tried firs
 
 ## Result
 
-| Run (startup bench, VF 2.8 V, schematic, 2026-12-21) | least top plate from EN (V) | least top plate from 0 (V) | peak VDDOD (V) |
-|---|---|---|---|
-| tt | 0.118 | 0.118 | 3.781 |
-| ff_cold | -0.037 | -0.893 | 3.827 |
+| Run (startup bench, VF 2.8 V, schematic, 2026-12-21) | least top plate from EN (V) | least top plate from 0 (V) | peak VDDOD from EN (V) | settling from the waveform (µs) |
+|---|---|---|---|---|
+| tt | 0.115 | 0.115 | 3.780 | 1.57 |
+| ff_cold | -0.037 | -0.897 | 3.792 | 1.69 |
 
-Both runs were refused by the bench's own window check at 7.98 µs (6.4 and 9.3 mV in 0.2 µs), so the post script printed no figure; the table is read from their waveforms. At tt the top plate now stays positive. At ff_cold the -0.893 V falls 25 ns into the run, 75 ns before EN rises, while the switches leave the symmetric operating point, and the 3.827 V peak belongs to the same moment. From EN on the least top plate is -0.037 V. A deck that starts the switches on one side (a supply ramp, or an initial condition consistent with the bottom plates) would not show that event; the start-up bench is not part of this block's files, so this is listed rather than changed.
+Both runs were refused by the bench's own window check at 7.98 µs (6.1 and 6.0 mV in 0.2 µs, see the well-wander note), so the post script printed no figure; the table is read from their waveforms with the post script's own functions. At tt the top plate now stays positive. At ff_cold the -0.897 V falls 25 ns into the run, 75 ns before EN rises, while the switches leave the symmetric operating point, and VDDOD peaks at 3.830 V at the same moment. From EN on the least top plate is -0.037 V. The core block bench, which starts from a supply ramp instead of an operating point, gives 0.134 V at tt. A start-up deck that begins with the switches on one side (a supply ramp, or initial conditions that agree with the bottom plates) would not show the event at 25 ns; that deck is not part of this block's files, so the event is listed rather than changed.

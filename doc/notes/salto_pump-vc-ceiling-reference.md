@@ -29,11 +29,11 @@ DC sweeps of VC with the clock stopped, at the transistor corner, VDD, VDDP and 
 
 The margin is the 0.1 mA threshold less the clock-averaged VC + VDDP in regulation at VF 2.8 V and 8.6 mA.
 
-| Run (loop bench, VF 2.8 V, schematic, 2026-12-20 and 21) | VDDOD load (mA) | VC + VDDP (V) | Rout (ohm) | margin (mV) | at 8.5 mA (mV) |
+| Run (loop bench, VF 2.8 V, schematic, 2026-12-21) | VDDOD load (mA) | VC + VDDP (V) | Rout (ohm) | margin (mV) | at 8.5 mA (mV) |
 |---|---|---|---|---|---|
-| tt | 8.25 | 4.294 | 62.1 | 113 | 98 |
+| tt | 8.24 | 4.289 | 61.6 | 118 | 102 |
 | ss_hot | 8.05 | 4.268 | 62.2 | 126 | 98 |
-| ss_cold | SSCOLD_LOAD | SSCOLD_NEED | SSCOLD_ROUT | SSCOLD_MARGIN | SSCOLD_MARGIN85 |
-| ff_cold | 8.37 | 4.325 | 64.0 | 88 | 80 |
+| ss_cold | 7.73 | 4.168 | 53.2 | 246 | 205 |
+| ff_cold | 8.37 | 4.332 | 64.7 | 81 | 73 |
 
-The load is the driver's current from VDDOD in the window, and the last column adds the rest of 8.5 mA at the run's Rout. The tt and ff_cold runs' windows were refused for the wander described in the floor note, but their means over the window are settled, so they stand here. In the same runs headroom_min went from 0.824 V to 0.943 V at ss_hot.
+The load is the driver's current from VDDOD in the window, and the last column adds the rest of 8.5 mA at the run's Rout. In the same runs headroom_min was 0.943 V at ss_hot (0.824 V before) and 0.931 V at ss_cold.
