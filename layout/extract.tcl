@@ -1,9 +1,19 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 cd $out
 
+proc spice_number {text} {
+    set scale {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|k|m|u|n|p|f)?$} $text -> number suffix]} {
+        error "not a number: $text"
+    }
+    if {$suffix eq ""} {
+        return $number
+    }
+    return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+}
+
 # flat extraction with wiring capacitance from the written GDS, as the
-# sign-off reads it; parallel fingers of one device become one instance with
-# m, so the benches keep the schematic's device count
+# sign-off reads it, merged so the benches keep the schematic's device count
 foreach cell {salto_feedback salto_pump} {
     file mkdir extract_$cell
     cd extract_$cell
@@ -19,24 +29,57 @@ foreach cell {salto_feedback salto_pump} {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice cthresh 0
-    ext2spice merge aggressive
     ext2spice -o ../${cell}_flat.spice
     cd ..
 
-    # Magic merges parallel transistors only; parallel capacitor and
-    # resistor units on the same nets become one instance with m here
+    # parallel units on the same nets become one instance with m: fingers
+    # of a transistor, with their drain and source areas summed per net and
+    # shared out again, and units of a capacitor or resistor array
     set fh [open ${cell}_flat.spice]
-    set lines [split [string map [list " M=" " m="] [read $fh]] "\n"]
+    set lines [split [read $fh] "\n"]
     close $fh
     set kept {}
+    set groups {}
     set units {}
     foreach line $lines {
-        if {[regexp {^X\S+ (.* sky130_fd_pr__(cap_mim|res_high_po)\S* .*)$} $line -> body]} {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$} $line -> d g s b model rest]} {
+            set values [dict create ad 0 pd 0 as 0 ps 0]
+            foreach {key value} [regsub -all {=} $rest { }] {
+                dict set values $key $value
+            }
+            lassign [lsort [list $d $s]] first second
+            set key [list $first $g $second $b $model [dict get $values w] [dict get $values l]]
+            if {![dict exists $groups $key]} {
+                dict set groups $key [dict create count 0 $first {0 0} $second {0 0}]
+            }
+            set group [dict get $groups $key]
+            dict incr group count
+            foreach {net area perimeter} [list $d ad pd $s as ps] {
+                lassign [dict get $group $net] a p
+                set a [expr {$a + [spice_number [dict get $values $area]]}]
+                set p [expr {$p + [spice_number [dict get $values $perimeter]]}]
+                dict set group $net [list $a $p]
+            }
+            dict set groups $key $group
+        } elseif {[regexp {^X\S+ (.* sky130_fd_pr__(cap_mim|res_high_po)\S* .*)$} $line -> body]} {
             dict incr units $body
         } elseif {$line eq ".ends"} {
             set index 0
+            dict for {key group} $groups {
+                lassign $key first g second b model w l
+                set count [dict get $group count]
+                lassign [dict get $group $first] ad pd
+                lassign [dict get $group $second] as ps
+                if {$first eq $second} {
+                    set ad [expr {$ad / 2.0}]; set pd [expr {$pd / 2.0}]
+                    set as $ad; set ps $pd
+                }
+                lappend kept [format "Xm%d %s %s %s %s %s ad=%.4g pd=%.4g as=%.4g ps=%.4g w=%s l=%s m=%d" \
+                    [incr index] $first $g $second $b $model [expr {$ad / $count}] [expr {$pd / $count}] \
+                    [expr {$as / $count}] [expr {$ps / $count}] $w $l $count]
+            }
             dict for {body count} $units {
-                lappend kept "Xmerged[incr index] $body m=$count"
+                lappend kept "Xu[incr index] $body m=$count"
             }
             lappend kept $line
         } else {
