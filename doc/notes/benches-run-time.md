@@ -1,45 +1,39 @@
 # Bench run time against the run table
 
-The architecture's run table estimated 2 CPU minutes for a loop run and 4 for a channel run,
-from a 42-transistor probe. The first typical runs were far longer, and the loop-level runs first
-timed out at 15 minutes.
+A run costs its simulated time, because the pump's edges set the time steps and every device,
+salto_ctrl's standard-cell transistors included, is evaluated at every step. The benches
+therefore start settled (see the settled-start note) and open their windows as soon as the
+window check allows, instead of spending 2 to 3 us on the release sequence from EN low. Only
+the startup bench starts from rest, and it now stops at 6 us, which leaves the 5 us settling
+limit and a 0.5 us final mean inside the run.
 
-## Cause
-
-salto_ctrl is twelve of the kit's standard cells, about 240 transistors, against about 150
-devices in the analog blocks (most of them wide multi-finger devices that cost one evaluation
-each). ngspice evaluates every device at every iteration, so the logic took two thirds of the
-device-load time even while it only passes the clock. A 0.2 us loop segment at tt (schematic)
-took 14.0 s of device-load time with salto_ctrl and 4.1 s with the clock wired straight through
-(a scratch comparison, not a bench). The number of time points hardly changed (1485 against
-1549): they are set by the pump's edges. The default 0.1 ns maximum step and the sparse solver
-added the rest.
-
-## Fix
-
-The decks set a 1 ns maximum step, which the pump's edges never allow anyway. KLU cut the
-device-plus-solve time by about a fifth, but with it the channel runs at ss_cold, ss_hot and
-ff_cold stopped with "timestep too small" at the 100 nF board capacitor (1.5 to 2.0 us into the
-run), and the same ff_cold run passed that point with the default solver. The loop, start-up and
-load-step decks therefore select KLU themselves and the channel deck keeps the default solver.
-The logic stays on transistors in every bench, because it gates the pump clock throughout each
-run.
+| Bench | Simulated time | Runs in a sign-off run |
+|---|---|---|
+| channel, 1 and 1.25 Gb/s | 1.29 and 1.24 us (window at 1.03 us, two pattern periods) | 8 |
+| loop | 1.81 us (window at 1.51 us, 0.3 us span) | 12 and 8 mismatch samples |
+| loadstep | 3.2 us (step at 0.9 us) | 4, and 4 for the anode-level rows |
+| startup | 6 us from rest | 4 |
 
 ## Minutes (schematic)
 
-Wall minutes of single runs from `signoff sim` at tt, on the 8-core machine while about twice as
-many runs as cores shared it, so one run alone is roughly half as long. They are against the
-architecture's CPU minutes per run.
+CPU minutes are the user time of `signoff sim ... -j 2` (its ngspice children), or for the loop
+runs the CPU time of each ngspice process read from /proc, on the 8-core machine shared with
+three other workers, on 2026-12-21. The same deck took between 0.84 and 2.1 CPU minutes a run
+on that machine, so single figures carry about 30% of load noise. Where a figure covers other
+corners than tt it says so.
 
-| Bench | Runs in a sign-off run | Estimate | Measured |
+| Bench | Budget | Measured | Runs that made it |
 |---|---|---|---|
-| channel, 1 and 1.25 Gb/s | 8 | 4 | 14 at tt, 20 at ff_cold (all eight at once) |
-| loop | 12 and 8 mismatch samples | 2 | 7.4 |
-| startup (8 us) | 4 | 4 | over 20 without KLU; completed under 30 with it |
-| loadstep | 4 | 3 | 11.5 |
-| stability | 4 | 0.5 | 0.05 |
+| channel | 25 for 8 runs | 5.0 for the 2 tt runs, 14.1 for the 6 others, 19.1 in all | `channel --corner tt` and `--corner ss_cold,ss_hot,ff_cold` |
+| loop | 30 for 20 runs | 14.5 for the 11 tt runs (3 VF values and 8 samples), 0.84 to 2.1 a run | `loop --corner tt` |
+| loop, corners | | 9.6 for the 6 runs at ss_hot and ff_cold, 3.9 for 2 of the 3 at ss_cold | `loop --corner ss_hot,ff_cold --samples 0`, `loop --corner ss_cold --at vf=2.2,2.8 --samples 0` |
+| loadstep | 12 for 4 runs | 4.9 for the 2 tt runs at 3.2 us (VF 2.8 and 2.98 V); 25.9 for 8 runs at 3.4 us over the four corners, so about 12 for 4 at 3.2 us | `loadstep --corner tt --at vf=2.8,2.98`, and the same over the four corners before the run was cut from 3.4 to 3.2 us |
+| startup | 30 for 4 runs | 4.9 for the tt run | `startup --corner tt` |
 
-A whole `signoff run signoff/salto.toml` in a fresh clone on the 8-core machine took 44 minutes,
-43.5 of them in the spec check, against the 30-minute aim. The benches run one after another and
-each fills the cores only while it has eight runs left, so the start-up and load-step runs at the
-end share the machine four and four.
+A run at ss_cold or ff_cold takes up to 1.5 times a tt run of the same length. From these runs
+the four benches come to about 19 CPU minutes for the channel, 30 for the loop (at its budget),
+24 for the load step with the anode-level rows (12 without them) and 20 to 24 for the start-up,
+about 95 in all against the 97 that the run table gives these four. The anode-level load-step
+rows take 12 beyond the load step's own budget, and the margin of the channel and start-up pays
+for them. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the 15-minute limit.
+A whole clean-clone sign-off run was not made here, so the 150-minute total is not shown yet.
