@@ -1,0 +1,27 @@
+# Benches: the window 2 us later
+
+The loop and channel decks open their windows as soon as the settled start allows (1.51 us and
+1.03 us). To show that the figures are not an artefact of the start, the same decks were run at
+ss_hot and ff_cold with the lead 2 us longer (`make -f Makefile -f benches/review.mk
+review-later`, which writes the decks into build/review/ with the lead changed and nothing
+else). The two must agree within 5 mV, 5 ps and 1%. All figures are from the schematic,
+2026-12-21, on the pump and feedback as they stood then.
+
+## Loop
+
+| Corner, VF | mod_ma | dv_min_v | dv_max_v | Agreement |
+|---|---|---|---|---|
+| ss_hot, 1.6 V | 5.7713 / 5.7712 | 1.4334 / 1.4342 | 1.4563 / 1.4570 | within 0.8 mV and 0.01% |
+| ss_hot, 2.2 V | 5.7218 / 5.7213 | 0.95495 / 0.95419 | 0.97801 / 0.97601 | within 2.0 mV and 0.01% |
+| ss_hot, 2.8 V | 5.6920 / 5.6918 | 0.82382 / 0.82375 | 0.84606 / 0.84600 | within 0.1 mV and 0.01% |
+| ff_cold, 1.6 V | 5.8705 / 5.8704 | 1.9569 / 1.9569 | 2.0045 / 2.0045 | within 0.1 mV and 0.01% |
+| ff_cold, 2.2 V | 5.8523 / refused | 1.3698 / refused | 1.4220 / refused | later window refused, 10.8 mV |
+| ff_cold, 2.8 V | 5.8133 / refused | 0.95696 / refused | 1.0081 / refused | later window refused, 6.6 mV |
+
+Each cell gives the normal window, then the later one. Where both windows were taken they agree
+far inside the bounds, and the other figures of the loop bench (efficiency, ripple, VC, top
+plate, tail and sense input) agree as closely. At ff_cold with VF 2.2 and 2.8 V the later window
+was refused: the 10 ns average of VDDOD moved 10.8 and 6.6 mV in the 0.2 us before 3.51 us. This
+is the wander at ff_cold that the pump and feedback are being changed for. The normal windows at
+1.51 us were accepted in the same corner, so at ff_cold the acceptance of a window depends on
+where the wander stands at that moment, and the figures there are not yet shown to be settled.
