@@ -41,4 +41,6 @@ about 1.47 V at ff_cold and 0 to 1.45 V at ss for VF 2.2 and 2.8 V). A deck para
 the temperature, so the mean anode offset is keyed on VDDP, and VG takes the tt drop. At ss_cold
 the loop then settles slowly: the ITOT mirror loses current as VDDOD falls, the anode and the
 sense follow, and the window check refused the loop windows at VF 2.2 and 2.8 V 1.2 us after the
-start (6.6 and 7.3 mV). The loop window opens 1.5 us after the start.
+start (6.6 and 7.3 mV). The loop window opens 1.5 us after the start. The channel window
+first opened at 1.03 us and was refused at ff_cold (6.0 and 5.4 mV, the wander of VDDOD there),
+so it opens at 1.53 us too.
