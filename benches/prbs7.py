@@ -5,7 +5,8 @@ EDGE = 0.1e-9
 # open-circuit levels a side: the 50 ohm source into the 50 ohm termination halves
 # them, so the pins see 100 mV pp differential
 SWING = 0.1
-BITS = 12 * 127
+# long enough for the channel window 2 us later at 1.25 Gb/s
+BITS = 40 * 127
 
 
 def prbs7(count, seed=0x7F):

@@ -25,3 +25,20 @@ was refused: the 10 ns average of VDDOD moved 10.8 and 6.6 mV in the 0.2 us befo
 is the wander at ff_cold that the pump and feedback are being changed for. The normal windows at
 1.51 us were accepted in the same corner, so at ff_cold the acceptance of a window depends on
 where the wander stands at that moment, and the figures there are not yet shown to be settled.
+
+## Channel
+
+The first later-window channel runs (window at 3.01 us) gave no figures. The PRBS7 stimulus held
+12 pattern periods, 1.52 us at 1 Gb/s, so the data had stopped before the later window. At
+ss_hot the post script refused the window because the current no longer followed the pattern
+(correlation -0.11), and at ff_cold the anode's mean had moved with the stopped data and the
+window check refused it (25.8 and 19.3 mV). The same limit would have cut the normal window short
+once it moved to 1.53 us, so the stimulus now holds 40 periods (`benches/prbs7.py`). The channel
+runs with the window 2 us later are still to be made with `review-later`.
+
+| Corner, bit rate | Normal window (1.03 us) | Later window (3.01 us) |
+|---|---|---|
+| ss_hot, 1 Gb/s | 5.7276 mA, 7.40 ps, 98.5% | no figure, data ended |
+| ss_hot, 1.25 Gb/s | 5.7297 mA, 7.20 ps, 97.6% | no figure, data ended |
+| ff_cold, 1 Gb/s | refused, 6.0 mV | no figure, data ended |
+| ff_cold, 1.25 Gb/s | refused, 5.4 mV | no figure, data ended |
