@@ -42,5 +42,7 @@ the temperature, so the mean anode offset is keyed on VDDP, and VG takes the tt 
 the loop then settles slowly: the ITOT mirror loses current as VDDOD falls, the anode and the
 sense follow, and the window check refused the loop windows at VF 2.2 and 2.8 V 1.2 us after the
 start (6.6 and 7.3 mV). The loop window opens 1.5 us after the start. The channel window
-first opened at 1.03 us and was refused at ff_cold (6.0 and 5.4 mV, the wander of VDDOD there),
-so it opens at 1.53 us too.
+first opened at 1.03 us and was refused at ff_cold (6.0 and 5.4 mV at 1 and 1.25 Gb/s, the
+wander of VDDOD there), so it opens at 1.53 us too, where the ff_cold windows were still refused
+(7.0 and 5.0 mV). The channel rows at ff_cold, met before with the window at 3.5 us, are
+therefore not measured until the wander is removed.
