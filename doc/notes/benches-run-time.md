@@ -24,16 +24,16 @@ corners than tt it says so.
 
 | Bench | Budget | Measured | Runs that made it |
 |---|---|---|---|
-| channel | 25 for 8 runs | 5.0 for the 2 tt runs, 14.1 for the 6 others, 19.1 in all, with the window at 1.03 us | `channel --corner tt` and `--corner ss_cold,ss_hot,ff_cold` |
+| channel | 25 for 8 runs | 5.0 for the 2 tt runs, 14.1 for the 6 others, 19.1 in all, with the window at 1.03 us; 7.1 for the 2 ff_cold runs with the window at 1.53 us | `channel --corner tt` and `--corner ss_cold,ss_hot,ff_cold`, then `--corner ff_cold` |
 | loop | 30 for 20 runs | 14.5 for the 11 tt runs (3 VF values and 8 samples), 0.84 to 2.1 a run | `loop --corner tt` |
 | loop, corners | | 9.6 for the 6 runs at ss_hot and ff_cold, 3.9 for 2 of the 3 at ss_cold | `loop --corner ss_hot,ff_cold --samples 0`, `loop --corner ss_cold --at vf=2.2,2.8 --samples 0` |
 | loadstep | 12 for 4 runs | 4.9 for the 2 tt runs at 3.2 us (VF 2.8 and 2.98 V); 25.9 for 8 runs at 3.4 us over the four corners, so about 12 for 4 at 3.2 us | `loadstep --corner tt --at vf=2.8,2.98`, and the same over the four corners before the run was cut from 3.4 to 3.2 us |
 | startup | 30 for 4 runs | 4.9 for the tt run | `startup --corner tt` |
 
 A run at ss_cold or ff_cold takes up to 1.5 times a tt run of the same length. From these runs
-the four benches come to about 26 CPU minutes for the channel (scaled from 19.1 to the window
-at 1.53 us, which the ff_cold runs needed), 30 for the loop (at its budget),
+the four benches come to about 27 CPU minutes for the channel (scaled from 19.1 to the window
+at 1.53 us, and matching the 7.1 of the two ff_cold runs there), 30 for the loop (at its budget),
 24 for the load step with the anode-level rows (12 without them) and 20 to 24 for the start-up,
-about 102 in all against the 97 that the run table gives these four. The anode-level load-step
-rows take 12 beyond the load step's own budget, and the channel about 1 beyond its own. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the 15-minute limit.
+about 103 in all against the 97 that the run table gives these four. The anode-level load-step
+rows take 12 beyond the load step's own budget, and the channel about 2 beyond its own. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the 15-minute limit.
 A whole clean-clone sign-off run was not made here, so the 150-minute total is not shown yet.
