@@ -32,8 +32,8 @@ The first later-window channel runs (window at 3.01 us) gave no figures. The PRB
 12 pattern periods, 1.52 us at 1 Gb/s, so the data had stopped before the later window. At
 ss_hot the post script refused the window because the current no longer followed the pattern
 (correlation -0.11), and at ff_cold the anode's mean had moved with the stopped data and the
-window check refused it (25.8 and 19.3 mV). The same limit would have cut the normal window short
-once it moved to 1.53 us, so the stimulus now holds 40 periods (`benches/prbs7.py`). The channel
+window check refused it (25.8 and 19.3 mV). The same limit would cut the normal window short if
+it moved later, so the stimulus now holds 40 periods (`benches/prbs7.py`). The channel
 runs with the window 2 us later are still to be made with `review-later`.
 
 | Corner, bit rate | Normal window (1.03 us) | Later window (3.01 us) |

@@ -9,7 +9,7 @@ limit and a 0.5 us final mean inside the run.
 
 | Bench | Simulated time | Runs in a sign-off run |
 |---|---|---|
-| channel, 1 and 1.25 Gb/s | 1.79 and 1.74 us (window at 1.53 us, two pattern periods) | 8 |
+| channel, 1 and 1.25 Gb/s | 1.29 and 1.24 us (window at 1.03 us, two pattern periods) | 8 |
 | loop | 1.81 us (window at 1.51 us, 0.3 us span) | 12 and 8 mismatch samples |
 | loadstep | 3.2 us (step at 0.9 us) | 4, and 4 for the anode-level rows |
 | startup | 6 us from rest | 4 |
@@ -31,9 +31,10 @@ corners than tt it says so.
 | startup | 30 for 4 runs | 4.9 for the tt run | `startup --corner tt` |
 
 A run at ss_cold or ff_cold takes up to 1.5 times a tt run of the same length. From these runs
-the four benches come to about 27 CPU minutes for the channel (scaled from 19.1 to the window
-at 1.53 us, and matching the 7.1 of the two ff_cold runs there), 30 for the loop (at its budget),
+the four benches come to about 19 CPU minutes for the channel, 30 for the loop (at its budget),
 24 for the load step with the anode-level rows (12 without them) and 20 to 24 for the start-up,
-about 103 in all against the 97 that the run table gives these four. The anode-level load-step
-rows take 12 beyond the load step's own budget, and the channel about 2 beyond its own. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the 15-minute limit.
+about 95 in all against the 97 that the run table gives these four. The anode-level load-step
+rows take 12 beyond the load step's own budget, and the margin of the channel and start-up
+pays for them. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the
+15-minute limit.
 A whole clean-clone sign-off run was not made here, so the 150-minute total is not shown yet.
