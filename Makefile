@@ -82,5 +82,7 @@ signoff: all
 
 test: pytest signoff
 
+-include benches/review.mk
+
 clean:
 	rm -rf build

@@ -4,9 +4,9 @@
 * (VDDP - VG while the OTA regulates at that load, at tt)
 
 * the target lies 1.0 V (VREF R2/R1) above the sensed anode, and the ceiling holds VC + VDDP
-* below 2.474 VDD.
+* near 4.40 VREF.
 * Where the floor holds VC the OTA rails VG high, and where the ceiling does it rails VG low.
-.param vc_ceiling={2.474*vdd-vddp-0.01}
+.param vc_ceiling={4.40-vddp}
 .param vc_need={vsense+1.0-vddp+rout*iload}
 .param vc_level={min(max(vc_need, vc_floor), vc_ceiling)}
 .param vddod_level={vddp+vc_level-rout*iload}

@@ -49,17 +49,17 @@ xctrl VDD 0 CLK EN clkp loop_on salto_ctrl
 xcore VDDP VDD 0 clkp EN loop_on VREF ibota OUT VDDOD iflr salto_core
 
 * settled start: loop levels, the pump's phase at a low clock, and the logic after release
-* (en_meta, en_sync, the lfsr and loop_on all one; the slave latches hold with the clock low)
+* (en_meta, en_sync, the counter and loop_on all one; the slave latches hold with the clock low)
 .ic v(VDDOD)={vddod_ic} v(xcore.vc)={vc_ic} v(xcore.vg)={vg_ic}
 + v(xcore.xpump.T1)={vc_ic+vddp-0.05} v(xcore.xpump.T2)={vc_ic-0.02}
 + v(xcore.xfeedback.fb)={sense_ic*11/13} v(xcore.xfeedback.o1)={o1_ic} v(xcore.xfeedback.cz)={o1_ic}
-+ v(xctrl.x3.a_1108_47#)={vdd} v(xctrl.x3.a_1283_21#)=0
-+ v(xctrl.x4.a_1108_47#)={vdd} v(xctrl.x4.a_1283_21#)=0
-+ v(xctrl.x8.a_1108_47#)={vdd} v(xctrl.x8.a_1283_21#)=0
-+ v(xctrl.x9.a_1108_47#)={vdd} v(xctrl.x9.a_1283_21#)=0
-+ v(xctrl.x5.a_1032_413#)={vdd} v(xctrl.x5.a_1182_261#)=0
-+ v(xctrl.x6.a_1032_413#)={vdd} v(xctrl.x6.a_1182_261#)=0
-+ v(xctrl.x7.a_1032_413#)={vdd} v(xctrl.x7.a_1182_261#)=0
++ v(xctrl.xen_meta.a_1108_47#)={vdd} v(xctrl.xen_meta.a_1283_21#)=0
++ v(xctrl.xen_sync.a_1108_47#)={vdd} v(xctrl.xen_sync.a_1283_21#)=0
++ v(xctrl.xloop_on.a_1108_47#)={vdd} v(xctrl.xloop_on.a_1283_21#)=0
++ v(xctrl.xcount_0.a_1108_47#)={vdd} v(xctrl.xcount_0.a_1283_21#)=0
++ v(xctrl.xcount_1.a_1108_47#)={vdd} v(xctrl.xcount_1.a_1283_21#)=0
++ v(xctrl.xcount_2.a_1108_47#)={vdd} v(xctrl.xcount_2.a_1283_21#)=0
++ v(xctrl.xcount_3.a_1108_47#)={vdd} v(xctrl.xcount_3.a_1283_21#)=0
 
 vtiming_tstart timing_tstart 0 {tstart}
 vtiming_tstop timing_tstop 0 {tstop}

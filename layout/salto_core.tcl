@@ -523,7 +523,7 @@ lappend divider {vcz vo1} dummy
 set feedback_row [list \
     [list resistors rdiv 1.41 85.5 $divider] \
     {resistor_chain rss 0.69 52.5 2 vrs VREF} \
-    {resistor_chain rdeg 1.41 92.5 2 sb sa} \
+    {resistor_chain rdeg 1.41 100 2 sb sa} \
     {resistor_chain rz 1.41 86 5 cz o1} \
     {resistor_chain rovt 0.69 84.6 5 ovt VDDOD} \
     {resistor_chain rovb 0.69 63.15 2 VSS ovt} \
@@ -561,7 +561,7 @@ set feedback_row [list \
     {mos movn nfet_g5v0d10v5 2 2 2 ovg ovd VSS VSS} \
     {mos movpu pfet_g5v0d10v5 10 2 1 ovg IBOTA VDDP VDDP} \
     {mos movp pfet_g5v0d10v5 4 0.5 1 VG ovg VDDP VDDP} \
-    {mim ccomp 30 21.4 2 1 cz VG} \
+    {mim ccomp 30 21.4 1 1 cz VG} \
     {mim cvi 15 15 1 1 vcz vio} \
     {mim cfa 6 6 1 1 fa VSS} \
     {mim css 30 25 2 1 vrs VSS} \

@@ -247,11 +247,11 @@ C {lab_pin.sym} 1900 -820 0 0 {name=l167 lab=fa}
 C {lab_pin.sym} 1940 -790 0 1 {name=l168 lab=sb}
 C {lab_pin.sym} 1940 -820 0 1 {name=l169 lab=VSS}
 T {vddod side} 1965 -840 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 1810 -700 0 0 {name=RDEG W=1.41 L=185.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1810 -700 0 0 {name=RDEG W=1.41 L=200.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1810 -730 0 1 {name=l170 lab=sa}
 C {lab_pin.sym} 1810 -670 0 1 {name=l171 lab=sb}
 C {lab_pin.sym} 1790 -700 0 0 {name=l172 lab=VSS}
-T {43k, gm1 near 33 uS sets crossover with rz} 1855 -720 0 0 0.20 0.20 {}
+T {46k, gm1 near 30 uS} 1855 -720 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -580 0 0 {name=MTA L=2 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 -610 0 1 {name=l173 lab=sa}
 C {lab_pin.sym} 1680 -580 0 0 {name=l174 lab=nb}
@@ -278,12 +278,12 @@ C {sky130_fd_pr/res_high_po.sym} 2400 -900 0 0 {name=RZ W=1.41 L=430.0 model=res
 C {lab_pin.sym} 2400 -930 0 1 {name=l189 lab=o1}
 C {lab_pin.sym} 2400 -870 0 1 {name=l190 lab=cz}
 C {lab_pin.sym} 2380 -900 0 0 {name=l191 lab=VSS}
-T {100k with cc, lhp zero at 0.6 MHz} 2445 -920 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=21.4 MF=2 spiceprefix=X}
+T {100k with cc, lhp zero at 1.2 MHz} 2445 -920 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=21.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -770 0 1 {name=l192 lab=cz}
 C {lab_pin.sym} 2400 -710 0 1 {name=l193 lab=VG}
 T {bottom plate on the driven side} 2445 -760 0 0 0.20 0.20 {}
-C {capa.sym} 2600 -740 0 0 {name=CCB m=1 value=0.08p}
+C {capa.sym} 2600 -740 0 0 {name=CCB m=1 value=0.04p}
 C {lab_pin.sym} 2600 -770 0 1 {name=l194 lab=VG}
 C {lab_pin.sym} 2600 -710 0 1 {name=l195 lab=VSS}
 T {bottom-plate estimate, 3%} 2645 -760 0 0 0.20 0.20 {}
