@@ -58,7 +58,7 @@ First review
        the loop settles. The post scripts refuse a window whose 10 ns average of VDDOD moved
        more than 5 mV in the 0.2 us before it.
      - channel and loop benches; the window check is tested in ``tests/``
-     - every tt window accepted after the changes in the settled-window note; refused at ss_hot VF 2.2 V and ff_cold VF 2.2 and 2.8 V (listed); the 2 us later repeat is not run
+     - the benches now start settled instead (T7); the 2 us later repeat of the loop agrees within 2 mV and 0.01% at ss_hot and at ff_cold VF 1.6 V, and was refused at ff_cold VF 2.2 and 2.8 V; the channel repeat gave no figures (later-window note)
    * - R6
      - The CPU estimate was 202 minutes, not 150.
      - degrades margin
@@ -70,9 +70,10 @@ First review
      - With 400 pF of load capacitance the ripple at ff_cold is 95 mV pp; the diode's average
        offset was missing from the budget.
      - degrades margin
-     - CL is 520 pF; the diode term is in the budget.
+     - CL was 520 pF in the first cut and is 450 pF since the flying capacitors grew to
+       120 pF (T3); the diode term is in the budget.
      - loop bench (vddod_pp_mv at most 80 mV at 8.5 mA)
-     - 32 mV pp (met); ff_cold not measured (window refused, listed)
+     - 54.9 mV pp at tt and 66.0 mV pp at ff_cold, VF 2.8 V (met)
    * - R8
      - The LA cannot give 26 dB and 1.2 GHz into the 5 V pair from 6 mA.
      - degrades margin
@@ -82,7 +83,7 @@ First review
    * - R9
      - From rest both OTA inputs sit below range and VG is undefined, so VDDOD can overshoot.
      - blocks startup rows
-     - VG is pulled to VDDP by default in the VDDP domain; LOOP_ON releases it 15 CLKP edges
+     - VG is pulled to VDDP by default in the VDDP domain; LOOP_ON releases it 16 CLKP edges
        after the pump starts; soft start ramps I1.
      - startup bench (peak_v, settle_us)
      - peak 3.77 V, within 2% after 1.79 us (met)
@@ -91,14 +92,14 @@ First review
      - degrades margin
      - A VC ceiling clamp, independent of the OTA, keeps VC + VDDP at or below 4.45 V; an
        over-voltage limiter covers an open VCSEL.
-     - stop-and-restart and open-VCSEL runs, not yet made
-     - not run
+     - stop-and-restart and open-VCSEL runs at ff_cold and ss_cold (``benches/review``)
+     - clock stop: peak 4.36 V at ss_cold, VF 2.8 V (met), largest junction forward bias 0.50 to 0.72 V (missed, listed); open VCSEL: peak 4.33 V at ff_cold (met), on the pump before its lost-clock change
    * - R11
      - At VDDP 3.0 V and k = 0.8 the sense input falls below the OTA's range at VF 1.6 V.
      - degrades margin
      - Dividers at k about 0.85.
-     - loop bench at VF 1.6 V, ss_cold and ss_hot
-     - ring_ratio 0.003 (met); 0.0007 at ss_cold, 0.0008 at ss_hot1
+     - loop bench, least sense input (fb_min_v, project row review_sense_input)
+     - 1.825 V at ss_cold, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
 
 Second review
 -------------
@@ -128,3 +129,93 @@ Second review
        Iload Rout + 50 mV. Ringing is measured about the settled value after the step.
      - loadstep bench at ff_cold
      - VDDOD rests at VDDP + 0.03 V at VF 1.6 V; the ff_cold load step is refused because the loop has not settled at light load (listed)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review, its netlists, benches, pending list and notes. The
+results below are from the schematic unless they name the extracted layout, from ``signoff sim``
+runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Result
+   * - T1
+     - The stability figure measured only the V-to-I loop; the regulation loop through the
+       pump was never measured, nor the ceiling and limiter loops.
+     - blocks stability
+     - The stability bench breaks the regulation loop at the OTA's fa gate and injects four
+       tones (1 to 8 MHz) in a settled transient run at 2.5 and 8.5 mA; its least margin is
+       pm_deg. A doubled Miller capacitor was tried and reverted (regulation-margin note).
+     - stability bench, every corner; scratch runs of the ceiling and limiter loops
+     - 47.6 degrees at 8.5 mA and 51.5 at 2.5 mA at tt with the final pump (missed, listed);
+       the ceiling loop settles to 0.4 mV pp and the limiter to 12 mV pp, no limit cycle
+   * - T2
+     - At ff_cold the clock-averaged VDDOD wandered 6 to 10 mV pp, so every ff_cold window was
+       refused.
+     - blocks seven rows at ff_cold
+     - The floor follower conducts only while VG holds the series device off; an 80 fF MIM
+       filters the pump ripple at fa.
+     - loop bench at ff_cold
+     - all three ff_cold loop windows accepted (dv_min 0.943 V, dv_max 1.009 V at VF 2.8 V);
+       windows still refused at tt VF 1.6 V and ss_hot VF 2.2 V (listed)
+   * - T3
+     - The VC ceiling took its threshold from VDD and clamped regulation at ss_hot.
+     - blocks headroom_min
+     - The ceiling compares VC + VDDP with VREF; the flying capacitors are 120 pF and the
+       switches wider, so Rout is lower.
+     - loop bench at ss_hot and ss_cold, VF 2.8 V
+     - threshold 4.394 to 4.414 V over the corners; headroom_min 0.944 V at ss_hot (was 0.824 V);
+       ceiling margin 126 mV at ss_hot and 246 mV at ss_cold
+   * - T4
+     - A clock lost while EN is high let VDDOD sag to 2.25 V and forward-biased the hold
+       device's source by about 1 V.
+     - degrades margin (latch-up)
+     - A missing-clock detector acts like EN low: the hold turns on and VG goes to VDDP.
+     - scratch run at tt; clock_stop review deck at ff_cold and ss_cold
+     - tt: least top plate 0.14 V, largest forward bias 0.25 V; ff_cold and ss_cold: peak
+       4.36 V (met), forward bias 0.50 to 0.72 V (missed, listed)
+   * - T5
+     - salto_ctrl's LFSR had the lock-up state 0000 and no reset but EN.
+     - blocks function with EN tied high
+     - A four-stage ripple counter that leaves every state releases LOOP_ON on the 16th CLKP
+       edge; nine cells.
+     - Icarus test from every flop and latch state (``tests/test_ctrl.py``); R9 sequence deck
+     - 1026 states reach LOOP_ON; on transistors LOOP_ON came up set at power-up with VDDP
+       before VDD (missed, listed: it needs a power-on clear)
+   * - T6
+     - The held-zero load step answered in a state the channel does not run in.
+     - hides a failure
+     - A second load step with the bench VCSEL at vf 2.98 V, so the anode sits at its
+       operating level for VF 2.8 V (rows review_loadstep_recover_anode and _ringing_anode).
+     - loadstep bench at every corner
+     - window refused at tt with the final pump (listed); 0.97 us at tt and 1.06 us at
+       ss_cold on the first-cut pump
+   * - T7
+     - The sign-off would not fit a 2-core machine.
+     - blocks landing
+     - Every bench but startup starts settled, with the logic's latches set by .ic, and opens
+       its window within 1 to 1.5 us; startup runs 6 us.
+     - run time of a whole sign-off run (bench run-time note)
+     - see the bench run-time note
+   * - T8
+     - Start-up from rest drove a top plate to -0.37 V at tt and -1.2 V at ff_cold.
+     - degrades margin
+     - The hold and the VG pull-up stay on until the clock runs, and while the clock is
+       stopped each bottom-plate driver follows its own top plate.
+     - startup bench (review_startup_top_plate)
+     - +0.115 V at tt; -0.90 V at ff_cold 25 ns into the run, before EN rises, from the deck's
+       start state (listed)
+   * - T9
+     - The R11 row cited the load-step result.
+     - minor
+     - The loop bench prints the least sense input.
+     - loop bench, ss_cold, VF 2.2 V
+     - 1.825 V (R11 above)

@@ -37,48 +37,74 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff sim` runs of
-the named bench on 2026-12-20. The typical corner is tt, 27 C, VDD 1.8 V, VDDP 3.3 V; the worst
-value is over tt, ss_cold, ss_hot and ff_cold where those runs gave one. `signoff/pending` holds
-every row that is not met yet, with its reason.
+The figures below are from a whole `signoff run signoff/salto.toml` of 2026-12-21 on this design
+unless they name another run. The channel's benches simulate every block from its
+schematic, salto_pump and salto_feedback included; the drawn core is judged in its own
+configuration, `signoff run signoff/core.toml`, which simulates salto_feedback extracted. The
+typical corner is tt, 27 C, VDD 1.8 V, VDDP 3.3 V; the worst value is over tt, ss_cold, ss_hot and
+ff_cold where those runs gave one. `signoff/pending` holds every row that is not met yet, with its
+reason.
 
-| Row | Limit | tt | Worst where measured | Bench | Status |
-|---|---|---|---|---|---|
-| function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | met |
-| function (mA) | at least 5.4 | 5.80 | 5.73 (ss_hot) | channel | met |
-| eye_dj (ps, 1 Gb/s) | at most 100 | 10.7 | 17.5 (ss_cold) | channel | met |
-| eye_height (% of modulation) | at least 70 | 98.8 | 98.3 (ss_cold) | channel | met |
-| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 109.7 | | channel | met |
-| eye_dj_1g25 (ps, stretch) | at most 100 | 11.3 | 18.9 (ss_cold) | channel | met |
-| eye_height_1g25 (%, stretch) | at least 70 | 97.5 | 96.9 (ff_cold) | channel | met |
-| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.84 / 5.81 / 5.79 | 5.69 (ss_hot, 2.8 V) | loop | pending: three windows refused at ss_hot and ff_cold |
-| headroom_min (V) | at least 0.85 | 1.73 / 1.15 / 0.96 | 0.824 (ss_hot, 2.8 V) | loop | pending |
-| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.992 | 0.992 (tt) | loop | pending: ff_cold window refused |
-| modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.56 least | | loop | met |
-| headroom_min_mismatch (V) | at least 0.85 | 0.921 least | | loop | met |
-| headroom_max_mismatch (V) | at most 1.15 | 1.037 most | | loop | met |
-| startup_settle (us) | at most 5 | 1.79 | 1.90 (ss_cold) | startup | pending: ff_cold not settled in 8 us |
-| startup_peak (V) | at most 4.5 | 3.77 | 3.77 (tt) | startup | pending: ff_cold not settled |
-| loadstep_recover (us) | at most 2 | 1.45 | 1.45 (tt) | loadstep | pending: ff_cold not settled before the step |
-| loadstep_ringing | at most 0.2 | 0.003 | 0.003 (tt) | loadstep | pending: as above |
-| stability (deg) | at least 60 | 89.9 | 89.9 (tt) | stability | met |
-| efficiency (%, stretch) | at least 45 | 37.2 | | loop | missed, gates nothing |
-| model_agreement, logic and flow rows | | | | | pending: not built |
+| Row | Limit | tt | Worst where measured | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | schematic | met |
+| function (mA) | at least 5.4 | 5.80 | 5.76 (ss_hot) | channel | schematic | pending: ff_cold window refused |
+| eye_dj (ps, 1 Gb/s) | at most 100 | 8.8 | 19.5 (ss_cold) | channel | schematic | pending: ff_cold window refused |
+| eye_height (% of modulation) | at least 70 | 97.1 | 97.1 (tt) | channel | schematic | pending: ff_cold window refused |
+| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 116.2 | | channel | schematic | met |
+| eye_dj_1g25, eye_height_1g25 (stretch) | | | | channel | schematic | not measured: every window refused |
+| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | refused / 5.81 / 5.79 | 5.74 (ss_hot, 2.8 V) | loop | schematic | pending: two windows refused |
+| headroom_min (V) | at least 0.85 | refused / 1.09 / 0.944 | 0.928 (ss_cold, 2.2 V) | loop | schematic | pending: two windows refused |
+| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.999 | 1.009 (ff_cold) | loop | schematic | met |
+| modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least of 5 | | loop | schematic | pending: three samples refused |
+| headroom_min_mismatch (V) | at least 0.85 | 0.944 least of 5 | | loop | schematic | pending: as above |
+| headroom_max_mismatch (V) | at most 1.15 | 1.024 most of 5 | | loop | schematic | pending: as above |
+| startup_settle (us) | at most 5 | 1.56 | 1.85 (ss_hot) | startup | schematic | met |
+| startup_peak (V) | at most 4.5 | 3.78 | 3.79 (ff_cold) | startup | schematic | met |
+| loadstep_recover (us) | at most 2 | 0.89 | | loadstep | schematic | pending: three corners refused |
+| loadstep_ringing | at most 0.2 | 0.002 | | loadstep | schematic | pending: as above |
+| stability (deg) | at least 60 | 47.6 | 47.6 (tt) | stability | schematic | pending: regulation loop short of margin |
+| efficiency (%, stretch) | at least 45 | 34.2 | | loop | schematic | missed, gates nothing |
+| model_agreement, logic and flow rows | | | | | | pending: not built |
 
-A whole `signoff run signoff/salto.toml` in a fresh clone gave the same figures and ended in
-SIGNOFF OPEN. The eye at the VCSEL junction from the 1 Gb/s channel run at tt (schematic) is in
-`doc/plots/eye_tt_1g.png`. The design review and its results are in `doc/design_review.rst`, and
-the design failures met on the way in `doc/notes/`.
+The project's own rows from the same run: review_vtoi_margin 89.5 degrees (least 89.5, tt,
+met), review_ripple 54.9 mV pp at tt and 66.0 at ff_cold (met), review_startup_top_plate
+-0.074 V least (ss_cold, met), review_sense_input 1.824 V least (ss_cold), with the other review
+rows listed in `signoff/pending`.
+
+The core configuration of the same date gives zero DRC errors in the kit's KLayout deck and in
+Magic's rules, an LVS match for salto_pump and salto_feedback, the project's extraction accepted,
+the V-to-I margin of the extracted salto_feedback at 82.8 to 84.0 degrees over tt, ss_hot and
+ff_cold (feedback_vtoi_margin, extracted), and 0.136 mm2 for salto_feedback (feedback_area).
+salto_pump covers 1.41 mm2. Its layout is `doc/plots/core_layout.png`, made by `make plots`
+from the script's GDS. The eye at the VCSEL junction in `doc/plots/eye_tt_1g.png` is from the
+first cut's channel run at tt (schematic, 2026-12-20). The design review and its results are
+in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
+
+## Drawn core
+
+`layout/salto_core.tcl` draws salto_pump and salto_feedback with the kit's device generators in
+Magic and places them in salto_core. Each cell is one row of devices with one metal4 track per
+net above it, and each device terminal rises on metal3 to its net's track. The two pump halves are
+mirror images about the pump's centre, with the flying capacitors at the ends and the switches
+and drivers between them, so both half-cycles see the same wiring. The dividers, R1 and R2 are
+one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
+pair is split a b b a. A substrate ring on VSS surrounds salto_feedback. `layout/extract.tcl`
+extracts each cell from its GDS with wiring capacitance and merges parallel fingers and units into
+instances with m.
 
 ## Running it
 
-The project needs these tools on the machine: ngspice 45, xschem, Yosys, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command that
-judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs these tools on the machine: ngspice 45, xschem, Magic, Netgen, KLayout, Yosys,
+Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, matplotlib and pytest,
+and `signoff`, the sign-off command that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
     make sim     # whole channel at the typical corner, eye plot in build/plots/eye_tt.png
+    make layout  # draw the core, extract it, and write the LVS netlists in build/layout
+    make plots   # the core's layout plot in doc/plots, from the drawn GDS
     make test    # pytest, then signoff run on each configuration in signoff/
+    make review  # the recorded review runs outside CI (benches/review)
 
 `.ci/run` installs what the image lacks, runs `make test` with an empty HOME and prints
 `signoff/pending`.
@@ -91,6 +117,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 | spice/ | salto_core (pump and feedback) and salto_channel, the levels above the leaf cells |
 | rtl/, flow/ | salto_ctrl in SystemVerilog, its synthesis script and SPICE writer |
 | benches/ | ngspice decks, the bench VCSEL, stimuli, post scripts and block benches |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | salto_core.tcl, the Magic script that draws salto_pump, salto_feedback and salto_core; extract.tcl, the project's extraction; plot.py |
+| signoff/ | salto.toml (the channel, kind models), core.toml (the drawn core, kind analog), the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, cases/ for own inputs, faults/ for planted bugs |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, plots |

@@ -37,4 +37,15 @@ about 95 in all against the 97 that the run table gives these four. The anode-le
 rows take 12 beyond the load step's own budget, and the margin of the channel and start-up
 pays for them. The longest single run is a start-up run at about 6 to 7 CPU minutes, under the
 15-minute limit.
-A whole clean-clone sign-off run was not made here, so the 150-minute total is not shown yet.
+
+## Whole sign-off
+
+A whole `signoff run signoff/salto.toml` on the merged design (settled benches, the pump with its
+VREF ceiling and lost-clock detector, the stability bench with tone injection) took 17.6 minutes
+on the 8-core machine, with 100 CPU minutes of user time, on 2026-12-21. A whole
+`signoff run signoff/core.toml` (DRC in both decks, LVS, extraction and the planted layout fault,
+before its V-to-I row was added) took 14.8 minutes and 11 CPU minutes, most of it KLayout's DRC
+of salto_pump on one thread. Together they come to about 111 CPU minutes, under the 150 that a
+2-core machine allows, with the model, the logic bench, the flow and two planted faults still to
+come.
+
