@@ -1,4 +1,3 @@
-set kit [file join $env(PDK_ROOT) sky130A libs.tech magic]
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 cd $out

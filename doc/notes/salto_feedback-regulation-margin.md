@@ -121,3 +121,22 @@ the kit's mismatch with 60 seeds at tt. ΔV came out 1.0011 V mean with 18.0 mV 
 first cut and 1.0027 V mean with 18.5 mV sigma now, so 3 sigma is 54 and 56 mV against the
 50 mV budget. The change does not move it, and the budget was already exceeded by the first cut
 on this estimate. The mismatch rows of the loop bench were not rerun.
+
+## Taken back
+
+With the pump of the VREF-based ceiling (120 pF flying capacitors, wider switches) and the
+settled benches, the doubled CC left VDDOD moving 5.5 to 8.9 mV in the 0.2 us before the windows
+at tt in the loop, channel and load-step benches of a whole sign-off run (schematic,
+2026-12-21), so those rows went unmeasured. CC, CCB and RDEG went back to the first cut
+(1.28 pF, 40 fF, 46 kohm); CFA stays. The stability bench then gives, on the same pump:
+
+| Corner | pm_deg (least of 2.5 and 8.5 mA and the V-to-I loop) |
+|---|---|
+| tt | 47.6° (51.5° at 2.5 mA, 47.6° at 8.5 mA) |
+| ss_cold | 49.9° |
+| ss_hot | 55.7° |
+| ff_cold | 58.1° |
+
+from `signoff run signoff/salto.toml`, schematic, 2026-12-21. The larger flying capacitors and
+switches cost margin at full load, where the first-cut pump gave 83.8° at tt. The stability row
+stays listed, and the trade between the zero and the recovery from wind-up is still open.
