@@ -49,3 +49,8 @@ of salto_pump on one thread. Together they come to about 111 CPU minutes, under 
 2-core machine allows, with the model, the logic bench, the flow and two planted faults still to
 come.
 
+`.ci/run` in a fresh clone with an empty HOME, on the same machine on 2026-12-21, took 23.6
+minutes of wall time and 102 CPU minutes of user time in all: pytest (68 tests), the build,
+`signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/salto.toml` (SIGNOFF
+OPEN). That is under the 30-minute aim on 8 cores and under CI's 120 minutes on 2 cores.
+
