@@ -54,3 +54,21 @@ minutes of wall time and 102 CPU minutes of user time in all: pytest (68 tests),
 `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/salto.toml` (SIGNOFF
 OPEN). That is under the 30-minute aim on 8 cores and under CI's 120 minutes on 2 cores.
 
+Per bench, from the same clean-clone run. ngspice writes no CPU time to its log, so each run's
+minutes are the time from its deck to its last output file; every run is one ngspice thread on
+a core of its own, so these stand close to CPU minutes, and the channel's 96 minutes agree with
+the run's user time. The core's checks are the times that signoff printed.
+
+| Bench or check | Runs | Minutes in all | Longest run | Budget |
+|---|---|---|---|---|
+| channel | 8 | 24.3 | 3.3 | 25 |
+| loop | 20 | 36.8 | 2.9 | 30 |
+| startup | 4 | 13.5 | 3.7 | 30 |
+| loadstep | 8 | 13.6 | 1.9 | 12 |
+| stability | 4 | 7.6 | 2.1 | 20 |
+| vtoi | 4 | under 0.1 | | |
+| core: drc, lvs, pex, spec, faults | | 11.5 (338, 72, 65, 26 and 189 s) | 5.6 (drc) | 10 |
+
+The loop runs over their budget by 7 minutes, the anode-level load-step rows double the load
+step's, and the core's checks pass theirs by 1.5; the whole, about 107 minutes, stays under 150.
+
