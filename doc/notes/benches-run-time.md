@@ -56,8 +56,8 @@ OPEN). That is under the 30-minute aim on 8 cores and under CI's 120 minutes on 
 
 Per bench, from the same clean-clone run. ngspice writes no CPU time to its log, so each run's
 minutes are the time from its deck to its last output file; every run is one ngspice thread on
-a core of its own, so these stand close to CPU minutes, and the channel's 96 minutes agree with
-the run's user time. The core's checks are the times that signoff printed.
+a core of its own, so these stand close to CPU minutes; the 95.8 minutes of the channel's
+configuration agree with the run's user time. The core's checks are the times that signoff printed.
 
 | Bench or check | Runs | Minutes in all | Longest run | Budget |
 |---|---|---|---|---|
