@@ -83,6 +83,7 @@ signoff: all
 test: pytest signoff
 
 -include benches/review.mk
+-include benches/crossings.mk
 
 clean:
 	rm -rf build

@@ -1,0 +1,162 @@
+# Benches: block benches at the crossings of the ranges
+
+The sign-off corners move process, supplies, temperature and passives together: slow
+transistors with low supplies and high resistors and capacitors, fast ones with high supplies,
+low passives and cold. The specification's ranges also allow the crossings of these, and each
+block's shortest bench was run once at them, outside CI, before the corners count as closed.
+The decks are signoff-format copies of the block benches in `benches/crossings/`, judged by
+`benches/crossings/crossings.toml`, which includes `signoff/salto.toml` and adds the crossing
+corners and one row for each block budget of the SALTO architecture. They run with
+
+    make -f Makefile -f benches/crossings.mk crossings
+
+and write to `build/crossings/BENCH_CORNER`. The configuration is not in `signoff/`, and the
+target is not part of `all`, so CI runs neither. Every figure below is from the schematic,
+from runs of 2026-12-21.
+
+## Corners
+
+| Corner | Process | VDD (V) | VDDP (V) | Temperature (C) | Resistors and capacitors | Crossing |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.8 | 3.3 | 27 | nominal | reference |
+| ss_cold | ss | 1.71 | 3.0 | -40 | high | slow and cold |
+| fast_hot_low | ff | 1.71 | 3.0 | 85 | low | fast and hot at low supply |
+| fast_rchigh | ff | 1.71 | 3.6 | -40 | high | fast transistors with high passives |
+| slow_rclow | ss | 1.71 | 3.0 | 85 | low | slow transistors with low passives |
+
+Slow and cold with low supplies and high passives is the sign-off's own ss_cold, so it is used
+under that name rather than defined again. fast_rchigh takes the lowest VDD with the highest
+VDDP and cold: the coupler's common mode is then highest (1.98 V), which lifts the Imod pair's
+tail, while the driver's high dummy load hangs from the lowest VDD, so the shunt device has its
+least Vds. The LA's high loads also drop furthest below the lowest VDD there. slow_rclow takes hot and both supplies low: the LA has its
+least gm and load, and the pump its slowest switches with the smallest capacitors, so its
+output resistance and the VC + VDDP that regulation needs are highest. The three crossings
+with ss_cold cover the three kinds that the specification names.
+
+## Benches
+
+| Block | Bench | Deck | Stimulus and load | Runs a corner |
+|---|---|---|---|---|
+| salto_la, salto_coupler | la_block | benches/crossings/la.sp | .ac, then 100 mV pp from 50 ohm with 100 ps edges, 1010 and PRBS7 from its run of seven ones; driver pair and its 50 ohm loads at the gates | 2 (1 and 1.25 Gb/s) |
+| salto_driver, salto_bias | driver_block | benches/crossings/driver.sp | coupler stand-in from 100 ohm, 8 ones, 8 zeros and 1010, ITOT 20, IMOD 24, rail 0.85 V above VF, bench VCSEL | 3 (VF 1.6, 2.2, 2.8 V) |
+| salto_pump, salto_feedback | core_block | benches/crossings/core.sp | settled regulation at 8.45 mA into a 1:20 mirror stand-in, clock, EN and LOOP_ON through 200 ohm, window 0.9 to 1.2 us | 3 (VF 1.6, 2.2, 2.8 V) |
+| salto_feedback, V-to-I loop | vtoi | benches/stability.py --vtoi | .ac loop gain broken at vifb | 1 |
+| salto_ctrl | ctrl_block | benches/crossings/ctrl.sp | CLK at 100 MHz and EN from 50 ohm with 100 ps edges, EN rising at 32 ns; the pump's clock inverter and the feedback's release switch as load | 1 |
+
+The driver deck sets the rail at the specification's least headroom (0.85 V above VF) rather
+than the block bench's 1.0 V, so that the headroom, modulation and Itot figures are taken
+where the budget has to hold. The core deck keeps only case (a) of the block bench, the
+settled regulation, and starts from the levels the load needs: boosting where VF + 1 V lies
+above the VC floor's rest at VDDP + 0.05 V, and resting on the floor below it.
+
+## Results
+
+Misses are in bold. Where a bench runs at three VF values, the figure is the worst of them
+unless the row names one VF.
+
+salto_la and salto_coupler (la_block):
+
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|
+| LA gain at 10 MHz (dB) | at least 26 | 27.71 | 32.53 | **22.26** | 32.28 | **25.15** |
+| gate swing, 1 Gb/s (V pp) | at least 0.72 | 0.956 | 1.072 | 0.779 | 1.082 | 0.808 |
+| LA supply (mA) | at most 12 | 11.54 | 11.48 | 11.34 | 11.60 | 11.31 |
+| DJ at the gates, 1 Gb/s (ps) | at most 30 | 1.89 | 1.86 | 2.19 | 1.95 | 2.12 |
+| DJ at the gates, 1.25 Gb/s (ps) | at most 30 | 1.66 | 1.84 | 1.82 | 1.99 | 1.66 |
+| LA bandwidth (GHz) | no row | 1.06 | 0.95 | 1.19 | 1.06 | 1.06 |
+| coupler corner (kHz) | at most 400 | 150 | 123 | 188 | 119 | 195 |
+| coupler loss at 10 MHz (dB) | at least -0.915 | -0.73 | -0.68 | -0.80 | -0.72 | -0.76 |
+| gate common mode (V) | about 0.55·VDDP | 1.811 | 1.638 | 1.651 | 1.970 | 1.649 |
+
+The same deck gives 30.29 dB and 0.91 GHz at ss_hot and 27.97 dB and 1.21 GHz at ff_cold.
+
+salto_driver and salto_bias (driver_block):
+
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|
+| modulation at the junction (mA) | at least 5.4 | 5.70 | 5.77 | 5.52 | 5.82 | 5.48 |
+| least VDDOD - V(OUT) (V) | at least 0.6 | 0.673 | 0.694 | 0.662 | 0.670 | 0.691 |
+| least Imod tail (V) | at least 0.35 | 0.712 | 0.481 | 0.665 | 0.841 | 0.572 |
+| IMOD error at code 24 (%) | within 4 | -1.74 | **-4.54** | -2.15 | -1.07 | -3.48 |
+| salto_bias current (uA) | at most 500 | 69.7 | 68.4 | 70.4 | 69.7 | 69.1 |
+| Itot in a settled one (mA) | no row | 7.66 | 7.27 | 7.89 | 7.73 | 7.39 |
+| Itot lost from 1.0 to 0.85 V of rail (%) | no row | 1.07 | 1.00 | 1.15 | 1.03 | 1.09 |
+| least shunt device Vds (V) | no row | 0.685 | 0.781 | 0.695 | 0.413 | 0.797 |
+
+The low Itot at ss_cold and slow_rclow (9.2 and 7.6% under the 8 mA of code 20) is the ITOT
+unit's tracking, whose fix is drawn up in the ITOT and IMOD tracking note. The architecture
+gives no Itot accuracy budget, so Itot has no row here. Against headroom it holds: lowering
+the rail from 1.0 to 0.85 V above VF costs at most 1.15% of Itot.
+
+salto_pump and salto_feedback (core_block):
+
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|
+| VDDOD ripple at VF 2.8 V (mV pp) | at most 80 | 46.7 | 40.7 | 47.5 | 50.7 | 43.6 |
+| output resistance at VF 2.8 V (ohm) | at most 75 | 59.6 | 49.9 | 66.8 | 55.6 | 68.1 |
+| least VDDOD - sense (V) | at least 0.85 | 0.967 | 0.970 | 0.966 | 0.964 | 0.968 |
+| greatest VDDOD - sense at VF 2.8 V (V) | at most 1.15 | 1.014 | 1.011 | 1.014 | 1.015 | 1.011 |
+| mean VDDOD - sense at VF 2.8 V (V) | no row | 0.9998 | 0.9987 | 0.9998 | 0.9999 | 0.9987 |
+| move of the 10 ns average before the window (mV) | within 5 | 0.03 | 0.98 | 0.06 | 0.02 | 0.64 |
+| least top plate (V) | at least -0.3 | 0.379 | 0.386 | 0.298 | 0.432 | 0.259 |
+| largest transfer-switch well forward bias (V) | at most 0.3 | 0.059 | 0.092 | 0.036 | 0.058 | 0.049 |
+| VC + VDDP needed at VF 2.8 V (V) | no row | 4.291 | 4.209 | 4.351 | 4.261 | 4.359 |
+
+The highest VC + VDDP that regulation needs, 4.36 V at slow_rclow, stays below the 4.40 V
+against which the architecture sets the VREF-based ceiling (at least 60 mV above it), so the
+crossings ask nothing more of the ceiling's threshold.
+
+V-to-I loop of salto_feedback (vtoi) and salto_ctrl (ctrl_block):
+
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|---|
+| V-to-I phase margin (degrees) | at least 60 | 89.5 | 94.2 | 85.8 | 95.5 | 85.4 |
+| V-to-I crossover (MHz) | no row | 4.37 | 4.47 | 4.41 | 4.84 | 4.20 |
+| CLKP rising edges from EN to LOOP_ON | exactly 16 | 16 | 16 | 16 | 16 | 16 |
+| EN to the first CLKP edge (ns) | no row | 23.1 | 23.2 | 23.1 | 23.1 | 23.2 |
+| EN to LOOP_ON (ns) | no row | 174.6 | 175.3 | 174.4 | 174.4 | 175.3 |
+| LOOP_ON high level (V) | at least 1.6 | 1.80 | 1.71 | 1.71 | 1.71 | 1.71 |
+
+## Misses
+
+The LA's gain falls below 26 dB at fast_hot_low (22.26 dB) and slow_rclow (25.15 dB), the two
+corners with low resistors and 85 C, which no sign-off corner combines. The gate swing and the
+jitter still meet their rows there, because the stages limit. Lengthening the first two
+stages' input pairs restores the gain (26.58 and 26.55 dB), but with it the channel run at tt
+refused its settled window by 0.3 mV of pump wander, so the change is drawn up and not
+applied (LA crossing-gain note).
+
+The IMOD DAC is 4.54% low at ss_cold, which is a sign-off corner and not a crossing; the
+crossings themselves stay within 3.5%. Its units sit at 0.46 V of Vds against the bias diode's
+0.88 V (driver IMOD note). Both rows stay in the configuration as missed.
+
+The modulation at the junction is closest to its limit at slow_rclow (5.48 mA) and
+fast_hot_low (5.52 mA), with the rail at the least headroom.
+
+The first core runs used the tt starting levels at every corner and were refused by the
+settled row at ss_cold VF 2.2 V (11.9 mV) and fast_rchigh VF 2.8 V (-43.9 mV), where the pump
+boosts from a different VC. The deck now starts from the level the load needs at the corner's
+VDDP, and every window was accepted. That was a fault of the deck, not of the design.
+
+## Not run
+
+The blocks other than the LA were not run at ss_hot and ff_cold here, since the sign-off runs
+cover those corners. No mismatch samples were run, and the core was simulated from its
+schematic, not from its extraction. The whole channel was not run at the crossings. Slow
+transistors with high supplies and fast ones with low supplies and cold were not run as
+separate corners.
+
+## Run time
+
+CPU minutes are the user time of `signoff sim ... -j 2` for all runs of the bench at the
+corner, on the 8-core machine shared with three other workers.
+
+| Bench | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
+|---|---|---|---|---|---|
+| la_block (2 runs) | 0.05 | 0.07 | 0.09 | 0.06 | 0.07 |
+| driver_block (3 runs) | 0.13 | 0.13 | 0.14 | 0.15 | 0.13 |
+| core_block (3 runs) | 0.77 | 0.69 | 0.66 | 0.67 | 0.71 |
+| vtoi (1 run) | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
+| ctrl_block (1 run) | 0.62 | 0.91 | 0.76 | 0.81 | 0.89 |
+
+The 25 bench runs at five corners took 8.6 CPU minutes in all.
