@@ -1,7 +1,7 @@
 # each block's shortest bench at the crossings of the specification's ranges, outside CI; the
 # figures go in doc/notes/benches-crossings.md. Run with: make -f Makefile -f benches/crossings.mk crossings
 CROSSINGS := benches/crossings/crossings.toml
-CROSSING_CORNERS := tt ss_cold fast_hot_low fast_rchigh slow_rclow
+CROSSING_CORNERS := tt ss_cold fast_hot_low fast_rchigh slow_rclow ss_hot ff_cold
 CROSSING_BENCHES := la_block driver_block core_block vtoi ctrl_block
 
 .PHONY: crossings

@@ -2,7 +2,7 @@ SALTO crossings: salto_pump and salto_feedback, settled regulation at 8.5 mA
 .include spice/salto_core.spice
 
 * settled levels at tt; where vf + 1 V lies above the vc floor's rest the pump boosts, and vc
-* starts at the level the load needs through about 65 ohm. The window opens after 0.9 us.
+* starts at the level the load needs through about 65 ohm. The window opens after 1.2 us.
 .param iload=8.45m boost={vf+1.0 > vddp+0.05 ? 1 : 0}
 .param vdic={boost ? vf+0.977 : vddp+0.05} vcic={boost ? max(vf+1.55-vddp, 0.62) : 0.62}
 .param vgic={boost ? 0.99 : vddp-0.1} o1ic={boost ? 1.77 : 1.2}
@@ -49,7 +49,7 @@ vreference reference_level 0 {mirror_ref}
 + v(xc.xfeedback.fb)={kdiv*vspin} v(xc.xfeedback.vrs)=1.0
 + v(xc.xfeedback.o1)={o1ic} v(xc.xfeedback.cz)={o1ic}
 
-.tran 20p 1.2u 0 100p
+.tran 20p 1.5u 0 100p
 
 .control
 set num_threads=1
@@ -58,32 +58,32 @@ save v(vddp) v(vddod) v(sense) v(xc.vc) v(xc.vg) v(xc.xpump.T1) v(xc.xpump.T2) i
 save v(xc.xpump.w1) v(xc.xpump.w2) v(reference_level)
 run
 let dv = v(vddod) - v(sense)
-meas tran dv_avg_v avg dv from=0.9u to=1.2u
-meas tran dv_min_v min dv from=0.9u to=1.2u
-meas tran dv_max_v max dv from=0.9u to=1.2u
-meas tran vo_min min v(vddod) from=0.9u to=1.2u
-meas tran vo_max max v(vddod) from=0.9u to=1.2u
-meas tran vo avg v(vddod) from=0.9u to=1.2u
-meas tran vc_v avg v(xc.vc) from=0.9u to=1.2u
-meas tran vg_v avg v(xc.vg) from=0.9u to=1.2u
-meas tran top1 min v(xc.xpump.T1) from=0.9u to=1.2u
-meas tran top2 min v(xc.xpump.T2) from=0.9u to=1.2u
-meas tran iout avg i(vvf) from=0.9u to=1.2u
-meas tran ip avg i(vp) from=0.9u to=1.2u
-meas tran vp avg v(vddp) from=0.9u to=1.2u
-meas tran iref_a avg v(reference_level) from=0.9u to=1.2u
+meas tran dv_avg_v avg dv from=1.2u to=1.5u
+meas tran dv_min_v min dv from=1.2u to=1.5u
+meas tran dv_max_v max dv from=1.2u to=1.5u
+meas tran vo_min min v(vddod) from=1.2u to=1.5u
+meas tran vo_max max v(vddod) from=1.2u to=1.5u
+meas tran vo avg v(vddod) from=1.2u to=1.5u
+meas tran vc_v avg v(xc.vc) from=1.2u to=1.5u
+meas tran vg_v avg v(xc.vg) from=1.2u to=1.5u
+meas tran top1 min v(xc.xpump.T1) from=1.2u to=1.5u
+meas tran top2 min v(xc.xpump.T2) from=1.2u to=1.5u
+meas tran iout avg i(vvf) from=1.2u to=1.5u
+meas tran ip avg i(vp) from=1.2u to=1.5u
+meas tran vp avg v(vddp) from=1.2u to=1.5u
+meas tran iref_a avg v(reference_level) from=1.2u to=1.5u
 let fwd1 = v(xc.xpump.T1) - v(xc.xpump.w1)
 let fwd2 = v(xc.xpump.T2) - v(xc.xpump.w2)
 let fwd3 = v(vddod) - v(xc.xpump.w1)
 let fwd4 = v(vddod) - v(xc.xpump.w2)
-meas tran fwd1_max max fwd1 from=0.9u to=1.2u
-meas tran fwd2_max max fwd2 from=0.9u to=1.2u
-meas tran fwd3_max max fwd3 from=0.9u to=1.2u
-meas tran fwd4_max max fwd4 from=0.9u to=1.2u
+meas tran fwd1_max max fwd1 from=1.2u to=1.5u
+meas tran fwd2_max max fwd2 from=1.2u to=1.5u
+meas tran fwd3_max max fwd3 from=1.2u to=1.5u
+meas tran fwd4_max max fwd4 from=1.2u to=1.5u
 
 * 10 ns averages of VDDOD 0.2 us apart before the window
-meas tran win1 avg v(vddod) from=0.69u to=0.7u
-meas tran win2 avg v(vddod) from=0.89u to=0.9u
+meas tran win1 avg v(vddod) from=0.99u to=1.0u
+meas tran win2 avg v(vddod) from=1.19u to=1.2u
 let ripple_mv = 1000*(vo_max - vo_min)
 let top_min_v = min(top1, top2)
 let load_ma = 1000*(iout + iref_a)

@@ -23,14 +23,17 @@ from runs of 2026-12-21.
 | fast_hot_low | ff | 1.71 | 3.0 | 85 | low | fast and hot at low supply |
 | fast_rchigh | ff | 1.71 | 3.6 | -40 | high | fast transistors with high passives |
 | slow_rclow | ss | 1.71 | 3.0 | 85 | low | slow transistors with low passives |
+| ss_hot | ss | 1.71 | 3.0 | 85 | high | sign-off corner, for comparison |
+| ff_cold | ff | 1.89 | 3.6 | -40 | low | sign-off corner, for comparison |
 
 Slow and cold with low supplies and high passives is the sign-off's own ss_cold, so it is used
 under that name rather than defined again. fast_rchigh takes the lowest VDD with the highest
 VDDP and cold: the coupler's common mode is then highest (1.98 V), which lifts the Imod pair's
 tail, while the driver's high dummy load hangs from the lowest VDD, so the shunt device has its
-least Vds. The LA's high loads also drop furthest below the lowest VDD there. slow_rclow takes hot and both supplies low: the LA has its
-least gm and load, and the pump its slowest switches with the smallest capacitors, so its
-output resistance and the VC + VDDP that regulation needs are highest. The three crossings
+least Vds. The LA's high loads also drop furthest below the lowest VDD there. slow_rclow takes
+hot and both supplies low: the LA has low loads and a low gm, and the pump its slowest switches
+with the smallest capacitors, so its output resistance and the VC + VDDP that regulation needs
+are highest. The three crossings
 with ss_cold cover the three kinds that the specification names.
 
 ## Benches
@@ -39,7 +42,7 @@ with ss_cold cover the three kinds that the specification names.
 |---|---|---|---|---|
 | salto_la, salto_coupler | la_block | benches/crossings/la.sp | .ac, then 100 mV pp from 50 ohm with 100 ps edges, 1010 and PRBS7 from its run of seven ones; driver pair and its 50 ohm loads at the gates | 2 (1 and 1.25 Gb/s) |
 | salto_driver, salto_bias | driver_block | benches/crossings/driver.sp | coupler stand-in from 100 ohm, 8 ones, 8 zeros and 1010, ITOT 20, IMOD 24, rail 0.85 V above VF, bench VCSEL | 3 (VF 1.6, 2.2, 2.8 V) |
-| salto_pump, salto_feedback | core_block | benches/crossings/core.sp | settled regulation at 8.45 mA into a 1:20 mirror stand-in, clock, EN and LOOP_ON through 200 ohm, window 0.9 to 1.2 us | 3 (VF 1.6, 2.2, 2.8 V) |
+| salto_pump, salto_feedback | core_block | benches/crossings/core.sp | settled regulation at 8.45 mA into a 1:20 mirror stand-in, clock, EN and LOOP_ON through 200 ohm, window 1.2 to 1.5 us | 3 (VF 1.6, 2.2, 2.8 V) |
 | salto_feedback, V-to-I loop | vtoi | benches/stability.py --vtoi | .ac loop gain broken at vifb | 1 |
 | salto_ctrl | ctrl_block | benches/crossings/ctrl.sp | CLK at 100 MHz and EN from 50 ohm with 100 ps edges, EN rising at 32 ns; the pump's clock inverter and the feedback's release switch as load | 1 |
 
@@ -52,36 +55,35 @@ above the VC floor's rest at VDDP + 0.05 V, and resting on the floor below it.
 ## Results
 
 Misses are in bold. Where a bench runs at three VF values, the figure is the worst of them
-unless the row names one VF.
+unless the row names one VF. ss_hot and ff_cold are the sign-off's other corners, run with the
+same decks for comparison.
 
 salto_la and salto_coupler (la_block):
 
-| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
-|---|---|---|---|---|---|---|
-| LA gain at 10 MHz (dB) | at least 26 | 27.71 | 32.53 | **22.26** | 32.28 | **25.15** |
-| gate swing, 1 Gb/s (V pp) | at least 0.72 | 0.956 | 1.072 | 0.779 | 1.082 | 0.808 |
-| LA supply (mA) | at most 12 | 11.54 | 11.48 | 11.34 | 11.60 | 11.31 |
-| DJ at the gates, 1 Gb/s (ps) | at most 30 | 1.89 | 1.86 | 2.19 | 1.95 | 2.12 |
-| DJ at the gates, 1.25 Gb/s (ps) | at most 30 | 1.66 | 1.84 | 1.82 | 1.99 | 1.66 |
-| LA bandwidth (GHz) | no row | 1.06 | 0.95 | 1.19 | 1.06 | 1.06 |
-| coupler corner (kHz) | at most 400 | 150 | 123 | 188 | 119 | 195 |
-| coupler loss at 10 MHz (dB) | at least -0.915 | -0.73 | -0.68 | -0.80 | -0.72 | -0.76 |
-| gate common mode (V) | about 0.55·VDDP | 1.811 | 1.638 | 1.651 | 1.970 | 1.649 |
-
-The same deck gives 30.29 dB and 0.91 GHz at ss_hot and 27.97 dB and 1.21 GHz at ff_cold.
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| LA gain at 10 MHz (dB) | at least 26 | 27.71 | 32.53 | **22.26** | 32.28 | **25.15** | 30.29 | 27.97 |
+| gate swing, 1 Gb/s (V pp) | at least 0.72 | 0.956 | 1.072 | 0.779 | 1.082 | 0.808 | 1.114 | 0.807 |
+| LA supply (mA) | at most 12 | 11.54 | 11.48 | 11.34 | 11.60 | 11.31 | 11.42 | 11.71 |
+| DJ at the gates, 1 Gb/s (ps) | at most 30 | 1.89 | 1.86 | 2.19 | 1.95 | 2.12 | 1.99 | 1.92 |
+| DJ at the gates, 1.25 Gb/s (ps) | at most 30 | 1.66 | 1.84 | 1.82 | 1.99 | 1.66 | 1.93 | 1.57 |
+| LA bandwidth (GHz) | no row | 1.06 | 0.95 | 1.19 | 1.06 | 1.06 | 0.91 | 1.21 |
+| coupler corner (kHz) | at most 400 | 150 | 123 | 188 | 119 | 195 | 117 | 197 |
+| coupler loss at 10 MHz (dB) | at least -0.915 | -0.73 | -0.68 | -0.80 | -0.72 | -0.76 | -0.61 | -0.91 |
+| gate common mode (V) | about 0.55·VDDP | 1.811 | 1.638 | 1.651 | 1.970 | 1.649 | 1.640 | 1.978 |
 
 salto_driver and salto_bias (driver_block):
 
-| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
-|---|---|---|---|---|---|---|
-| modulation at the junction (mA) | at least 5.4 | 5.70 | 5.77 | 5.52 | 5.82 | 5.48 |
-| least VDDOD - V(OUT) (V) | at least 0.6 | 0.673 | 0.694 | 0.662 | 0.670 | 0.691 |
-| least Imod tail (V) | at least 0.35 | 0.712 | 0.481 | 0.665 | 0.841 | 0.572 |
-| IMOD error at code 24 (%) | within 4 | -1.74 | **-4.54** | -2.15 | -1.07 | -3.48 |
-| salto_bias current (uA) | at most 500 | 69.7 | 68.4 | 70.4 | 69.7 | 69.1 |
-| Itot in a settled one (mA) | no row | 7.66 | 7.27 | 7.89 | 7.73 | 7.39 |
-| Itot lost from 1.0 to 0.85 V of rail (%) | no row | 1.07 | 1.00 | 1.15 | 1.03 | 1.09 |
-| least shunt device Vds (V) | no row | 0.685 | 0.781 | 0.695 | 0.413 | 0.797 |
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| modulation at the junction (mA) | at least 5.4 | 5.70 | 5.77 | 5.52 | 5.82 | 5.48 | 5.56 | 5.78 |
+| least VDDOD - V(OUT) (V) | at least 0.6 | 0.673 | 0.694 | 0.662 | 0.670 | 0.691 | 0.686 | 0.666 |
+| least Imod tail (V) | at least 0.35 | 0.712 | 0.481 | 0.665 | 0.841 | 0.572 | 0.572 | 0.848 |
+| IMOD error at code 24 (%) | within 4 | -1.74 | **-4.54** | -2.15 | -1.07 | -3.48 | -3.49 | -0.21 |
+| salto_bias current (uA) | at most 500 | 69.7 | 68.4 | 70.4 | 69.7 | 69.1 | 69.1 | 70.1 |
+| Itot in a settled one (mA) | no row | 7.66 | 7.27 | 7.89 | 7.73 | 7.39 | 7.50 | 7.75 |
+| Itot lost from 1.0 to 0.85 V of rail (%) | no row | 1.07 | 1.00 | 1.15 | 1.03 | 1.09 | 1.10 | 1.09 |
+| least shunt device Vds (V) | no row | 0.685 | 0.781 | 0.695 | 0.413 | 0.797 | 0.718 | 0.654 |
 
 The low Itot at ss_cold and slow_rclow (9.2 and 7.6% under the 8 mA of code 20) is the ITOT
 unit's tracking, whose fix is drawn up in the ITOT and IMOD tracking note. The architecture
@@ -90,32 +92,35 @@ the rail from 1.0 to 0.85 V above VF costs at most 1.15% of Itot.
 
 salto_pump and salto_feedback (core_block):
 
-| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
-|---|---|---|---|---|---|---|
-| VDDOD ripple at VF 2.8 V (mV pp) | at most 80 | 46.7 | 40.7 | 47.5 | 50.7 | 43.6 |
-| output resistance at VF 2.8 V (ohm) | at most 75 | 59.6 | 49.9 | 66.8 | 55.6 | 68.1 |
-| least VDDOD - sense (V) | at least 0.85 | 0.967 | 0.970 | 0.966 | 0.964 | 0.968 |
-| greatest VDDOD - sense at VF 2.8 V (V) | at most 1.15 | 1.014 | 1.011 | 1.014 | 1.015 | 1.011 |
-| mean VDDOD - sense at VF 2.8 V (V) | no row | 0.9998 | 0.9987 | 0.9998 | 0.9999 | 0.9987 |
-| move of the 10 ns average before the window (mV) | within 5 | 0.03 | 0.98 | 0.06 | 0.02 | 0.64 |
-| least top plate (V) | at least -0.3 | 0.379 | 0.386 | 0.298 | 0.432 | 0.259 |
-| largest transfer-switch well forward bias (V) | at most 0.3 | 0.059 | 0.092 | 0.036 | 0.058 | 0.049 |
-| VC + VDDP needed at VF 2.8 V (V) | no row | 4.291 | 4.209 | 4.351 | 4.261 | 4.359 |
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| VDDOD ripple (mV pp) | at most 80 | 48.4 | 43.1 | 49.3 | 52.2 | 44.3 | 32.2 | 78.9 |
+| output resistance at VF 2.8 V (ohm) | at most 75 | 59.6 | 50.0 | 66.8 | 55.6 | 68.1 | 60.1 | 62.2 |
+| least VDDOD - sense (V) | at least 0.85 | 0.967 | 0.973 | 0.966 | 0.964 | 0.968 | 0.975 | 0.957 |
+| greatest VDDOD - sense at VF 2.8 V (V) | at most 1.15 | 1.014 | 1.012 | 1.014 | 1.015 | 1.011 | 1.007 | 1.019 |
+| mean VDDOD - sense at VF 2.8 V (V) | no row | 0.9998 | 0.9992 | 0.9997 | 0.9999 | 0.9987 | 0.9980 | 1.0000 |
+| move of the 10 ns average before the window (mV) | within 5 | 0.00 | 1.71 | 0.03 | 0.03 | 0.04 | 0.11 | 1.90 |
+| least top plate (V) | at least -0.3 | 0.379 | 0.383 | 0.299 | 0.432 | 0.259 | 0.355 | 0.307 |
+| largest transfer-switch well forward bias (V) | at most 0.3 | 0.059 | 0.092 | 0.036 | 0.058 | 0.049 | 0.055 | 0.086 |
+| VC + VDDP needed at VF 2.8 V (V) | no row | 4.291 | 4.210 | 4.351 | 4.261 | 4.359 | 4.292 | 4.315 |
 
-The highest VC + VDDP that regulation needs, 4.36 V at slow_rclow, stays below the 4.40 V
-against which the architecture sets the VREF-based ceiling (at least 60 mV above it), so the
-crossings ask nothing more of the ceiling's threshold.
+The largest ripple, 78.9 mV pp at ff_cold, is at VF 1.6 V, where VDDOD rests on the VC floor
+above the 3.6 V supply; at VF 2.8 V ff_cold gives 62.2 mV. Among the crossings the ripple is
+at most 52.2 mV (fast_rchigh, VF 1.6 V). The highest VC + VDDP that regulation needs, 4.36 V
+at slow_rclow, stays below the 4.40 V against which the architecture sets the VREF-based
+ceiling (at least 60 mV above it), so the crossings ask nothing more of the ceiling's
+threshold. The mean step stays within 2 mV of 1.0 V at every corner.
 
 V-to-I loop of salto_feedback (vtoi) and salto_ctrl (ctrl_block):
 
-| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
-|---|---|---|---|---|---|---|
-| V-to-I phase margin (degrees) | at least 60 | 89.5 | 94.2 | 85.8 | 95.5 | 85.4 |
-| V-to-I crossover (MHz) | no row | 4.37 | 4.47 | 4.41 | 4.84 | 4.20 |
-| CLKP rising edges from EN to LOOP_ON | exactly 16 | 16 | 16 | 16 | 16 | 16 |
-| EN to the first CLKP edge (ns) | no row | 23.1 | 23.2 | 23.1 | 23.1 | 23.2 |
-| EN to LOOP_ON (ns) | no row | 174.6 | 175.3 | 174.4 | 174.4 | 175.3 |
-| LOOP_ON high level (V) | at least 1.6 | 1.80 | 1.71 | 1.71 | 1.71 | 1.71 |
+| Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|---|
+| V-to-I phase margin (degrees) | at least 60 | 89.5 | 94.2 | 85.8 | 95.5 | 85.4 | 89.7 | 89.8 |
+| V-to-I crossover (MHz) | no row | 4.37 | 4.47 | 4.41 | 4.84 | 4.20 | 3.30 | 6.12 |
+| CLKP rising edges from EN to LOOP_ON | exactly 16 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| EN to the first CLKP edge (ns) | no row | 23.1 | 23.2 | 23.1 | 23.1 | 23.2 | 23.2 | 23.1 |
+| EN to LOOP_ON (ns) | no row | 174.6 | 175.3 | 174.4 | 174.4 | 175.3 | 175.3 | 174.2 |
+| LOOP_ON high level (V) | at least 1.6 | 1.80 | 1.71 | 1.71 | 1.71 | 1.71 | 1.71 | 1.89 |
 
 ## Misses
 
@@ -131,32 +136,34 @@ crossings themselves stay within 3.5%. Its units sit at 0.46 V of Vds against th
 0.88 V (driver IMOD note). Both rows stay in the configuration as missed.
 
 The modulation at the junction is closest to its limit at slow_rclow (5.48 mA) and
-fast_hot_low (5.52 mA), with the rail at the least headroom.
+fast_hot_low (5.52 mA), with the rail at the least headroom, and the coupler's loss at ff_cold
+(-0.907 dB) is within 0.01 dB of its 10%.
 
 The first core runs used the tt starting levels at every corner and were refused by the
 settled row at ss_cold VF 2.2 V (11.9 mV) and fast_rchigh VF 2.8 V (-43.9 mV), where the pump
-boosts from a different VC. The deck now starts from the level the load needs at the corner's
-VDDP, and every window was accepted. That was a fault of the deck, not of the design.
+boosts from a different VC, and a later run at ss_hot VF 2.8 V moved 5.03 mV with the window at
+0.9 us. The deck now starts from the level the load needs at the corner's VDDP and opens its
+window at 1.2 us, and every window was accepted. Those were faults of the deck, not of the
+design.
 
 ## Not run
 
-The blocks other than the LA were not run at ss_hot and ff_cold here, since the sign-off runs
-cover those corners. No mismatch samples were run, and the core was simulated from its
-schematic, not from its extraction. The whole channel was not run at the crossings. Slow
-transistors with high supplies and fast ones with low supplies and cold were not run as
-separate corners.
+No mismatch samples were run, and the core was simulated from its schematic, not from its
+extraction. The whole channel was not run at the crossings. Slow transistors with high
+supplies and fast ones with low supplies and cold were not run as separate corners.
 
 ## Run time
 
 CPU minutes are the user time of `signoff sim ... -j 2` for all runs of the bench at the
-corner, on the 8-core machine shared with three other workers.
+corner, on the 8-core machine shared with three other workers, so they carry the machine's
+load (the same core runs took 0.66 to 0.77 minutes with the window at 0.9 us an hour earlier).
 
-| Bench | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow |
-|---|---|---|---|---|---|
-| la_block (2 runs) | 0.05 | 0.07 | 0.09 | 0.06 | 0.07 |
-| driver_block (3 runs) | 0.13 | 0.13 | 0.14 | 0.15 | 0.13 |
-| core_block (3 runs) | 0.77 | 0.69 | 0.66 | 0.67 | 0.71 |
-| vtoi (1 run) | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
-| ctrl_block (1 run) | 0.62 | 0.91 | 0.76 | 0.81 | 0.89 |
+| Bench | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| la_block (2 runs) | 0.05 | 0.07 | 0.09 | 0.06 | 0.07 | 0.14 | 0.36 |
+| driver_block (3 runs) | 0.13 | 0.13 | 0.14 | 0.15 | 0.13 | 0.17 | 0.17 |
+| core_block (3 runs) | 1.62 | 1.79 | 1.63 | 1.39 | 1.02 | 1.02 | 1.37 |
+| vtoi (1 run) | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
+| ctrl_block (1 run) | 0.62 | 0.91 | 0.76 | 0.81 | 0.89 | 0.51 | 0.62 |
 
-The 25 bench runs at five corners took 8.6 CPU minutes in all.
+The 35 bench runs at seven corners took 17.0 CPU minutes in all.
