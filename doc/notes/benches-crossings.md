@@ -166,4 +166,6 @@ load (the same core runs took 0.66 to 0.77 minutes with the window at 0.9 us an 
 | vtoi (1 run) | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
 | ctrl_block (1 run) | 0.62 | 0.91 | 0.76 | 0.81 | 0.89 | 0.51 | 0.62 |
 
-The 35 bench runs at seven corners took 17.0 CPU minutes in all.
+The 35 bench runs at seven corners took 17.0 CPU minutes in all. A whole run of the make
+target afterwards gave the same figures in 16.0 CPU minutes (12.5 minutes of wall time) and
+exited with an error for the three missed rows, as it should.
