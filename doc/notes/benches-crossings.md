@@ -168,4 +168,4 @@ load (the same core runs took 0.66 to 0.77 minutes with the window at 0.9 us an 
 
 The 35 bench runs at seven corners took 17.0 CPU minutes in all. A whole run of the make
 target afterwards gave the same figures in 16.0 CPU minutes (12.5 minutes of wall time) and
-exited with an error for the three missed rows, as it should.
+exited with an error for the two missed rows, as it should.
