@@ -23,17 +23,17 @@ C {ipin.sym} -400 -200 0 0 {name=p16 lab=IMOD3}
 C {ipin.sym} -400 -160 0 0 {name=p17 lab=IMOD4}
 C {iopin.sym} -250 -120 0 0 {name=p18 lab=IFLR}
 T {itot mirror on vddod} -20 -1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -900 0 0 {name=MREF L=1.5 W=120 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -900 0 0 {name=MREF L=1.5 W=300 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=l1 lab=VDDOD}
 C {lab_pin.sym} -20 -900 0 0 {name=l2 lab=pref}
 C {lab_pin.sym} 20 -870 0 1 {name=l3 lab=pdrain}
 C {lab_pin.sym} 20 -900 0 1 {name=l4 lab=VDDOD}
-C {sky130_fd_pr/res_high_po.sym} 150 -820 0 0 {name=RLS W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 -820 0 0 {name=RLS W=0.69 L=0.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -850 0 1 {name=l5 lab=pdrain}
 C {lab_pin.sym} 150 -790 0 1 {name=l6 lab=pref}
 C {lab_pin.sym} 130 -820 0 0 {name=l7 lab=VSS}
 T {drops vsd of the reference to about 1 v at 8 ma, as at the output} 170 -790 0 0 0.2 0.2 {}
-T {reference, 8 fingers of 15/1.5} 60 -940 0 0 0.2 0.2 {}
+T {reference, 20 fingers of 15/1.5} 60 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -870 0 0 {name=RD W=0.69 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -900 0 1 {name=l8 lab=pref}
 C {lab_pin.sym} 300 -840 0 1 {name=l9 lab=pgate}
@@ -52,13 +52,13 @@ C {lab_pin.sym} 1120 -930 0 1 {name=l15 lab=VDDOD}
 C {lab_pin.sym} 1080 -900 0 0 {name=l16 lab=pgate}
 C {lab_pin.sym} 1120 -870 0 1 {name=l17 lab=OUT}
 C {lab_pin.sym} 1120 -900 0 1 {name=l18 lab=VDDOD}
-T {1:20, 160 fingers, l=1.5 for output resistance} 1160 -960 0 0 0.2 0.2 {}
+T {1:8, 160 fingers, l=1.5 for output resistance} 1160 -960 0 0 0.2 0.2 {}
 T {saturated down to 0.6 v vsd at 8 ma} 1160 -830 0 0 0.2 0.2 {}
 C {capa.sym} 1600 -870 0 0 {name=CWO m=1 value=50f}
 C {lab_pin.sym} 1600 -900 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 1600 -840 0 1 {name=l20 lab=VSS}
 T {wire estimate} 1670 -900 0 0 0.2 0.2 {}
-T {itot dac, lsb 20 ua into the reference} -20 -760 0 0 0.3 0.3 {}
+T {itot dac, lsb 50 ua into the reference} -20 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -650 0 0 {name=MTC L=0.5 W=40 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -680 0 1 {name=l21 lab=pref}
 C {lab_pin.sym} -20 -650 0 0 {name=l22 lab=VDD}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 20 -530 0 1 {name=l25 lab=tcas}
 C {lab_pin.sym} -20 -500 0 0 {name=l26 lab=ITOT0}
 C {lab_pin.sym} 20 -470 0 1 {name=l27 lab=t0}
 C {lab_pin.sym} 20 -500 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MTI0 L=0.5 W=1.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MTI0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l29 lab=t0}
 C {lab_pin.sym} -20 -400 0 0 {name=l30 lab=NBDRV}
 C {lab_pin.sym} 20 -370 0 1 {name=l31 lab=VSS}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 240 -530 0 1 {name=l33 lab=tcas}
 C {lab_pin.sym} 200 -500 0 0 {name=l34 lab=ITOT1}
 C {lab_pin.sym} 240 -470 0 1 {name=l35 lab=t1}
 C {lab_pin.sym} 240 -500 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 -400 0 0 {name=MTI1 L=0.5 W=1.76 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -400 0 0 {name=MTI1 L=0.5 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -430 0 1 {name=l37 lab=t1}
 C {lab_pin.sym} 200 -400 0 0 {name=l38 lab=NBDRV}
 C {lab_pin.sym} 240 -370 0 1 {name=l39 lab=VSS}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 460 -530 0 1 {name=l41 lab=tcas}
 C {lab_pin.sym} 420 -500 0 0 {name=l42 lab=ITOT2}
 C {lab_pin.sym} 460 -470 0 1 {name=l43 lab=t2}
 C {lab_pin.sym} 460 -500 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MTI2 L=0.5 W=1.76 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MTI2 L=0.5 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -430 0 1 {name=l45 lab=t2}
 C {lab_pin.sym} 420 -400 0 0 {name=l46 lab=NBDRV}
 C {lab_pin.sym} 460 -370 0 1 {name=l47 lab=VSS}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 680 -530 0 1 {name=l49 lab=tcas}
 C {lab_pin.sym} 640 -500 0 0 {name=l50 lab=ITOT3}
 C {lab_pin.sym} 680 -470 0 1 {name=l51 lab=t3}
 C {lab_pin.sym} 680 -500 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=MTI3 L=0.5 W=1.76 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=MTI3 L=0.5 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -430 0 1 {name=l53 lab=t3}
 C {lab_pin.sym} 640 -400 0 0 {name=l54 lab=NBDRV}
 C {lab_pin.sym} 680 -370 0 1 {name=l55 lab=VSS}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 900 -530 0 1 {name=l57 lab=tcas}
 C {lab_pin.sym} 860 -500 0 0 {name=l58 lab=ITOT4}
 C {lab_pin.sym} 900 -470 0 1 {name=l59 lab=t4}
 C {lab_pin.sym} 900 -500 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MTI4 L=0.5 W=1.76 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MTI4 L=0.5 W=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l61 lab=t4}
 C {lab_pin.sym} 860 -400 0 0 {name=l62 lab=NBDRV}
 C {lab_pin.sym} 900 -370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 900 -400 0 1 {name=l64 lab=VSS}
-T {w=1.76 gives 20 ua per unit from nbdrv (narrow-width trim)} 0 -340 0 0 0.2 0.2 {}
+T {the diode's own 4/0.5 unit, 50 ua, so itot tracks imod over corners} 0 -340 0 0 0.2 0.2 {}
 T {iflr replica, itot/160} 1180 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 -650 0 0 {name=MFC L=0.5 W=5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -680 0 1 {name=l65 lab=IFLR}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 2060 -400 0 0 {name=l106 lab=NBDRV}
 C {lab_pin.sym} 2100 -370 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2100 -400 0 1 {name=l108 lab=VSS}
 T {bits 0 to 2: 0.58/2, 2.5 ua per unit} 1200 -340 0 0 0.2 0.2 {}
-T {bits 3 and 4: the itot unit, so iflr tracks itot at the codes in use} 1200 -310 0 0 0.2 0.2 {}
+T {bits 3 and 4: 1.76/0.5, 20 ua per unit} 1200 -310 0 0 0.2 0.2 {}
 T {imod steering} -20 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -100 0 0 {name=MSH L=0.5 W=700 nf=70 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l109 lab=OUT}

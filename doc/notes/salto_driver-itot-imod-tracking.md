@@ -17,15 +17,23 @@ reference at every corner. The ITOT unit is a narrow W = 1.76 um device chosen t
 from NBDRV, and its narrow-width threshold shift moves with the corner (18.5 to 20.7 uA per unit
 over the corners, from the IFLR note), so Itot falls 5.5% at ss_cold while Imod does not.
 
-## Fix, not yet made
+## Fix
 
-The change below is drawn up but not applied, because it moves every figure of every bench and
-there was no time left to rerun them at the four corners. The row stays listed in
-signoff/pending until it is made and run.
-
-The ITOT unit becomes the diode's own W = 4 um, L = 0.5 um device at 50 uA, and the mirror ratio
+The ITOT unit is now the diode's own W = 4 um, L = 0.5 um device at 50 uA, and the mirror ratio
 goes from 1:20 to 1:8 (MREF 20 fingers of 15/1.5 um against MOUT's 160), so the LSB stays
-0.4 mA. RLS is cut to 0.4 of its length, so that the reference still sits near 1 V Vsd at code
-20 with 2.5 times the current. The reference branch then draws 1 mA from VDDOD at code 20 instead
-of 0.4 mA. The IFLR replica's bits 3 and 4 keep the narrow unit, so IFLR no longer follows Itot
-exactly across corners.
+0.4 mA. RLS is cut from 2.0 to 0.8 um, so that the reference still sits near 1 V Vsd at code 20
+with 2.5 times the current. The reference branch draws 1 mA from VDDOD at code 20 instead of
+0.4 mA. The IFLR replica's bits 3 and 4 keep the narrow 1.76 um unit, so IFLR no longer follows
+Itot exactly across corners.
+
+## Result
+
+| Run (schematic, 2026-12-21) | Before | After |
+|---|---|---|
+| loadstep, ss_cold, VF 2.8 V: vout_shift_mv | -25.1 mV | -10.0 mV |
+| loadstep, ss_cold, VF 2.8 V: recovery | 1.13 us | 0.90 us |
+| channel, tt, 1 Gb/s: modulation, jitter, eye height | 5.80 mA, 8.8 ps, 97.1% | 5.80 mA, 7.9 ps, 96.9% |
+| channel, tt, 1 Gb/s: power | 116.2 mW | 119.4 mW |
+
+Both runs are at reltol 5e-4 (wander note); the "before" load-step figures are from the same
+setting.

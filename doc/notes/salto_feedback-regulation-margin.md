@@ -140,3 +140,30 @@ at tt in the loop, channel and load-step benches of a whole sign-off run (schema
 from `signoff run signoff/salto.toml`, schematic, 2026-12-21. The larger flying capacitors and
 switches cost margin at full load, where the first-cut pump gave 83.8° at tt. The stability row
 stays listed, and the trade between the zero and the recovery from wind-up is still open.
+
+## Attempts at the tight tolerance
+
+Once the rail's wander was traced to the simulator (wander note), the stability bench was run
+again at reltol 5e-4 on the present pump and compensation, and three changes were tried on it.
+All figures are from `signoff sim signoff/salto.toml stability` (schematic, 2026-12-21); pm_deg
+is the least of the two loads and the V-to-I loop.
+
+| Attempt | tt | ss_cold | ss_hot | ff_cold | Other effect |
+|---|---|---|---|---|---|
+| present: CC 1.28 pF, RZ 100 kohm | 52.4° (2.5 mA), 55.3° (8.5 mA) | 55.8° | 53.5° | 53.1° | none |
+| 1. CC doubled, RDEG 43 kohm | 61.9° | not run | refused, \|L\| rises from 1 to 2 MHz | not run | load step at tt: VDDOD falls 0.56 V and the window before the step is refused (9.4 mV) |
+| 2. RZ 140 kohm | 56.4° (crossover 3.7 and 4.7 MHz) | not run | refused, as above | not run | none seen |
+| 3. CC 1.93 pF, RZ 115 kohm | 61.1° | not run | refused, as above | not run | load step at tt: window before the step refused (6.2 mV) |
+
+The tone phases show why. At tt the loop's phase reaches its best, about -124°, between 2 and
+4 MHz, and falls to -142° at 8 MHz: against the ideal double integrator with its zero, the plant
+adds 1.6° at 1 MHz, 7.7° at 2 MHz, 18° at 4 MHz and 43° at 8 MHz, which fits the Rout·CL pole
+near 5.6 MHz (63 ohm, 450 pF) with the pump's half-period hold. A lower zero buys the phase back
+but lowers the loop's gain below crossover, so the recovery from a load step and the settling
+from the forced start slow down (attempts 1 and 3). A larger RZ raises the crossover with it
+(attempt 2), into the plant's lag. At ss_hot and 8.5 mA the OTA holds VG at 0.47 V, where its
+NMOS output device leaves saturation, so the loop gain at 1 MHz is only 1.2 to 2.3 and any
+slower compensation leaves the tones unsettled. Meeting 60° at every corner therefore needs a
+faster plant (less CL or less output resistance, both bounded by the ripple row) or a series
+device wide enough that VG stays off the rail at ss_hot, and not the Miller network alone. The
+row stays listed with the present circuit's 52.4° at tt.
