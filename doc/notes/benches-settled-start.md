@@ -41,9 +41,14 @@ about 1.47 V at ff_cold and 0 to 1.45 V at ss for VF 2.2 and 2.8 V). A deck para
 the temperature, so the mean anode offset is keyed on VDDP, and VG takes the tt drop. At ss_cold
 the loop then settles slowly: the ITOT mirror loses current as VDDOD falls, the anode and the
 sense follow, and the window check refused the loop windows at VF 2.2 and 2.8 V 1.2 us after the
-start (6.6 and 7.3 mV). The loop window opens 1.5 us after the start. The channel window
+start (6.6 and 7.3 mV), and the loop window was moved to 1.5 us after the start. The channel window
 first opened at 1.03 us and was refused at ff_cold (6.0 and 5.4 mV at 1 and 1.25 Gb/s, the
 wander of VDDOD there), and it was tried at 1.53 us. There the ff_cold windows were still refused (7.0 and 5.0 mV), and
 the tt window at 1 Gb/s was refused too (5.5 mV, while 1.25 Gb/s gave 5.80 mA, 11.6 ps and
 97.5%). The channel window therefore stays at 1.03 us, and the channel rows at ff_cold, met
 before with the window at 3.5 us, are not measured until the wander is removed.
+
+Most of these refusals were the simulator's own wander of the clock-averaged rail, which
+reltol 5e-4 removes (wander note). With it the forced start settles to within a millivolt in
+0.6 to 0.9 us at tt, ss_hot and ff_cold, and the loop window opens 1.0 us after the data starts,
+as the channel's does.

@@ -15,3 +15,7 @@ Each well carries a 0.7 pF estimate of its n-well to substrate capacitance, for 
 ## Result
 
 Core block bench, tt, schematic, 2026-12-21: the top plate stays at least 0.19 V below its well and VDDOD at most 0.06 V above it. Scratch loop run at tt, VF 2.8 V: the clock-averaged VDDOD moved 2.3 to 2.7 mV in the 0.2 µs before each of three window positions, and the loop bench accepted its windows at tt, ss_hot, ss_cold and ff_cold (VF 2.8 V). The start-up runs at tt and ff_cold were still refused at their ends (6.1 and 6.0 mV), with stretches of 3 to 7 mV pp through the last 6 µs at tt, so some wander is left near the 5 mV limit; the first cut's smaller ripple (32 mV pp at tt against 50 mV now, from 520 pF of CL and narrower switches) and the ripple reaching the OTA input are the likely rest. The estimate has to be replaced by the extracted value, and the selector rechecked, once the core is drawn.
+
+The wander left after this fix was not the circuit's. At reltol 1e-3 the clock-averaged VDDOD
+takes a random walk of 5 to 10 mV that tighter tolerances remove, with the wells as they are
+(wander note).
