@@ -10,6 +10,10 @@ set via_metals {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}}
 set narrow 0.3
 set spacing 0.5
 
+# low tracks stand wider apart, since the clock, level-shifter and driver
+# nets run side by side there and switch against each other
+set low_pitch 2.0
+
 # supply and pump nets carry tens of milliamperes at the edges, so they rise
 # and run wider than signals
 set wide {}
@@ -150,11 +154,86 @@ proc riser {net x y {width ""}} {
     lappend risers [list $net [snapped $x] $y $width]
 }
 
-proc layout_tracks {base} {
+proc riser_span {net} {
+    global risers
+    set xs {}
+    foreach r $risers {
+        if {[lindex $r 0] eq $net} {
+            lappend xs [lindex $r 1]
+        }
+    }
+    if {[llength $xs] == 0} {
+        return {}
+    }
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]]
+}
+
+# a net whose track would cross no MIM array runs low, just above the
+# devices under it, where its risers stay short
+proc clear_of_arrays {net} {
+    global arrays spacing
+    set span [riser_span $net]
+    if {$span eq ""} {
+        return 0
+    }
+    lassign $span x1 x2
+    foreach a $arrays {
+        lassign $a ax1 ay1 ax2 ay2
+        if {$x1 < $ax2 + $spacing && $x2 > $ax1 - $spacing} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc layout_low_tracks {nets ceiling} {
+    global track_at spacing low_pitch footprints
+    set placed {}
+    foreach net $nets {
+        lassign [riser_span $net] x1 x2
+        set floor 0
+        foreach f $footprints {
+            lassign $f fx1 fy1 fx2 fy2
+            if {$x1 < $fx2 && $x2 > $fx1} {
+                set floor [expr {max($floor, $fy2)}]
+            }
+        }
+        set half [expr {[width_of $net] / 2.0 + 0.1}]
+        set y [expr {$floor + 1.5 + $half}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach p $placed {
+                lassign $p px1 px2 py phalf
+                if {$x1 < $px2 + $spacing && $x2 > $px1 - $spacing && abs($y - $py) < $half + $phalf + $low_pitch - 0.001} {
+                    set y [expr {$py + $phalf + $low_pitch + $half}]
+                    set moved 1
+                }
+            }
+        }
+        if {$y + $half > $ceiling} {
+            error "low track of $net reaches the tracks above"
+        }
+        lappend placed [list $x1 $x2 $y $half]
+        dict set track_at $net $y
+    }
+}
+
+proc layout_tracks {base {compact 0}} {
     global tracks track_at spacing
     set track_at {}
+    set low {}
+    if {$compact} {
+        foreach net $tracks {
+            if {[clear_of_arrays $net]} {
+                lappend low $net
+            }
+        }
+        layout_low_tracks $low $base
+    }
     set y $base
     foreach net $tracks {
+        if {$net in $low} continue
         set half [expr {[width_of $net] / 2.0 + 0.1}]
         set y [expr {$y + $half}]
         dict set track_at $net $y
@@ -181,7 +260,7 @@ proc draw_risers {} {
 # each track runs between its outermost risers and carries its net's name,
 # so probes reach inner nets of the extracted cell; ports keep the
 # schematic's order
-proc draw_tracks {ports} {
+proc draw_tracks {ports {local_ports 0}} {
     global tracks risers
     foreach net $tracks {
         set xs {}
@@ -196,7 +275,7 @@ proc draw_tracks {ports} {
             set xs {0}
         }
         set x1 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 1.0}]
-        if {$net ni $ports} {
+        if {$net ni $ports || $local_ports} {
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
         }
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
@@ -438,13 +517,23 @@ proc mim {name w l columns rows top bottom x y} {
         riser $top $stub_x $via_y
         riser $bottom [expr {$px2 - $qx}] [expr {$py2 - 0.3}]
     }
+
+    # one-row arrays stand in the device row; taller ones keep the low
+    # tracks away
+    global arrays footprints
+    lassign [dict get $placed box] bx1 by1 bx2 by2
+    set reach [expr {max($by2, $via_y + 0.3)}]
+    lappend footprints [list $bx1 $by1 $bx2 $reach]
+    if {$rows > 1} {
+        lappend arrays [list $bx1 $by1 $bx2 $reach]
+    }
     return [dict get $placed box]
 }
 
 # devices in one row from left to right, with a fixed gap; an item that
 # starts with "flip" is drawn mirrored
 proc row {items x0 y0 gap} {
-    global mirror flip_next
+    global mirror flip_next footprints
     set x $x0
     set top $y0
     foreach item $items {
@@ -453,6 +542,7 @@ proc row {items x0 y0 gap} {
             set item [lrange $item 1 end]
         }
         set box [[lindex $item 0] {*}[lrange $item 1 end] $x $y0]
+        lappend footprints $box
         set mirror {}
         set flip_next 0
         set x [expr {[lindex $box 2] + $gap}]
@@ -481,20 +571,24 @@ proc guard_ring {x1 y1 x2 y2} {
     riser VSS $x $y 0.3
 }
 
-# one cell: its row, then tracks above it, then the risers between
-proc draw_cell {name items ports {ring 0}} {
-    global risers
+# one cell: its row, then tracks above it, then the risers between. A
+# compact cell runs the tracks that cross no MIM array low, over its
+# transistors and resistors, and its ports only as far as their risers.
+proc draw_cell {name items ports {ring 0} {compact 0}} {
+    global risers arrays footprints
     file delete -force $name.mag
     load $name
     set risers {}
+    set arrays {}
+    set footprints {}
     lassign [row $items 0 0 5.0] right top
     if {$ring} {
         guard_ring -3.0 -3.0 [expr {$right - 2.0}] [expr {$top + 2.0}]
         set top [expr {$top + 2.0}]
     }
-    layout_tracks [expr {$top + 3.0}]
+    layout_tracks [expr {$top + 3.0}] $compact
     draw_risers
-    draw_tracks $ports
+    draw_tracks $ports $compact
     save $name
     gds write $name.gds
 }
@@ -589,10 +683,6 @@ set half_a {
     {mos mtp1 pfet_g5v0d10v5 10 0.5 100 VDDOD T2 T1 w1}
     {mos mwa1 pfet_g5v0d10v5 0.5 1 1 w1 T2 T1 w1}
     {mos mwb1 pfet_g5v0d10v5 20 0.5 1 w1 T1 VDDOD w1}
-    {mos mstn nfet_g5v0d10v5 2 0.5 1 ina hla T1 VSS}
-    {mos mstp pfet_g5v0d10v5 2 0.5 1 ina hold T1 w1}
-    {mos msan nfet_g5v0d10v5 2 0.5 1 ina hold lsa VSS}
-    {mos msap pfet_g5v0d10v5 2 0.5 1 ina hla lsa w1}
     {mos mda3n nfet_g5v0d10v5 7 0.5 80 B1 da3 VSS VSS}
     {mos mda3p pfet_g5v0d10v5 9 0.5 200 B1 da3 VDDP VDDP}
     {mos mda2n nfet_g5v0d10v5 10 0.5 10 da3 da2 VSS VSS}
@@ -601,6 +691,10 @@ set half_a {
     {mos mda1p pfet_g5v0d10v5 10 0.5 5 da2 da1 VDDP VDDP}
     {mos mda0n nfet_g5v0d10v5 2 0.5 1 da1 ina VSS VSS}
     {mos mda0p pfet_g5v0d10v5 6 0.5 1 da1 ina VDDP VDDP}
+    {mos mstn nfet_g5v0d10v5 2 0.5 1 ina hla T1 VSS}
+    {mos mstp pfet_g5v0d10v5 2 0.5 1 ina hold T1 w1}
+    {mos msan nfet_g5v0d10v5 2 0.5 1 ina hold lsa VSS}
+    {mos msap pfet_g5v0d10v5 2 0.5 1 ina hla lsa w1}
     {mos mxan nfet_g5v0d10v5 2 0.5 1 db1 da1 VSS VSS}
     {mos mxap pfet_g5v0d10v5 6 0.5 1 db1 da1 VDDP VDDP}
     {mos mlsan nfet_g5v0d10v5 8 0.5 1 lsa ck VSS VSS}
@@ -617,10 +711,6 @@ set half_b {
     {mos mtp2 pfet_g5v0d10v5 10 0.5 100 VDDOD T1 T2 w2}
     {mos mwa2 pfet_g5v0d10v5 0.5 1 1 w2 T1 T2 w2}
     {mos mwb2 pfet_g5v0d10v5 20 0.5 1 w2 T2 VDDOD w2}
-    {mos msun nfet_g5v0d10v5 2 0.5 1 inb hla T2 VSS}
-    {mos msup pfet_g5v0d10v5 2 0.5 1 inb hold T2 w2}
-    {mos msbn nfet_g5v0d10v5 2 0.5 1 inb hold lsb VSS}
-    {mos msbp pfet_g5v0d10v5 2 0.5 1 inb hla lsb w2}
     {mos mdb3n nfet_g5v0d10v5 7 0.5 80 B2 db3 VSS VSS}
     {mos mdb3p pfet_g5v0d10v5 9 0.5 200 B2 db3 VDDP VDDP}
     {mos mdb2n nfet_g5v0d10v5 10 0.5 10 db3 db2 VSS VSS}
@@ -629,6 +719,10 @@ set half_b {
     {mos mdb1p pfet_g5v0d10v5 10 0.5 5 db2 db1 VDDP VDDP}
     {mos mdb0n nfet_g5v0d10v5 2 0.5 1 db1 inb VSS VSS}
     {mos mdb0p pfet_g5v0d10v5 6 0.5 1 db1 inb VDDP VDDP}
+    {mos msun nfet_g5v0d10v5 2 0.5 1 inb hla T2 VSS}
+    {mos msup pfet_g5v0d10v5 2 0.5 1 inb hold T2 w2}
+    {mos msbn nfet_g5v0d10v5 2 0.5 1 inb hold lsb VSS}
+    {mos msbp pfet_g5v0d10v5 2 0.5 1 inb hla lsb w2}
     {mos mxbn nfet_g5v0d10v5 2 0.5 1 da1 db1 VSS VSS}
     {mos mxbp pfet_g5v0d10v5 6 0.5 1 da1 db1 VDDP VDDP}
     {mos mlsbn nfet_g5v0d10v5 8 0.5 1 lsb ckb VSS VSS}
@@ -652,6 +746,13 @@ set centre {
     {mos mrnna nfet_01v8 1 1 1 run dta VSS VSS}
     {mos mrnnb nfet_01v8 1 1 1 run dtb VSS VSS}
     {mos mrnne nfet_01v8 1 1 1 run enb VSS VSS}
+}
+
+# the hold latch and its devices, the VC regulation (series device, floor
+# and ceiling) stand at the left end, so that only the clock, the lost-clock
+# detector and the run logic lie between the halves, and the clock,
+# level-shifter and cross-coupling nets stay short
+set regulation {
     {mos mrip pfet_01v8 2 0.15 1 runb run VDD VDD}
     {mos mrin nfet_01v8 1 0.15 1 runb run VSS VSS}
     {mos mhlap pfet_g5v0d10v5 1 0.5 1 hla hold VDDOD VDDOD}
@@ -685,14 +786,14 @@ set centre {
     {mos mceil nfet_g5v0d10v5 5 0.5 120 VC cov VSS VSS}
 }
 
-set pump_row [concat $half_a $centre]
+set pump_row [concat $regulation $half_a $centre]
 foreach item [lreverse $half_b] {
     lappend pump_row [concat flip $item]
 }
-draw_cell salto_pump $pump_row {VDDP VDD VSS CLKP EN VG VC VDDOD IFLR VREF}
+draw_cell salto_pump $pump_row {VDDP VDD VSS CLKP EN VG VC VDDOD IFLR VREF} 0 1
 
-# salto_core: the feedback sits above the pump's tracks, centred on the pump's
-# axis of symmetry, away from the drivers and switches
+# salto_core: the feedback sits above the pump's tracks, centred over the
+# pump, away from its drivers and switches
 
 file delete -force salto_core.mag
 load salto_core
