@@ -99,25 +99,30 @@ figures of the channel's sign-off run of the same date.
 The pump regulates at all three corners. At ff_cold the clock-averaged VDDOD still moved 6.2 mV
 in the 0.2 µs before the window, and the ripple exceeds the review's 80 mV. An earlier step of
 this fix, with the hold latch still between the halves, was accepted there with 0.908 to 1.013 V
-of headroom and 5.82 mA of modulation, but with 105 mV pp of ripple. The refused window is the
-wander of the well-wander note: a scratch run at ff_cold with 0.45 pF added to each transfer
-well, which brings w1 and w2 to the schematic's 0.7 pF, was accepted (0.920 to 1.014 V, 5.82 mA)
-but kept 93.9 mV pp of ripple.
+of headroom and 5.82 mA of modulation, but with 105 mV pp of ripple. A scratch run at ff_cold
+with 0.45 pF added to each transfer well, which brings w1 and w2 to the schematic's 0.7 pF, was
+accepted (0.920 to 1.014 V, 5.82 mA) but kept 93.9 mV pp of ripple.
 
-The rest lies in the circuit. The level shifter's slow rising edge is too sensitive to the
-few tens of femtofarads that any wiring adds. Scratch runs on the present extraction with its
-two cross-coupled PMOS (MLSAP, MLSBP) widened from 2 to 6 µm gave these loop figures, all
-windows accepted and without the added well capacitance.
+The ripple lies in the circuit. The level shifter's slow rising edge is too sensitive to the
+few tens of femtofarads that any wiring adds. With its two cross-coupled PMOS (MLSAP, MLSBP)
+widened from 2 to 6 µm in a scratch copy of the schematic and of the layout script, drawn and
+extracted the same way, the loop bench gave these figures.
 
 | Corner | Modulation (mA) | Headroom min to max (V) | Ripple (mV pp) | Efficiency (%) |
 |---|---|---|---|---|
-| tt | 5.797 | 0.948 to 0.994 | 45.9 | 32.5 |
-| ss_hot | 5.730 | 0.939 to 0.975 | 35.9 | 37.3 |
-| ff_cold | 5.815 | 0.940 to 1.010 | 70.1 | 28.1 |
+| tt | 5.799 | 0.944 to 0.998 | 54.2 | 32.4 |
+| ss_hot | 5.733 | 0.938 to 0.975 | 36.9 | 37.3 |
+| ff_cold | window refused (9.9 mV) | | 78.8 over the last 0.6 µs | |
 
-Those runs widen the devices in the netlist only, without the few femtofarads of gate and
-junction the wider devices add. The change belongs in the schematic, with the layout's mlsap
-and mlsbp following it, and the drawn core then needs the same three runs. A loop run with the extracted core took 2.1 to 2.5 CPU minutes against 1.3 with the
+The same widening made in the present extraction's netlist alone was accepted at ff_cold with
+0.940 to 1.010 V, 5.82 mA and 70.1 mV pp, and the drawn version with 0.45 pF added on each well
+was refused again (6.7 mV). The ff_cold window thus sits at the 5 mV limit, and whether it is
+accepted changes from one small change to the next. That is the pump's wander, which the
+channel's pending list already holds for the schematic. With the extracted core it sits at or
+above the limit at ff_cold, added well capacitance does not settle it, and it has to be removed
+at its cause before the channel's benches can take the drawn core.
+
+A loop run with the extracted core took 2.1 to 2.5 CPU minutes against 1.3 with the
 schematic core, so the channel's benches would need about 1.8 times their present minutes with
 the core extracted. The channel's sign-off keeps salto_pump and salto_feedback on their schematics
 until then.
