@@ -54,9 +54,9 @@ showed where it comes from.
 
 The n-well capacitance is not what was missing. Magic's sky130A technology gives every n-well an
 area capacitance to the substrate (0.12 fF/µm²), and the extracted netlist carries it in the
-capacitor from w1 and w2 to VSS (0.17 pF each, with some wiring). The drawn transfer well (transfer PMOS, selector devices and
-steering PMOS) covers 1168 µm² with 287 µm of edge, which gives 0.14 pF from Magic and about
-0.14 pF from the kit's n-well junction model at 3.8 V. The schematic's 0.7 pF estimate assumed
+capacitor from w1 and w2 to VSS (0.17 pF each, with some wiring). The drawn transfer well
+(transfer PMOS, selector devices and steering PMOS) covers 1168 µm² with 287 µm of edge, which
+gives 0.14 pF from Magic and about 0.14 pF from the kit's n-well junction model at 3.8 V. The schematic's 0.7 pF estimate assumed
 4500 µm² of well. With its wiring, w1 carries 0.25 pF in all.
 
 ## Fix
