@@ -7,7 +7,7 @@ CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback
+CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback salto_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
@@ -52,10 +52,10 @@ build/layout/%.lvs.spice: build/xschem/%.spice
 
 ctrl: build/ctrl/salto_ctrl.spice
 
-build/ctrl/salto_ctrl.spice: rtl/salto_ctrl.sv flow/synth.tcl flow/ctrl_spice.py
+build/ctrl/salto_ctrl.spice: rtl/salto_ctrl.sv flow/synth.tcl flow/blackboxes.v flow/ctrl_spice.py build/xschem/salto_por.spice
 	@mkdir -p $(@D)
 	LIBERTY=$(LIBERTY) OUT=$(@D) TMPDIR=/tmp yosys -q -c flow/synth.tcl
-	$(PYTHON) flow/ctrl_spice.py $(@D)/salto_ctrl.json $(CELL_SPICE) $@
+	$(PYTHON) flow/ctrl_spice.py $(@D)/salto_ctrl.json $(CELL_SPICE) $@ build/xschem/salto_por.spice
 
 stim: build/stim/prbs7.inc
 

@@ -1,16 +1,18 @@
-"""Write salto_ctrl as a SPICE subcircuit of the kit's standard cells.
+"""Write salto_ctrl as a SPICE subcircuit of the kit's standard cells and the project's own.
 
 Yosys' own write_spice orders pins as Liberty does and drops the supplies, which
 does not match the kit's .subckt lines, so the netlist is written here from the
-named connections of the JSON netlist against the kit's port lists.
+named connections of the JSON netlist against the kit's port lists. The project's
+cells (salto_por) are instantiated by their xschem port lists and not copied, as
+the sign-off reads their netlists itself.
 """
 import json
 import re
 import sys
 
 PORTS = ["VDD", "VSS", "CLK", "EN", "CLKP", "LOOP_ON"]
-SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-OUTPUTS = ["Q", "GCLK", "X", "Y"]
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS", "VDD": "VDD", "VSS": "VSS"}
+OUTPUTS = ["Q", "GCLK", "X", "Y", "POR_N"]
 
 
 def kit_subckts(path):
@@ -53,10 +55,16 @@ def instance_name(index, cell, names):
     return f"x{index}"
 
 
-def main(json_path, kit_spice, out_path):
+def main(json_path, kit_spice, out_path, *project_spice):
     module = json.load(open(json_path))["modules"]["salto_ctrl"]
     names = net_names(module)
     cells = kit_subckts(kit_spice)
+    project = {}
+    for path in project_spice:
+        project.update(kit_subckts(path))
+    if not project.keys() <= {cell["type"] for cell in module["cells"].values()}:
+        raise SystemExit(f"ctrl_spice: salto_ctrl does not use all of {' '.join(project)}")
+    cells.update(project)
     lines = [f".subckt salto_ctrl {' '.join(PORTS)}"]
     used = []
     for index, (inst, cell) in enumerate(sorted(module["cells"].items())):
@@ -73,7 +81,7 @@ def main(json_path, kit_spice, out_path):
             else:
                 raise SystemExit(f"ctrl_spice: pin {pin} of {inst} is not connected")
         lines.append(f"{instance_name(index, cell, names)} {' '.join(nodes)} {kind}")
-        if kind not in used:
+        if kind not in used and kind not in project:
             used.append(kind)
     lines.append(".ends salto_ctrl")
     with open(out_path, "w") as out:

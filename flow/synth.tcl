@@ -4,6 +4,7 @@ set liberty $::env(LIBERTY)
 set out $::env(OUT)
 
 read_liberty -lib -ignore_miss_dir -setattr blackbox $liberty
+read_verilog -lib flow/blackboxes.v
 read_verilog -sv rtl/salto_ctrl.sv
 synth -top salto_ctrl -flatten
 dfflibmap -liberty $liberty

@@ -3,7 +3,7 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = ["rtl/salto_ctrl.sv", "tests/ctrl/kit_cells.sv", "tests/ctrl/power_up.sv"]
+SOURCES = ["rtl/salto_ctrl.sv", "tests/ctrl/kit_cells.sv", "tests/ctrl/salto_por.sv", "tests/ctrl/power_up.sv"]
 STATES = 512
 
 
@@ -21,7 +21,15 @@ def test_loop_on_rises_from_every_state(tmp_path):
     misses = [line for line in lines if line.startswith("miss")]
     cases = [line for line in lines if line.startswith("case")]
     assert not misses, "\n".join(misses[:10])
-    assert len(cases) == 2 * STATES + 2
+    assert len(cases) == 4 * STATES + 2
+
+
+def test_power_on_clear_releases_on_sixteenth_edge_from_every_state(tmp_path):
+    lines = run_power_up(tmp_path)
+    released = [int(re.search(r"release (\d+)", line).group(1)) for line in lines
+                if line.startswith("case") and " por 37 " in line]
+    assert len(released) == 2 * STATES
+    assert set(released) == {16}
 
 
 def test_reset_releases_on_sixteenth_edge(tmp_path):

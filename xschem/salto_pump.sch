@@ -500,3 +500,43 @@ C {capa.sym} 2140 380 0 0 {name=CW2 m=1 value=0.7p}
 C {lab_pin.sym} 2140 350 0 1 {name=l5003 lab=w2}
 C {lab_pin.sym} 2140 410 0 1 {name=l5004 lab=VSS}
 T {n-well estimate of each transfer pmos, about 4500 um2; the models have none, and without it the floating well swings with its top plate} 1160 340 0 0 0.20 0.20 {}
+T {vdd absent: hold on from vddp, released once vdd is up} 2160 600 0 0 0.30 0.30 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 680 0 0 {name=MNVP L=1 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 650 0 1 {name=l5005 lab=VDDP}
+C {lab_pin.sym} 2180 680 0 0 {name=l5006 lab=VDD}
+C {lab_pin.sym} 2220 710 0 1 {name=l5007 lab=novdd}
+C {lab_pin.sym} 2220 680 0 1 {name=l5008 lab=VDDP}
+T {weak pull-up, gate on vdd so it nearly shuts once vdd is up} 2245 660 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 800 0 0 {name=MNVN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 770 0 1 {name=l5009 lab=novdd}
+C {lab_pin.sym} 2180 800 0 0 {name=l5010 lab=VDD}
+C {lab_pin.sym} 2220 830 0 1 {name=l5011 lab=VSS}
+C {lab_pin.sym} 2220 800 0 1 {name=l5012 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 800 0 0 {name=MHDN L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 1 {name=l5013 lab=hold}
+C {lab_pin.sym} 2680 800 0 0 {name=l5014 lab=novdd}
+C {lab_pin.sym} 2720 830 0 1 {name=l5015 lab=VSS}
+C {lab_pin.sym} 2720 800 0 1 {name=l5016 lab=VSS}
+T {gate at vddp outpulls mhlbp at any latch state} 2745 780 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 680 0 0 {name=MWP1 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 650 0 1 {name=l5017 lab=VDDP}
+C {lab_pin.sym} 1180 680 0 0 {name=l5018 lab=novddb}
+C {lab_pin.sym} 1220 710 0 1 {name=l5019 lab=w1}
+C {lab_pin.sym} 1220 680 0 1 {name=l5020 lab=w1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 680 0 0 {name=MWP2 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 650 0 1 {name=l5021 lab=VDDP}
+C {lab_pin.sym} 1680 680 0 0 {name=l5022 lab=novddb}
+C {lab_pin.sym} 1720 710 0 1 {name=l5023 lab=w2}
+C {lab_pin.sym} 1720 680 0 1 {name=l5024 lab=w2}
+T {transfer wells raised to vddp while vdd is absent, so they lead the drivers when vddp comes up first} 1160 600 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 680 0 0 {name=MNBP L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 650 0 1 {name=l5025 lab=VDDP}
+C {lab_pin.sym} 3180 680 0 0 {name=l5026 lab=novdd}
+C {lab_pin.sym} 3220 710 0 1 {name=l5027 lab=novddb}
+C {lab_pin.sym} 3220 680 0 1 {name=l5028 lab=VDDP}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 800 0 0 {name=MNBN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 1 {name=l5029 lab=novddb}
+C {lab_pin.sym} 3180 800 0 0 {name=l5030 lab=novdd}
+C {lab_pin.sym} 3220 830 0 1 {name=l5031 lab=VSS}
+C {lab_pin.sym} 3220 800 0 1 {name=l5032 lab=VSS}
+T {gate drive of the well pull-ups mwp1, mwp2} 3245 660 0 0 0.20 0.20 {}

@@ -28,16 +28,25 @@ cpad OUT 0 0.3p
 
 .control
 set num_threads=1
-save VDDOD VDDP xcore.vc xcore.xpump.t1 xcore.xpump.t2
+save VDDOD VDDP xcore.vc xcore.xpump.t1 xcore.xpump.t2 xcore.xpump.w1 xcore.xpump.w2 xcore.xpump.wh xcore.xpump.b1 xcore.xpump.b2 xcore.xpump.ina xcore.xpump.inb xcore.xpump.lsa xcore.xpump.lsb
 run
 let vddod = v(VDDOD)
 let vddp = v(VDDP)
 let vc = v(xcore.vc)
 let top1 = v(xcore.xpump.t1)
 let top2 = v(xcore.xpump.t2)
+let well1 = v(xcore.xpump.w1)
+let well2 = v(xcore.xpump.w2)
+let wellh = v(xcore.xpump.wh)
+let bottom1 = v(xcore.xpump.b1)
+let bottom2 = v(xcore.xpump.b2)
+let ina = v(xcore.xpump.ina)
+let inb = v(xcore.xpump.inb)
+let lsa = v(xcore.xpump.lsa)
+let lsb = v(xcore.xpump.lsb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt vddod vddp vc top1 top2
+wrdata wave.txt vddod vddp vc top1 top2 well1 well2 wellh bottom1 bottom2 ina inb lsa lsb
 .endc
 .end

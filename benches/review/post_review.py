@@ -8,15 +8,35 @@ import numpy as np  # noqa: E402
 from bench import main, run_folder  # noqa: E402
 from waveform import MeasureError, crossings, print_figures, read_wrdata  # noqa: E402
 
-NODES = ["vddod", "vddp", "vc", "top1", "top2"]
+NODES = ["vddod", "vddp", "vc", "top1", "top2", "well1", "well2", "wellh", "bottom1", "bottom2", "ina",
+         "inb", "lsa", "lsb"]
+
+
+def junctions(wave):
+    """Forward bias of each pump junction, by group: n+ on VC and the top plates against the
+    substrate, p+ on a top plate and on VDDOD against that plate's transfer well, p+ on VDDP
+    and on VDDOD against the hold device's well, and the bottom-plate drivers' output and
+    input nodes against the substrate, VDDP's well and the transfer wells."""
+    return {
+        "substrate": [-wave["vc"], -wave["top1"], -wave["top2"]],
+        "transfer": [wave["top1"] - wave["well1"], wave["vddod"] - wave["well1"],
+                     wave["top2"] - wave["well2"], wave["vddod"] - wave["well2"]],
+        "hold": [wave["vddp"] - wave["wellh"], wave["vddod"] - wave["wellh"]],
+        "driver": [-wave["bottom1"], -wave["bottom2"], wave["bottom1"] - wave["vddp"],
+                   wave["bottom2"] - wave["vddp"], -wave["ina"], -wave["inb"], -wave["lsa"],
+                   -wave["lsb"], wave["lsa"] - wave["vddp"], wave["lsb"] - wave["vddp"],
+                   wave["ina"] - wave["well1"], wave["lsa"] - wave["well1"],
+                   wave["inb"] - wave["well2"], wave["lsb"] - wave["well2"]],
+    }
 
 
 def forward_bias(wave):
-    """Largest forward bias of the pump's junctions: n+ on VC and the top plates against the
-    substrate, p+ on the top plates and on VDDP against the VDDOD n-well."""
-    junctions = [-wave["vc"], -wave["top1"], -wave["top2"], wave["top1"] - wave["vddod"],
-                 wave["top2"] - wave["vddod"], wave["vddp"] - wave["vddod"]]
-    return float(np.max(np.vstack(junctions)))
+    """Largest forward bias over all junctions, its time, and the largest of each group."""
+    groups = {name: np.max(np.vstack(biases), axis=0) for name, biases in junctions(wave).items()}
+    largest = np.max(np.vstack(list(groups.values())), axis=0)
+    index = int(np.argmax(largest))
+    return (float(largest[index]), float(wave["time"][index]),
+            {name: float(bias.max()) for name, bias in groups.items()})
 
 
 def release_edges(wave, vdd):
@@ -40,10 +60,16 @@ def measure():
     header = open(path).readline().split()
     sequence = "loop_on" in header
     wave = read_wrdata(path, NODES + (["clkp", "loop_on", "vdd"] if sequence else []))
+    bias, bias_time, groups = forward_bias(wave)
     figures = {
         "peak_v": wave["vddod"].max(),
         "top_min_v": min(wave["top1"].min(), wave["top2"].min()),
-        "bias_max_v": forward_bias(wave),
+        "bias_max_v": bias,
+        "bias_at_us": bias_time * 1e6,
+        "bias_substrate_v": groups["substrate"],
+        "bias_transfer_v": groups["transfer"],
+        "bias_hold_v": groups["hold"],
+        "bias_driver_v": groups["driver"],
     }
     if sequence:
         edges, time = release_edges(wave, wave["vdd"].max())

@@ -27,7 +27,7 @@ xvcsel OUT 0 salto_vcsel vf={vf}
 
 .control
 set num_threads=1
-save VDDOD VDDP VDD xcore.vc xcore.xpump.t1 xcore.xpump.t2 clkp loop_on
+save VDDOD VDDP VDD xcore.vc xcore.xpump.t1 xcore.xpump.t2 xcore.xpump.w1 xcore.xpump.w2 xcore.xpump.wh xcore.xpump.b1 xcore.xpump.b2 xcore.xpump.ina xcore.xpump.inb xcore.xpump.lsa xcore.xpump.lsb xcore.xpump.hold xcore.vg clkp loop_on
 run
 let vddod = v(VDDOD)
 let vddp = v(VDDP)
@@ -35,11 +35,22 @@ let vdd = v(VDD)
 let vc = v(xcore.vc)
 let top1 = v(xcore.xpump.t1)
 let top2 = v(xcore.xpump.t2)
+let well1 = v(xcore.xpump.w1)
+let well2 = v(xcore.xpump.w2)
+let wellh = v(xcore.xpump.wh)
+let bottom1 = v(xcore.xpump.b1)
+let bottom2 = v(xcore.xpump.b2)
+let ina = v(xcore.xpump.ina)
+let inb = v(xcore.xpump.inb)
+let lsa = v(xcore.xpump.lsa)
+let lsb = v(xcore.xpump.lsb)
+let hold = v(xcore.xpump.hold)
+let vg = v(xcore.vg)
 let clkp = v(clkp)
 let loop_on = v(loop_on)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata wave.txt vddod vddp vdd vc top1 top2 clkp loop_on
+wrdata wave.txt vddod vddp vdd vc top1 top2 well1 well2 wellh bottom1 bottom2 ina inb lsa lsb hold vg clkp loop_on
 .endc
 .end

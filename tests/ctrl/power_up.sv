@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
-// one power-up of salto_ctrl with en high from the start (or a reset pulse),
-// every stored bit given by STATE; prints one line per case
+// one power-up of salto_ctrl with en high from the start (or a reset pulse on
+// en, or a power-on clear of POR ns), every stored bit given by STATE; prints
+// one line per case
 module power_up_case #(
     parameter int STATE = 0,
     parameter bit CLK_HIGH = 1'b0,
-    parameter bit RESET = 1'b0
+    parameter bit RESET = 1'b0,
+    parameter int POR = 0
 );
 
   localparam int LIMIT = 16;
@@ -24,6 +26,7 @@ module power_up_case #(
   defparam dut.loop_flop.INIT = STATE[4];
   defparam dut.pump_gate.INIT = STATE[5];
   defparam dut.count_gate.INIT = STATE[6];
+  defparam dut.por.HOLD = POR;
 
   initial begin
     dut.en_meta = STATE[7];
@@ -42,7 +45,7 @@ module power_up_case #(
 
   always @(posedge clkp) if ($time > 0) edges++;
 
-  initial #1 if (loop_on === 1'b1 && !RESET) release_edge = 0;
+  initial #1 if (loop_on === 1'b1 && !RESET && POR == 0) release_edge = 0;
 
   always @(negedge clkp)
     if (loop_on === 1'b1 && release_edge < 0) release_edge = edges;
@@ -54,12 +57,12 @@ module power_up_case #(
   initial begin
     #(CYCLES * 10);
     if (release_edge < 0 || release_edge > LIMIT || late != 0 || drops != 0 || loop_on !== 1'b1
-        || (RESET && release_edge != LIMIT))
-      $display("miss state %0d clk_high %0d reset %0d release %0d late %0d drops %0d",
-               STATE, CLK_HIGH, RESET, release_edge, late, drops);
+        || ((RESET || POR > 0) && release_edge != LIMIT))
+      $display("miss state %0d clk_high %0d reset %0d por %0d release %0d late %0d drops %0d",
+               STATE, CLK_HIGH, RESET, POR, release_edge, late, drops);
     else
-      $display("case state %0d clk_high %0d reset %0d release %0d", STATE, CLK_HIGH, RESET,
-               release_edge);
+      $display("case state %0d clk_high %0d reset %0d por %0d release %0d", STATE, CLK_HIGH,
+               RESET, POR, release_edge);
   end
 
 endmodule
@@ -69,6 +72,8 @@ module power_up;
   for (genvar state = 0; state < 512; state++) begin : cases
     power_up_case #(.STATE(state), .CLK_HIGH(1'b0)) low ();
     power_up_case #(.STATE(state), .CLK_HIGH(1'b1)) high ();
+    power_up_case #(.STATE(state), .CLK_HIGH(1'b0), .POR(37)) clear_low ();
+    power_up_case #(.STATE(state), .CLK_HIGH(1'b1), .POR(37)) clear_high ();
   end
 
   power_up_case #(.STATE(0), .RESET(1'b1)) reset_low ();
