@@ -518,12 +518,12 @@ C {lab_pin.sym} 2680 800 0 0 {name=l5014 lab=novdd}
 C {lab_pin.sym} 2720 830 0 1 {name=l5015 lab=VSS}
 C {lab_pin.sym} 2720 800 0 1 {name=l5016 lab=VSS}
 T {gate at vddp outpulls mhlbp at any latch state} 2745 780 0 0 0.20 0.20 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 680 0 0 {name=MWP1 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 680 0 0 {name=MWP1 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 650 0 1 {name=l5017 lab=VDDP}
 C {lab_pin.sym} 1180 680 0 0 {name=l5018 lab=novddb}
 C {lab_pin.sym} 1220 710 0 1 {name=l5019 lab=w1}
 C {lab_pin.sym} 1220 680 0 1 {name=l5020 lab=w1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 680 0 0 {name=MWP2 L=0.5 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 680 0 0 {name=MWP2 L=0.5 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 650 0 1 {name=l5021 lab=VDDP}
 C {lab_pin.sym} 1680 680 0 0 {name=l5022 lab=novddb}
 C {lab_pin.sym} 1720 710 0 1 {name=l5023 lab=w2}
@@ -540,3 +540,14 @@ C {lab_pin.sym} 3180 800 0 0 {name=l5030 lab=novdd}
 C {lab_pin.sym} 3220 830 0 1 {name=l5031 lab=VSS}
 C {lab_pin.sym} 3220 800 0 1 {name=l5032 lab=VSS}
 T {gate drive of the well pull-ups mwp1, mwp2} 3245 660 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -1280 0 0 {name=MLKA L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 900 -1310 0 1 {name=l5033 lab=lsa}
+C {lab_pin.sym} 860 -1280 0 0 {name=l5034 lab=lsb}
+C {lab_pin.sym} 900 -1250 0 1 {name=l5035 lab=VSS}
+C {lab_pin.sym} 900 -1280 0 1 {name=l5036 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -1280 0 0 {name=MLKB L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1080 -1310 0 1 {name=l5037 lab=lsb}
+C {lab_pin.sym} 1040 -1280 0 0 {name=l5038 lab=lsa}
+C {lab_pin.sym} 1080 -1250 0 1 {name=l5039 lab=VSS}
+C {lab_pin.sym} 1080 -1280 0 1 {name=l5040 lab=VSS}
+T {keepers: the low side stays held while its clock nmos turns off} 840 -1380 0 0 0.20 0.20 {}
