@@ -390,6 +390,10 @@ def review_run(folder, top_dip=0.0, hold_dip=0.0, sequence=False):
     top2 = 1.0 + (vddod - 1.0) * low
     columns = [time, vddod, 3.3 + 0 * time, 1.0 + 0 * time, top1, top2]
     names = ["vddod", "vddp", "vc", "top1", "top2"]
+
+    # wells on vddod, drivers at rest
+    columns += [vddod, vddod, vddod, 3.3 * low, 3.3 * (1 - low)] + [0 * time] * 4
+    names += ["well1", "well2", "wellh", "bottom1", "bottom2", "ina", "inb", "lsa", "lsb"]
     if sequence:
         clock = 1.8 * ((time > 0.2e-6) & (np.mod(time, 10e-9) < 5e-9))
         loop_on = 1.8 * (time > 0.2e-6 + 15.7 * 10e-9)

@@ -7,13 +7,13 @@ E {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} 900 -400 0 0 {name=p3 lab=POR_N}
-T {rc on vdd: a weak pmos charges the mim cap, about 0.4 us at tt} -40 -480 0 0 0.30 0.30 {}
+T {rc on vdd: a weak pmos charges the mim cap, release about 0.25 us into the vdd ramp at tt} -40 -480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPR L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=rc}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-T {0.6 uA; its drain diode to vdd empties rc when vdd falls} 45 -320 0 0 0.20 0.20 {}
+T {long l for a slow charge; its drain diode to vdd empties rc when vdd falls} 45 -320 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -120 0 0 {name=CPR model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -150 0 0 {name=l5 lab=rc}
 C {lab_pin.sym} 0 -90 0 0 {name=l6 lab=VSS}

@@ -551,3 +551,6 @@ C {lab_pin.sym} 1040 -1280 0 0 {name=l5038 lab=lsa}
 C {lab_pin.sym} 1080 -1250 0 1 {name=l5039 lab=VSS}
 C {lab_pin.sym} 1080 -1280 0 1 {name=l5040 lab=VSS}
 T {keepers: the low side stays held while its clock nmos turns off} 840 -1380 0 0 0.20 0.20 {}
+T {clears novdd once vdd is up} 2245 780 0 0 0.20 0.20 {}
+T {8 um keeps pace with a 0.1 us vddp ramp; wider slows the wells at the first edges} 1245 700 0 0 0.20 0.20 {}
+T {2 um, a quarter of the clock pull-downs} 905 -1230 0 0 0.20 0.20 {}

@@ -34,8 +34,10 @@ the sign-off reads `build/xschem/salto_por.spice` as a cell of its own.
 
 MPR charges the 0.3 pF of CPR from VDD. When rc passes the slow inverter's threshold, MPF pulls
 rc to VDD, so the crossing is clean and rc then rests on VDD. No device conducts once VDD is
-up. MPR's drain diode empties rc into VDD when VDD falls, so the clear is armed again for the
-next power-up. The operating point of a deck with VDD present has rc on VDD, so the settled and
+up. With VDD ramped from 0 in 0.1 µs, POR_N rises 0.14, 0.09 and 0.22 µs after VDD reaches its
+level at tt, ff_cold and ss_cold, and VDD then draws about 10 pA from the cell (scratch runs of
+the cell alone, schematic, 2026-12-21). MPR's drain diode empties rc into VDD when VDD falls, so
+the clear is armed again for the next power-up. The operating point of a deck with VDD present has rc on VDD, so the settled and
 start-up decks begin with the clear released.
 
 The latch names that `benches/settled.inc` sets (xen_meta, xen_sync, xloop_on, xcount_0 to

@@ -4,9 +4,9 @@
 
 With VDDP up 1 µs before VDD and EN strapped high, VDDOD rested at 2.42 V while VDD was absent,
 0.88 V below VDDP (review sequence deck, tt, schematic, pump with the lost-clock detector). The
-hold on VDDOD was off, and VG, the bottom-plate drivers and the transfer wells were left to
-whatever state the ramp of VDDP put them in. During the ramp a top plate rose 0.89 to 0.91 V
-above its transfer well, and the level shifter's and drivers' p+ nodes rose up to 1.0 V above
+hold on VDDOD was off, and the bottom-plate drivers and the transfer wells were left to whatever
+state the ramp of VDDP put them in. During the ramp a top plate rose 0.89 V
+above its transfer well, and the level shifter's and drivers' p+ nodes rose up to 1.06 V above
 the same wells. On the pump before the lost-clock change, VDDP was forward-biased 0.8 V into
 the hold device's well for the whole time VDD was off and a top plate fell to -0.72 V.
 
@@ -30,21 +30,27 @@ Three small VDDP-domain parts, all released by VDD's presence:
 | MHDN | nfet_g5v0d10v5 | 2/0.5 | hold novdd VSS VSS | turns the hold on while VDD is absent |
 | MNBP | pfet_g5v0d10v5 | 1/0.5 | novddb novdd VDDP VDDP | inverter for the well pull-ups |
 | MNBN | nfet_g5v0d10v5 | 1/0.5 | novddb novdd VSS VSS | |
-| MWP1 | pfet_g5v0d10v5 | 4/0.5 | w1 novddb VDDP w1 | raises transfer well 1 to VDDP while VDD is absent |
-| MWP2 | pfet_g5v0d10v5 | 4/0.5 | w2 novddb VDDP w2 | the same for well 2 |
+| MWP1 | pfet_g5v0d10v5 | 8/0.5 | w1 novddb VDDP w1 | raises transfer well 1 to VDDP while VDD is absent |
+| MWP2 | pfet_g5v0d10v5 | 8/0.5 | w2 novddb VDDP w2 | the same for well 2 |
 
 All are nf 1, m 1. With the hold on, MVGH holds VG at VDDP and the bottom-plate drivers take
 their inputs from their own top plates, as in the lost-clock case, so the pump powers up in the
 same state that a stopped clock leaves. Once VDD is up novdd is low and the new parts are idle;
 the run and runb pull-downs take the hold over, and the lost-clock detector keeps it on until
-CLKP runs. MNVP's gate on VDD leaves it barely on with VDD present, a leak of the order of a
-microampere from VDDP.
+CLKP runs. MNVP's gate on VDD leaves it barely on with VDD present, so it leaks 3.4 µA from
+VDDP at tt, 6.9 µA at ff_cold and 0.65 µA at ss_cold (scratch runs of the two devices,
+schematic, 2026-12-21). At L 4 µm the leak was 1.3 µA at ff_cold, but novdd then lagged VDDP far
+enough during the ramp to turn MNBP on, which switched the well pull-ups off, and lsa rose
+0.59 V above w1.
 
 The well pull-ups were first gated by the hold itself. That also pulled the wells towards VDDP
 whenever the clock stopped, and at ss_cold and VF 2.8 V, where VDDOD is 0.8 V above VDDP when the
 clock stops, the high top plate was forward-biased 0.33 V into its well. In the settled decks the
 operating point, which has no clock, started the wells at VDDP and gave 0.77 V in the first
-nanosecond. Gated by novddb they act only without VDD.
+nanosecond. Gated by novddb they act only without VDD. Their width is a compromise: at 4 µm the
+wells lagged VDDP by 0.7 V once the level shifter's keepers (level-shifter note) made it resolve
+at VDDP 1.6 V, and at 16 µm their extra capacitance let VDDOD pass a well by 0.33 V at the first
+pump edges.
 
 ## Result
 
@@ -54,11 +60,14 @@ Review sequence deck, tt, VF 2.8 V, schematic, 2026-12-21:
 |---|---|---|
 | VDDOD while VDD is absent | 2.42 V | 3.30 V (VDDP) |
 | least top plate | 0.000 V | 0.000 V |
-| top plate over its transfer well, VDDP ramp | 0.89 V | 0.17 V |
-| driver p+ node over a transfer well, VDDP ramp | 1.00 V | 0.39 V at VDDP 1.1 V |
-| VDDP over the hold well, VDDP ramp | 0.33 V at VDDP 0.95 V | 0.31 V at VDDP 0.93 V |
+| top plate over its transfer well | 0.89 V, VDDP ramp | 0.18 V |
+| driver p+ node over a transfer well | 1.06 V, VDDP ramp | 0.38 V at VDDP 1.1 V |
+| VDDP over the hold well | 0.33 V at VDDP 0.95 V | 0.33 V at VDDP 0.95 V |
 | LOOP_ON release | 2nd CLKP edge | 16th CLKP edge (power-on clear, salto_ctrl note) |
 
 Two ramp figures stay just above the 0.3 V budget. Both fall at VDDP near 1 V, where no 5 V
 device is yet on, so the wells can only follow VDDP through their diodes. Widening MHWA fourfold
-lowered the hold-well figure by 14 mV only and was taken back.
+lowered the hold-well figure by 14 mV only and was taken back. The loop deck at tt and VF 2.8 V
+still regulates from its settled start with the new parts, run with the well pull-ups at
+4 µm (headroom 0.946 to 0.995 V, 5.79 mA
+modulation, 49 mV ripple, 34.1% efficiency, schematic, 2026-12-21).
