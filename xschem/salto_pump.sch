@@ -530,16 +530,16 @@ C {lab_pin.sym} 1720 710 0 1 {name=l5023 lab=w2}
 C {lab_pin.sym} 1720 680 0 1 {name=l5024 lab=w2}
 T {transfer wells raised to vddp while vdd is absent, so they lead the drivers when vddp comes up first} 1160 600 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 680 0 0 {name=MNBP L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 650 0 1 {name=l5025 lab=VDDP}
+C {lab_pin.sym} 3220 650 0 1 {name=l5025 lab=wh}
 C {lab_pin.sym} 3180 680 0 0 {name=l5026 lab=novdd}
 C {lab_pin.sym} 3220 710 0 1 {name=l5027 lab=novddb}
-C {lab_pin.sym} 3220 680 0 1 {name=l5028 lab=VDDP}
+C {lab_pin.sym} 3220 680 0 1 {name=l5028 lab=wh}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 800 0 0 {name=MNBN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 770 0 1 {name=l5029 lab=novddb}
 C {lab_pin.sym} 3180 800 0 0 {name=l5030 lab=novdd}
 C {lab_pin.sym} 3220 830 0 1 {name=l5031 lab=VSS}
 C {lab_pin.sym} 3220 800 0 1 {name=l5032 lab=VSS}
-T {gate drive of the well pull-ups mwp1, mwp2} 3245 660 0 0 0.20 0.20 {}
+T {gate drive of the well pull-ups from the hold well, so they stay off while a well is above vddp} 3245 660 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -1280 0 0 {name=MLKA L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 -1310 0 1 {name=l5033 lab=lsa}
 C {lab_pin.sym} 860 -1280 0 0 {name=l5034 lab=lsb}

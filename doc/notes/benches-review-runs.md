@@ -47,9 +47,10 @@ from rest, so the logic's flops take whatever state the cells power up into.
 
 The pump is held from the moment VDDP can turn a device on (VDD-absent note), and the logic is
 cleared until VDD has settled, so the pump starts on the first CLKP edge after the clear and the
-loop follows 16 edges later (power-on-clear note). Two figures stay above 0.3 V, both while
-VDDP is near 1 V and no 5 V device is on yet: a driver input floats 0.38 V above its transfer
-well, and the hold well lags VDDP by 0.33 V. The rows stay listed.
+loop follows 16 edges later (power-on-clear note). Three figures stay above 0.3 V during the VDDP
+ramp: a driver input floats 0.38 V above its transfer well and the hold well lags VDDP by
+0.33 V, both at VDDP near 1 V where no 5 V device is on yet, and lsa passes its transfer well by
+0.32 V at VDDP 1.7 V as the level shifter resolves. The rows stay listed.
 
 ## Pump clock stopped for 1 µs (R10)
 
@@ -58,12 +59,12 @@ while EN stays high, and resumes it in phase at 1.505 µs. Runs of 3.5 µs.
 
 | Figure | ff_cold, VF 1.6 V | ff_cold, VF 2.8 V | ss_cold, VF 1.6 V | ss_cold, VF 2.8 V |
 |---|---|---|---|---|
-| VDDOD during the stop | 3.43 V | 3.44 V | 2.81 V | 2.85 V |
-| peak VDDOD | 3.66 V | 3.93 V | 3.10 V | 3.95 V |
-| least top plate | 0.196 V | 0.144 V | 0.088 V | 0.161 V |
-| largest forward bias | 0.276 V | 0.272 V | 0.368 V | 0.478 V |
-| where and when | lsb over w2, first edge after the restart | lsa over w1, restart | lsb over w2, restart | T2 over w2, restart |
-| transfer / hold / driver groups | 0.190 / 0.093 / 0.276 V | 0.192 / 0.100 / 0.272 V | 0.281 / 0.102 / 0.368 V | 0.478 / 0.323 / 0.282 V |
+| VDDOD during the stop | 3.44 V | 3.44 V | 2.81 V | 2.85 V |
+| peak VDDOD | 3.66 V | 3.93 V | 3.10 V | 3.94 V |
+| least top plate | 0.197 V | 0.154 V | 0.074 V | 0.189 V |
+| largest forward bias | 0.275 V | 0.266 V | 0.367 V | 0.478 V |
+| where and when | lsb over w2, 5 ns after the restart | lsb over w2, 5 ns after the restart | lsb over w2, 22 ns after the restart | T2 over w2, 22 ns after the restart |
+| transfer / hold / driver groups | 0.190 / 0.154 / 0.275 V | 0.193 / 0.161 / 0.266 V | 0.279 / 0.152 / 0.367 V | 0.478 / 0.292 / 0.282 V |
 | largest, before the keepers | 0.486 V, lsb below VSS | 0.486 V, lsb below VSS | 0.483 V, lsb below VSS | 0.484 V, lsb below VSS |
 
 The peak stays below 4.5 V and the hold keeps VDDOD within 0.19 V of VDDP during the stop. At
@@ -71,7 +72,8 @@ ff_cold the junction budget is now met at both VF values. Before the keepers the
 was the level shifter's low output pushed below VSS at the first edge of the run and after the
 restart (level-shifter note). At ss_cold the first full transfer after the restart, 22 ns after
 it, leaves the top plate and the driver inputs above the transfer well, and at VF 2.8 V VDDOD
-also passes the hold well 15 ns into the stop (restart note). Those stay missed and listed.
+comes within 8 mV of the budget over the hold well 15 ns into the stop (restart note). The
+ss_cold rows stay missed and listed.
 
 ## Open VCSEL (R10)
 
@@ -82,14 +84,34 @@ ceiling holds it. Runs of 3 µs.
 
 | Figure (VF 2.8 V) | ff_cold | ss_cold |
 |---|---|---|
-| peak VDDOD | 4.452 V at 0.26 µs | 4.528 V at 0.30 µs |
-| VDDOD held at (2.5 to 3 µs) | 4.02 V | 4.13 V |
-| VC held at | 0.87 V | 1.45 V |
-| least top plate | 0.311 V | 0.519 V |
-| largest forward bias | 0.192 V, VDDOD over w1 at 17 ns | 0.449 V, VDDOD over w1 at 0.297 µs |
-| largest forward bias after 1 µs | 0.19 V | 0.22 V |
+| peak VDDOD | 4.463 V at 0.26 µs | 4.533 V at 0.29 µs |
+| VDDOD held at (2.5 to 3 µs) | 4.02 V | 4.14 V |
+| VC held at, and its peak | 0.87 V, 1.54 V | 1.45 V, 1.96 V |
+| least top plate | 0.314 V | 0.516 V |
+| largest forward bias | 0.192 V, VDDOD over w1 at 17 ns | 0.264 V, VDDOD over w2 at 22 ns |
+| transfer / hold / driver groups | 0.192 / 0.161 / 0.172 V | 0.264 / 0.024 / 0.232 V |
 
 On the pump before the lost-clock change the same deck gave 4.33 V at ff_cold and 3.98 V at
-ss_cold. At ss_cold VDDOD now overshoots the limit by 28 mV while VC climbs to 1.86 V, 0.4 V
-above the level at which the ceiling then holds it, and at the top of that overshoot VDDOD
-passes a transfer well by 0.45 V. Both rows are missed at ss_cold and met at ff_cold.
+ss_cold. The pump just before this change gave 4.530 V at ss_cold, so the overshoot came with
+the lost-clock pump and not with the present parts. At ss_cold VC climbs to 1.96 V before the
+ceiling pulls it back to 1.45 V, and VDDOD passes the 4.5 V limit by 33 mV at 0.29 µs. The peak
+row is missed at ss_cold and met at ff_cold. The junction budget is met at both corners; the
+largest figures fall in the first 25 ns, where the forced settled levels meet the first edges.
+
+## Start-up bench from rest
+
+The start-up deck (`benches/startup.sp`) has VDD up from its operating point, so the power-on
+clear is already released there and the VDD-absent parts are idle. It was run again with this
+change to check that nothing else moved (VF 2.8 V, schematic, 2026-12-21).
+
+| Figure | tt | ff_cold | README before |
+|---|---|---|---|
+| startup_settle | 1.564 µs | 1.61 µs, read from the waveform | 1.56 µs at tt |
+| startup_peak | 3.778 V | 3.833 V at 25 ns, 3.791 V from EN | 3.78 V at tt, 3.79 V at ff_cold |
+| startup.top_min_v | 0.108 V | -0.899 V at 25 ns, -0.044 V from EN | -0.074 V least (ss_cold) |
+
+At ff_cold the bench's own window check refused the run at 5.98 µs (VDDOD's clock average moved
+15.1 mV in the 0.2 µs before it, the wander of the well-wander note), so the figures are read
+from its waveform with the post script's functions. They match the start-up top-plate note
+(-0.897 V at 25 ns from the deck's operating point, before EN rises, and -0.037 V and 3.792 V
+from EN). At tt the figures are within 7 mV and 0.01 µs of the recorded ones.

@@ -35,9 +35,9 @@ Each keeper is off while its own clock pull-down has to pull its node down, and 
 
 Review clock-stop deck, schematic, 2026-12-21: at ss_cold and VF 1.6 V lsb reached -0.443 V
 and lsa -0.343 V before, and neither falls below -0.19 V with the keepers at any of the four
-runs. The driver group's figure fell from 0.486 to 0.276 V at ff_cold and VF 1.6 V, and from
-0.483 to 0.368 V at ss_cold, where it is now set by the driver inputs' p+ against a transfer
+runs. The driver group's figure fell from 0.486 to 0.275 V at ff_cold and VF 1.6 V, and from
+0.483 to 0.367 V at ss_cold, where it is now set by the driver inputs' p+ against a transfer
 well at the restart (restart note). In the open-VCSEL deck at ff_cold it fell from 0.486 to
-0.172 V. The loop deck at tt and VF 2.8 V still regulates from its settled start (headroom
-0.946 to 0.995 V, ripple 49 mV). The final figures of all decks are in
+0.172 V. The loop deck at tt and VF 2.8 V still regulates from its settled start with the keepers
+(headroom 0.946 to 0.995 V, ripple 49 mV, one nominal run). The final figures of all decks are in
 `doc/notes/benches-review-runs.md`.

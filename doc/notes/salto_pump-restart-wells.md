@@ -3,22 +3,23 @@
 ## Symptom
 
 With the pump clock stopped for 1 µs while EN stays high and then restarted (review clock-stop
-deck, schematic, 2026-12-21, with the level-shifter keepers), junctions pass the 0.3 V budget at
-ss_cold, all of them a p+ node above the n-well it sits in.
+deck, schematic, 2026-12-21, with the level-shifter keepers), junctions pass or reach the 0.3 V
+budget at ss_cold, all of them a p+ node above the n-well it sits in.
 
 | Junction | Device | When | ss_cold, VF 1.6 V | ss_cold, VF 2.8 V |
 |---|---|---|---|---|
 | top plate T2 over well w2 | MTP2 source | 22 ns after the restart, at the first full transfer | 0.28 V | 0.48 V |
-| VDDOD over well w2 | MTP2 drain | 5 ns later | 0.21 V | 0.32 V |
+| VDDOD over well w2 | MTP2 drain | 5 ns later | 0.25 V | 0.33 V |
 | lsb and inb over well w2 | MSBP, MSUP | 22 ns after the restart | 0.37 V | 0.28 V |
-| VDDOD over the hold well wh | MHOLD drain | 15 ns into the stop | 0.10 V | 0.32 V |
+| VDDOD over the hold well wh | MHOLD drain | 15 ns into the stop | below 0.15 V | 0.29 V |
 
-At ff_cold every junction stays within 0.28 V at both VF values. The figures recorded for the design review (0.50 to 0.72 V) were of a different kind: the
-review script still took the top plates and VDDP against VDDOD, as if the transfer devices and
-the hold device sat in a well on VDDOD. Since the transfer-well and lost-clock changes they sit
-in w1, w2 and wh, and those old differences are not junctions. Their largest, at ff_cold and
-VF 1.6 V, was T2 0.50 V above VDDOD 12 ns after the restart, while T2 stayed 0.11 V below its own
-well.
+At ff_cold every junction stays within 0.28 V at both VF values.
+
+The figures recorded for the design review (0.50 to 0.72 V) were of a different kind. The review
+script still took the top plates and VDDP against VDDOD, as if the transfer devices and the hold
+device sat in a well on VDDOD. Since the transfer-well and lost-clock changes they sit in w1, w2
+and wh, and those old differences are not junctions. Their largest at ff_cold and VF 1.6 V was
+T2 0.50 V above VDDOD 12 ns after the restart, when T2 stood 0.11 V above its own well.
 
 ## Cause
 

@@ -28,7 +28,7 @@ Three small VDDP-domain parts, all released by VDD's presence:
 | MNVP | pfet_g5v0d10v5 | 0.42/1 | novdd VDD VDDP VDDP | pulls novdd to VDDP while VDD is low |
 | MNVN | nfet_g5v0d10v5 | 1/0.5 | novdd VDD VSS VSS | clears novdd once VDD is up |
 | MHDN | nfet_g5v0d10v5 | 2/0.5 | hold novdd VSS VSS | turns the hold on while VDD is absent |
-| MNBP | pfet_g5v0d10v5 | 1/0.5 | novddb novdd VDDP VDDP | inverter for the well pull-ups |
+| MNBP | pfet_g5v0d10v5 | 1/0.5 | novddb novdd wh wh | inverter for the well pull-ups, from the hold well |
 | MNBN | nfet_g5v0d10v5 | 1/0.5 | novddb novdd VSS VSS | |
 | MWP1 | pfet_g5v0d10v5 | 8/0.5 | w1 novddb VDDP w1 | raises transfer well 1 to VDDP while VDD is absent |
 | MWP2 | pfet_g5v0d10v5 | 8/0.5 | w2 novddb VDDP w2 | the same for well 2 |
@@ -52,6 +52,12 @@ wells lagged VDDP by 0.7 V once the level shifter's keepers (level-shifter note)
 at VDDP 1.6 V, and at 16 µm their extra capacitance let VDDOD pass a well by 0.33 V at the first
 pump edges.
 
+MNBP first took its source from VDDP. A PMOS whose gate sits at VDDP turns on once its drain,
+here the well, rises a threshold above VDDP, and in the open-VCSEL deck at ss_cold (VDDOD 4.5 V
+against VDDP 3.0 V) the pull-ups then drained the wells, so VDDOD passed a transfer well by
+0.45 V against 0.27 V on the pump without them. MNBP now takes its source and well from the hold
+well, the higher of VDDP and VDDOD, so the pull-ups' gates follow the rail.
+
 ## Result
 
 Review sequence deck, tt, VF 2.8 V, schematic, 2026-12-21:
@@ -61,13 +67,14 @@ Review sequence deck, tt, VF 2.8 V, schematic, 2026-12-21:
 | VDDOD while VDD is absent | 2.42 V | 3.30 V (VDDP) |
 | least top plate | 0.000 V | 0.000 V |
 | top plate over its transfer well | 0.89 V, VDDP ramp | 0.18 V |
-| driver p+ node over a transfer well | 1.06 V, VDDP ramp | 0.38 V at VDDP 1.1 V |
+| driver p+ node over a transfer well | 1.06 V, VDDP ramp | 0.38 V at VDDP 1.1 V, 0.32 V at 1.7 V |
 | VDDP over the hold well | 0.33 V at VDDP 0.95 V | 0.33 V at VDDP 0.95 V |
 | LOOP_ON release | 2nd CLKP edge | 16th CLKP edge (power-on clear, salto_ctrl note) |
 
-Two ramp figures stay just above the 0.3 V budget. Both fall at VDDP near 1 V, where no 5 V
-device is yet on, so the wells can only follow VDDP through their diodes. Widening MHWA fourfold
+Three ramp figures stay just above the 0.3 V budget. Two fall at VDDP near 1 V, where no 5 V
+device is yet on, so the wells can only follow VDDP through their diodes. The third is lsa
+passing w1 as the level shifter resolves at VDDP 1.7 V, while the pull-up is still catching up. Widening MHWA fourfold
 lowered the hold-well figure by 14 mV only and was taken back. The loop deck at tt and VF 2.8 V
 still regulates from its settled start with the new parts, run with the well pull-ups at
-4 µm (headroom 0.946 to 0.995 V, 5.79 mA
+4 µm and MNBP still on VDDP (headroom 0.946 to 0.995 V, 5.79 mA
 modulation, 49 mV ripple, 34.1% efficiency, schematic, 2026-12-21).
