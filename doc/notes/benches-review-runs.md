@@ -45,7 +45,7 @@ from rest, so the logic's flops take whatever state the cells power up into.
 | peak VDDOD | 3.78 V | 3.78 V |
 | VDDOD at 1.3, 2.0 and 4.5 µs | 3.53, 3.35, 3.77 V | 3.29, 3.36, 3.77 V |
 
-The pump is held from the moment VDDP can turn a device on (VDD-absent note), and the logic is
+The pump is held while VDD is absent (VDD-absent note), and the logic is
 cleared until VDD has settled, so the pump starts on the first CLKP edge after the clear and the
 loop follows 16 edges later (power-on-clear note). Three figures stay above 0.3 V during the VDDP
 ramp: a driver input floats 0.38 V above its transfer well and the hold well lags VDDP by
