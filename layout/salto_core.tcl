@@ -672,7 +672,7 @@ draw_cell salto_feedback $feedback_row {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP
 set wide {VDDP 2.0 VSS 2.0 VDDOD 2.0 VC 2.0 T1 2.0 T2 2.0 B1 2.0 B2 2.0}
 set tracks {VDDP VDD VSS VDDOD VC T1 T2 B1 B2 VG VREF CLKP EN IFLR
     ck ckb lsa lsb ina inb da1 da2 da3 db1 db2 db3 w1 w2 wh hold hla enb run runb rn1 rn2
-    dta dtb vsd flg fls fd csum pb ctl cda cov}
+    dta dtb vsd flg fls fd csum pb ctl cda cov novdd novddb}
 
 set half_a {
     {mim cl_a 30 30 11 11 VDDOD VSS}
@@ -698,7 +698,9 @@ set half_a {
     {mos mxan nfet_g5v0d10v5 2 0.5 1 db1 da1 VSS VSS}
     {mos mxap pfet_g5v0d10v5 6 0.5 1 db1 da1 VDDP VDDP}
     {mos mlsan nfet_g5v0d10v5 8 0.5 1 lsa ck VSS VSS}
-    {mos mlsap pfet_g5v0d10v5 2 0.5 1 lsa lsb VDDP VDDP}
+    {mos mlka nfet_g5v0d10v5 2 0.5 1 lsa lsb VSS VSS}
+    {mos mlsap pfet_g5v0d10v5 6 0.5 1 lsa lsb VDDP VDDP}
+    {mos mwp1 pfet_g5v0d10v5 8 0.5 1 w1 novddb VDDP w1}
 }
 
 # the B half, in reverse order and mirrored
@@ -726,7 +728,9 @@ set half_b {
     {mos mxbn nfet_g5v0d10v5 2 0.5 1 da1 db1 VSS VSS}
     {mos mxbp pfet_g5v0d10v5 6 0.5 1 da1 db1 VDDP VDDP}
     {mos mlsbn nfet_g5v0d10v5 8 0.5 1 lsb ckb VSS VSS}
-    {mos mlsbp pfet_g5v0d10v5 2 0.5 1 lsb lsa VDDP VDDP}
+    {mos mlkb nfet_g5v0d10v5 2 0.5 1 lsb lsa VSS VSS}
+    {mos mlsbp pfet_g5v0d10v5 6 0.5 1 lsb lsa VDDP VDDP}
+    {mos mwp2 pfet_g5v0d10v5 8 0.5 1 w2 novddb VDDP w2}
 }
 
 set centre {
@@ -763,6 +767,11 @@ set regulation {
     {mos mhwa pfet_g5v0d10v5 2 0.5 1 wh VDDOD VDDP wh}
     {mos mhwb pfet_g5v0d10v5 2 0.5 1 wh VDDP VDDOD wh}
     {mos mvgh pfet_g5v0d10v5 4 0.5 1 VG hold VDDP VDDP}
+    {mos mnvp pfet_g5v0d10v5 0.42 1 1 novdd VDD VDDP VDDP}
+    {mos mnvn nfet_g5v0d10v5 1 0.5 1 novdd VDD VSS VSS}
+    {mos mhdn nfet_g5v0d10v5 2 0.5 1 hold novdd VSS VSS}
+    {mos mnbp pfet_g5v0d10v5 1 0.5 1 novddb novdd wh wh}
+    {mos mnbn nfet_g5v0d10v5 1 0.5 1 novddb novdd VSS VSS}
     {mos mser pfet_g5v0d10v5 5 0.5 40 VC VG vsd vsd}
     {resistors rser 5.73 7.53 {{vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}
                               {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}}}

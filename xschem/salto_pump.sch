@@ -35,12 +35,12 @@ C {lab_pin.sym} 240 -1310 0 1 {name=l22 lab=ck}
 C {lab_pin.sym} 200 -1280 0 0 {name=l23 lab=ckb}
 C {lab_pin.sym} 240 -1250 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 240 -1280 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -1400 0 0 {name=MLSAP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -1400 0 0 {name=MLSAP L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 500 -1430 0 1 {name=l26 lab=VDDP}
 C {lab_pin.sym} 460 -1400 0 0 {name=l27 lab=lsb}
 C {lab_pin.sym} 500 -1370 0 1 {name=l28 lab=lsa}
 C {lab_pin.sym} 500 -1400 0 1 {name=l29 lab=VDDP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -1400 0 0 {name=MLSBP L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -1400 0 0 {name=MLSBP L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -1430 0 1 {name=l30 lab=VDDP}
 C {lab_pin.sym} 680 -1400 0 0 {name=l31 lab=lsa}
 C {lab_pin.sym} 720 -1370 0 1 {name=l32 lab=lsb}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 500 -1310 0 1 {name=l34 lab=lsa}
 C {lab_pin.sym} 460 -1280 0 0 {name=l35 lab=ck}
 C {lab_pin.sym} 500 -1250 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 500 -1280 0 1 {name=l37 lab=VSS}
-T {pull-downs 4x the latch pmos} 525 -1300 0 0 0.20 0.20 {}
+T {latch pmos 6 um for a fast rising edge into the drawn wiring} 525 -1300 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -1280 0 0 {name=MLSBN L=0.5 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -1310 0 1 {name=l38 lab=lsb}
 C {lab_pin.sym} 680 -1280 0 0 {name=l39 lab=ckb}
