@@ -7,7 +7,7 @@ SALTO channel: PRBS7 into the LA, eye at the VCSEL junction
 
 * the channel starts settled with the data at its mean level through the operating point;
 * the window opens at the first pattern period after the lead
-.param tdata=10n lead=1.0u ui={1/bitrate}
+.param tdata=10n lead=1.1u ui={1/bitrate}
 .param twindow={tdata+lead}
 .param tstop={tdata + (ceil(lead*bitrate/127)+2)*127/bitrate + 10n}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1

@@ -5,7 +5,7 @@ SALTO load step: ITOT 5 to 20 and IMOD 0 to 24 together, data held at zero
 .include benches/tx.inc
 
 * the VCSEL carries 2 mA before and after, while the pump load steps 2.5 to 8.5 mA
-.param ten=1n en_at_start=1 tstep=0.9u tstop={tstep+2.3u}
+.param ten=1n en_at_start=1 tstep=1.0u tstop={tstep+2.3u}
 .param itot_a=5 itot_b=20 imod_a=0 imod_b=24 tcode={tstep}
 
 * a zero held: INN above INP by the 0.72 V that the coupler delivers
@@ -17,9 +17,10 @@ vtiming_tstop timing_tstop 0 {tstop}
 
 * settled start at 2.5 mA, with the anode of the bench VCSEL at 2 mA. The VC floor follows
 * ITOT code 5 down to about 0.25 V, below what the loop needs, and the pump's output resistance
-* is lower at the light load.
+* is lower at the light load. At VDDP 3.6 V the pump drops 0.36 V at this load, so the loop
+* regulates with VC near 0.37 V and VG near 2.18 V (ff_cold, schematic).
 .param vsense={vf - 5m*50 + 2*0.02585*ln(2/5) + 2m*50}
-.param iload=2.5m rout=35 vc_floor=0.25 vg_drop=1.75
+.param iload=2.5m rout={vddp > 3.45 ? 142 : 35} vc_floor=0.25 vg_drop={vddp > 3.45 ? 1.42 : 1.75}
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver

@@ -6,7 +6,7 @@ SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
 
 * 100 MHz square wave into the coupler from 10 ns; the loop starts settled, and the window
 * opens once the 10 ns average of VDDOD has been quiet for 0.2 us
-.param tdata=10n lead=1.0u ui=1n span=0.3u
+.param tdata=10n lead=1.1u ui=1n span=0.2u
 .param twindow={tdata+lead}
 .param tstop={twindow+span}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1

@@ -35,7 +35,8 @@ First review
      - Data is held at zero and IMOD steps 0 to 24 with ITOT 5 to 20, so the VCSEL stays at
        2 mA while the pump load steps 2.5 to 8.5 mA.
      - loadstep bench, which also prints the shift of the mean V(OUT)
-     - mean V(OUT) moved -6.4 mV (met); -25.6 mV at ss_cold (missed, listed)
+     - mean V(OUT) moved -5.7 mV at tt and -10.0 mV at ss_cold (met), with the ITOT DAC on
+       the bias diode's own unit (ITOT and IMOD tracking note)
    * - R3
      - Where VF + 1 V lies below the unboosted level, VC would have to go negative and the top
        plates forward-bias their junctions.
@@ -43,13 +44,14 @@ First review
      - VC has a floor clamp that sources the whole load. The floor follows the load through
        IFLR (see S2 below).
      - loop bench at VF 1.6 and 2.2 V (vc_min_v, top_min_v at least -0.3 V)
-     - least VC 0.53 V, least top plate 0.30 V at VF 1.6 V (met); 0.25 V at ff_cold
+     - least VC 0.46 V, least top plate 0.36 V at VF 1.6 V (met); 0.33 V at ff_cold and
+       ss_hot
    * - R4
      - A coupler common mode of 0.485 VDDP leaves the IMOD tail in triode at ss_cold.
      - degrades margin
      - Common mode at about 0.55 VDDP.
      - loop bench (tail_min_v at least 0.35 V), ss_cold and ff_cold
-     - least tail 0.73 V (met); 0.49 V at ss_cold, 0.85 V at ff_cold, VF 1.6 V
+     - least tail 0.72 V (met); 0.49 V at ss_cold, 0.85 V at ff_cold, VF 1.6 V
    * - R5
      - The benches started wrong: a stored rail state on the coupler, a sense node starting
        at the first bit, and a forced VDDOD that rails the OTA.
@@ -73,7 +75,7 @@ First review
      - CL was 520 pF in the first cut and is 450 pF since the flying capacitors grew to
        120 pF (T3); the diode term is in the budget.
      - loop bench (vddod_pp_mv at most 80 mV at 8.5 mA)
-     - 54.9 mV pp at tt and 66.0 mV pp at ff_cold, VF 2.8 V (met)
+     - 43.4 mV pp at tt and 63.5 mV pp at ff_cold, VF 2.8 V (met)
    * - R8
      - The LA cannot give 26 dB and 1.2 GHz into the 5 V pair from 6 mA.
      - degrades margin
@@ -86,20 +88,25 @@ First review
      - VG is pulled to VDDP by default in the VDDP domain; LOOP_ON releases it 16 CLKP edges
        after the pump starts; soft start ramps I1.
      - startup bench (peak_v, settle_us)
-     - peak 3.77 V, within 2% after 1.79 us (met)
+     - peak 3.77 V, within 2% after 1.51 us at tt and 1.82 us at ss_hot (met); with VDDP
+       up 1 us before VDD and EN strapped high, VDDOD rests at VDDP and LOOP_ON rises on the
+       16th CLKP edge after the power-on clear (review-runs note)
    * - R10
      - A clock stopped while enabled lets VC reach VDDP, and VDDOD heads for 6.5 V on restart.
      - degrades margin
      - A VC ceiling clamp, independent of the OTA, keeps VC + VDDP at or below 4.45 V; an
        over-voltage limiter covers an open VCSEL.
      - stop-and-restart and open-VCSEL runs at ff_cold and ss_cold (``benches/review``)
-     - clock stop: peak 4.36 V at ss_cold, VF 2.8 V (met), largest junction forward bias 0.50 to 0.72 V (missed, listed); open VCSEL: peak 4.33 V at ff_cold (met), on the pump before its lost-clock change
+     - clock stop: peak 3.94 V (met); each junction measured against its own well, the
+       largest forward bias is 0.27 V at ff_cold and 0.37 to 0.48 V at ss_cold at the first
+       transfer after the restart (missed, listed); open VCSEL: peak 4.46 V at ff_cold (met)
+       and 4.53 V at ss_cold (missed, listed)
    * - R11
      - At VDDP 3.0 V and k = 0.8 the sense input falls below the OTA's range at VF 1.6 V.
      - degrades margin
      - Dividers at k about 0.85.
      - loop bench, least sense input (fb_min_v, project row review_sense_input)
-     - 1.825 V at ss_cold, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
+     - 1.835 V at ss_hot, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
 
 Second review
 -------------
@@ -155,17 +162,20 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        tones (1 to 8 MHz) in a settled transient run at 2.5 and 8.5 mA; its least margin is
        pm_deg. A doubled Miller capacitor was tried and reverted (regulation-margin note).
      - stability bench, every corner; scratch runs of the ceiling and limiter loops
-     - 47.6 degrees at 8.5 mA and 51.5 at 2.5 mA at tt with the final pump (missed, listed);
-       the ceiling loop settles to 0.4 mV pp and the limiter to 12 mV pp, no limit cycle
+     - 51.2 degrees at 2.5 mA and 55.2 at 8.5 mA at tt, 52.7 to 55.6 over the other corners
+       (missed after three recorded attempts, listed, regulation-margin note); the ceiling
+       loop settles to 0.4 mV pp and the limiter to 12 mV pp, no limit cycle
    * - T2
      - At ff_cold the clock-averaged VDDOD wandered 6 to 10 mV pp, so every ff_cold window was
        refused.
      - blocks seven rows at ff_cold
      - The floor follower conducts only while VG holds the series device off; an 80 fF MIM
-       filters the pump ripple at fa.
-     - loop bench at ff_cold
-     - all three ff_cold loop windows accepted (dv_min 0.943 V, dv_max 1.009 V at VF 2.8 V);
-       windows still refused at tt VF 1.6 V and ss_hot VF 2.2 V (listed)
+       filters the pump ripple at fa. The wander left was the simulator's: at reltol 1e-3 the
+       clock-averaged rail takes a random walk that tighter tolerances remove, so the channel's
+       configuration runs at reltol 5e-4 (wander note).
+     - loop, channel and load-step benches at every corner
+     - every loop and channel window accepted at every corner, with the windows 1.1 us after
+       the data starts; a 6.3 us loop run at tt moves under 0.1 mV in 0.2 us from 0.6 us
    * - T3
      - The VC ceiling took its threshold from VDD and clamped regulation at ss_hot.
      - blocks headroom_min
@@ -181,23 +191,25 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - A missing-clock detector acts like EN low: the hold turns on and VG goes to VDDP.
      - scratch run at tt; clock_stop review deck at ff_cold and ss_cold
      - tt: least top plate 0.14 V, largest forward bias 0.25 V; ff_cold and ss_cold: peak
-       4.36 V (met), forward bias 0.50 to 0.72 V (missed, listed)
+       3.94 V (met), forward bias against each device's own well 0.27 V at ff_cold and 0.37 to
+       0.48 V at ss_cold, at the first transfer after the restart (missed, listed)
    * - T5
      - salto_ctrl's LFSR had the lock-up state 0000 and no reset but EN.
      - blocks function with EN tied high
      - A four-stage ripple counter that leaves every state releases LOOP_ON on the 16th CLKP
        edge; nine cells.
      - Icarus test from every flop and latch state (``tests/test_ctrl.py``); R9 sequence deck
-     - 1026 states reach LOOP_ON; on transistors LOOP_ON came up set at power-up with VDDP
-       before VDD (missed, listed: it needs a power-on clear)
+     - every state reaches LOOP_ON, and with the power-on clear (salto_por inside salto_ctrl)
+       every state with a clear releases on exactly the 16th edge (2050 cases); on transistors
+       with VDDP before VDD, LOOP_ON rises on the 16th CLKP edge (met)
    * - T6
      - The held-zero load step answered in a state the channel does not run in.
      - hides a failure
      - A second load step with the bench VCSEL at vf 2.98 V, so the anode sits at its
        operating level for VF 2.8 V (rows review_loadstep_recover_anode and _ringing_anode).
      - loadstep bench at every corner
-     - window refused at tt with the final pump (listed); 0.97 us at tt and 1.06 us at
-       ss_cold on the first-cut pump
+     - 0.73 us at tt, 0.90 us at ss_cold and 0.74 us at ff_cold, ringing ratio at most 0.0006
+       (met); ss_hot see the pending list
    * - T7
      - The sign-off would not fit a 2-core machine.
      - blocks landing
@@ -212,8 +224,8 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - The hold and the VG pull-up stay on until the clock runs, and while the clock is
        stopped each bottom-plate driver follows its own top plate.
      - startup bench (review_startup_top_plate)
-     - +0.115 V at tt; -0.90 V at ff_cold 25 ns into the run, before EN rises, from the deck's
-       start state (listed)
+     - +0.116 V at tt, -0.081 V least over the corners from EN (met); -0.90 V at ff_cold
+       25 ns into the run, before EN rises, from the deck's start state (listed)
    * - T9
      - The R11 row cited the load-step result.
      - minor

@@ -37,57 +37,64 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 
 ## Results
 
-The figures below are from a whole `signoff run signoff/salto.toml` of 2026-12-21 on this design
-unless they name another run. The channel's benches simulate every block from its
-schematic, salto_pump and salto_feedback included; the drawn core is judged in its own
-configuration, `signoff run signoff/core.toml`, which simulates salto_feedback extracted. The
-typical corner is tt, 27 C, VDD 1.8 V, VDDP 3.3 V; the worst value is over tt, ss_cold, ss_hot and
-ff_cold where those runs gave one. `signoff/pending` holds every row that is not met yet, with its
-reason.
+The figures below are from `signoff sim` runs of each bench at tt, ss_cold, ss_hot and ff_cold
+on this design, 2026-12-21, at reltol 5e-4 (the simulator's tolerance for every run of the
+channel's configuration). The channel's benches simulate every block from its schematic,
+salto_pump and salto_feedback included; the drawn core is judged in its own configuration,
+`signoff run signoff/core.toml`, which simulates salto_feedback extracted. The typical corner is
+tt, 27 C, VDD 1.8 V, VDDP 3.3 V; the worst value is over the four corners. `signoff/pending`
+holds every row that is not met yet, with its reason.
 
-| Row | Limit | tt | Worst where measured | Bench | Source | Status |
+| Row | Limit | tt | Worst | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | schematic | met |
-| function (mA) | at least 5.4 | 5.80 | 5.76 (ss_hot) | channel | schematic | pending: ff_cold window refused |
-| eye_dj (ps, 1 Gb/s) | at most 100 | 8.8 | 19.5 (ss_cold) | channel | schematic | pending: ff_cold window refused |
-| eye_height (% of modulation) | at least 70 | 97.1 | 97.1 (tt) | channel | schematic | pending: ff_cold window refused |
-| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 116.2 | | channel | schematic | met |
-| eye_dj_1g25, eye_height_1g25 (stretch) | | | | channel | schematic | not measured: every window refused |
-| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | refused / 5.81 / 5.79 | 5.74 (ss_hot, 2.8 V) | loop | schematic | pending: two windows refused |
-| headroom_min (V) | at least 0.85 | refused / 1.09 / 0.944 | 0.928 (ss_cold, 2.2 V) | loop | schematic | pending: two windows refused |
-| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.999 | 1.009 (ff_cold) | loop | schematic | met |
-| modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least of 5 | | loop | schematic | pending: three samples refused |
-| headroom_min_mismatch (V) | at least 0.85 | 0.944 least of 5 | | loop | schematic | pending: as above |
-| headroom_max_mismatch (V) | at most 1.15 | 1.024 most of 5 | | loop | schematic | pending: as above |
-| startup_settle (us) | at most 5 | 1.56 | 1.85 (ss_hot) | startup | schematic | met |
-| startup_peak (V) | at most 4.5 | 3.78 | 3.79 (ff_cold) | startup | schematic | met |
-| loadstep_recover (us) | at most 2 | 0.89 | | loadstep | schematic | pending: three corners refused |
-| loadstep_ringing | at most 0.2 | 0.002 | | loadstep | schematic | pending: as above |
-| stability (deg) | at least 60 | 47.6 | 47.6 (tt) | stability | schematic | pending: regulation loop short of margin |
-| efficiency (%, stretch) | at least 45 | 34.2 | | loop | schematic | missed, gates nothing |
+| function (mA) | at least 5.4 | 5.80 | 5.76 (ss_hot) | channel | schematic | met |
+| eye_dj (ps, 1 Gb/s) | at most 100 | 8.0 | 15.7 (ss_cold) | channel | schematic | met |
+| eye_height (% of modulation) | at least 70 | 98.3 | 96.9 (ff_cold) | channel | schematic | met |
+| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.3 | | channel | schematic | met |
+| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 11.8 ps, 96.6% | 16.9 ps (ss_cold), 96.1% (ff_cold) | channel | schematic | met |
+| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.84 / 5.81 / 5.79 | 5.72 (ss_hot, 2.2 V) | loop | schematic | met |
+| headroom_min (V) | at least 0.85 | 1.67 / 1.08 / 0.952 | 0.942 (ff_cold, 2.8 V) | loop | schematic | met |
+| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.995 | 1.005 (ff_cold) | loop | schematic | met |
+| modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least | | loop | schematic | met |
+| headroom_min_mismatch (V) | at least 0.85 | 0.916 least | | loop | schematic | met |
+| headroom_max_mismatch (V) | at most 1.15 | 1.042 most | | loop | schematic | met |
+| startup_settle (us) | at most 5 | 1.51 | 1.82 (ss_hot) | startup | schematic | met |
+| startup_peak (V) | at most 4.5 | 3.77 | 3.78 (ff_cold) | startup | schematic | met |
+| loadstep_recover (us) | at most 2 | 0.73 | 1.03 (ss_hot) | loadstep | schematic | pending: ff_cold window refused |
+| loadstep_ringing | at most 0.2 | 0.0001 | 0.002 (ss_hot) | loadstep | schematic | pending: as above |
+| stability (deg) | at least 60 | 51.2 | 51.2 (tt) | stability | schematic | pending: three attempts recorded |
+| efficiency (%, stretch) | at least 45 | 35.7 | | loop | schematic | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | | pending: not built |
 
-The project's own rows from the same run: review_vtoi_margin 89.5 degrees (least 89.5, tt,
-met), review_ripple 54.9 mV pp at tt and 66.0 at ff_cold (met), review_startup_top_plate
--0.074 V least (ss_cold, met), review_sense_input 1.824 V least (ss_cold), with the other review
-rows listed in `signoff/pending`.
+The project's own rows from the same runs: review_vtoi_margin 89.5 degrees least (tt),
+review_ripple 43.4 mV pp at tt and 63.5 at ff_cold, review_top_plate 0.326 V least (ff_cold,
+VF 1.6 V), review_tail 0.493 V least (ss_cold), review_sense_input 1.835 V least (ss_hot,
+VF 2.2 V), review_startup_top_plate -0.081 V least (ss_cold), review_loadstep_anode -5.7 mV at tt
+and -10.0 mV at ss_cold, and the load step at the operating anode level 0.73 us at tt and
+0.90 us at ss_cold, all met; review_loadstep_anode at ff_cold is listed with the load step.
 
-The core configuration of the same date gives zero DRC errors in the kit's KLayout deck and in
-Magic's rules, an LVS match for salto_pump and salto_feedback, the project's extraction accepted,
-the V-to-I margin of the extracted salto_feedback at 82.8 to 84.0 degrees over tt, ss_hot and
-ff_cold (feedback_vtoi_margin, extracted), and 0.136 mm2 for salto_feedback (feedback_area).
-salto_pump covers 1.41 mm2. Its layout is `doc/plots/core_layout.png`, made by `make plots`
-from the script's GDS. The eye at the VCSEL junction in `doc/plots/eye_tt_1g.png` is from the
-first cut's channel run at tt (schematic, 2026-12-20). The design review and its results are
-in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
+The core configuration gives zero DRC errors in the kit's KLayout deck and in Magic's rules, an
+LVS match for salto_pump and salto_feedback, the project's extraction accepted, the V-to-I
+margin of the extracted salto_feedback (feedback_vtoi_margin, extracted) and 0.137 mm2 for
+salto_feedback (feedback_area). salto_pump covers 1.32 mm2. With both cells extracted the loop
+bench regulates at tt, ss_hot and ff_cold (extracted-pump note), but the channel's benches keep
+the schematic core because an extracted run costs about three times as much. The layout is
+`doc/plots/core_layout.png`, made by `make plots` from the script's GDS. The eye at the VCSEL
+junction in `doc/plots/eye_tt_1g.png` is from the first cut's channel run at tt (schematic,
+2026-12-20). The design review and its results are in `doc/design_review.rst`, and the design
+failures met on the way in `doc/notes/`.
 
 ## Drawn core
 
 `layout/salto_core.tcl` draws salto_pump and salto_feedback with the kit's device generators in
 Magic and places them in salto_core. Each cell is one row of devices with one metal4 track per
-net above it, and each device terminal rises on metal3 to its net's track. The two pump halves are
-mirror images about the pump's centre, with the flying capacitors at the ends and the switches
-and drivers between them, so both half-cycles see the same wiring. The dividers, R1 and R2 are
+net above it, and each device terminal rises on metal3 to its net's track. Nets whose track
+crosses no multi-row MIM array run low, just above their devices, so the clock, level-shifter
+and driver nets stay short. The two pump halves are mirror images about the pump's centre, with
+the flying capacitors at the ends and the switches and drivers between them, so both
+half-cycles see the same wiring. The hold devices and the VC regulation stand at the pump's
+left end, and only the clock inverters and the lost-clock detector lie between the halves. The dividers, R1 and R2 are
 one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
 pair is split a b b a. A substrate ring on VSS surrounds salto_feedback. `layout/extract.tcl`
 extracts each cell from its GDS with wiring capacitance and merges parallel fingers and units into
@@ -105,6 +112,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
     make plots   # the core's layout plot in doc/plots, from the drawn GDS
     make test    # pytest, then signoff run on each configuration in signoff/
     make review  # the recorded review runs outside CI (benches/review)
+    make crossings  # block benches at the crossings of the ranges, outside CI
 
 `.ci/run` installs what the image lacks, runs `make test` with an empty HOME and prints
 `signoff/pending`.

@@ -86,7 +86,8 @@ salto_driver and salto_bias (driver_block):
 | least shunt device Vds (V) | no row | 0.685 | 0.781 | 0.695 | 0.413 | 0.797 | 0.718 | 0.654 |
 
 The low Itot at ss_cold and slow_rclow (9.2 and 7.6% under the 8 mA of code 20) is the ITOT
-unit's tracking, whose fix is drawn up in the ITOT and IMOD tracking note. The architecture
+unit's tracking, whose fix has since been made (ITOT and IMOD tracking note); the driver
+was not run at the crossings again after it. The architecture
 gives no Itot accuracy budget, so Itot has no row here. Against headroom it holds: lowering
 the rail from 1.0 to 0.85 V above VF costs at most 1.15% of Itot.
 

@@ -4,15 +4,21 @@ A run costs its simulated time, because the pump's edges set the time steps and 
 salto_ctrl's standard-cell transistors included, is evaluated at every step. The benches
 therefore start settled (see the settled-start note) and open their windows as soon as the
 window check allows, instead of spending 2 to 3 us on the release sequence from EN low. Only
-the startup bench starts from rest, and it now stops at 6 us, which leaves the 5 us settling
-limit and a 0.5 us final mean inside the run.
+the startup bench starts from rest. It stops at 4 us, more than twice the slowest settling
+seen (1.82 us at ss_hot), so a run that had not settled would be refused by its end-window
+check rather than measured.
+
+Since the benches run at reltol 5e-4 (wander note), a run costs about 1.5 times as much per
+simulated microsecond, and the windows were placed again:
 
 | Bench | Simulated time | Runs in a sign-off run |
 |---|---|---|
-| channel, 1 and 1.25 Gb/s | 1.29 and 1.24 us (window at 1.03 us, two pattern periods) | 8 |
-| loop | 1.81 us (window at 1.51 us, 0.3 us span) | 12 and 8 mismatch samples |
-| loadstep | 3.2 us (step at 0.9 us) | 4, and 4 for the anode-level rows |
-| startup | 6 us from rest | 4 |
+| channel, 1 and 1.25 Gb/s | 1.42 and 1.33 us (window at 1.11 us, two pattern periods) | 8 |
+| loop | 1.32 us (window at 1.11 us, 0.2 us span) | 12 and 8 mismatch samples |
+| loadstep | 3.3 us (step at 1.0 us) | 4, and 2 for the anode-level rows (tt and ss_cold) |
+| startup | 4 us from rest | 4 |
+
+The tables below were measured before that change, on the first settled benches.
 
 ## Minutes (schematic)
 

@@ -126,3 +126,15 @@ A loop run with the extracted core took 2.1 to 2.5 CPU minutes against 1.3 with 
 schematic core, so the channel's benches would need about 1.8 times their present minutes with
 the core extracted. The channel's sign-off keeps salto_pump and salto_feedback on their schematics
 until then.
+
+## Result with the schematic change
+
+MLSAP and MLSBP are 6 µm in the schematic and the layout, with the VDD-absent hold, the well
+pull-ups and the level-shifter keepers of the review-runs note drawn in, and the benches run at
+reltol 5e-4 (wander note). The loop bench at ff_cold, VF 2.8 V, with salto_pump and
+salto_feedback extracted (scratch copy of the channel's configuration with their layout keys,
+2026-12-21) accepted its window and gave 5.81 mA of modulation, 0.934 to 1.004 V of headroom,
+70.4 mV pp of ripple and 28.8% efficiency. The run took 297 s against 90 to 95 s for the
+schematic core at the same corner in the same session, so with the core extracted the channel's
+sign-off would take about three times its present 150 CPU minutes. The channel's configuration
+keeps the schematic core for that reason, and the row stays listed.

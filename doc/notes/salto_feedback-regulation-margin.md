@@ -166,4 +166,6 @@ NMOS output device leaves saturation, so the loop gain at 1 MHz is only 1.2 to 2
 slower compensation leaves the tones unsettled. Meeting 60° at every corner therefore needs a
 faster plant (less CL or less output resistance, both bounded by the ripple row) or a series
 device wide enough that VG stays off the rail at ss_hot, and not the Miller network alone. The
-row stays listed with the present circuit's 52.4° at tt.
+row stays listed. With the level shifter's latch PMOS at 6 µm and the pump's VDD-absent
+devices, the final circuit gives 51.2° at tt (2.5 mA, 2.81 MHz), 55.6° at ss_cold, 52.7° at
+ss_hot and 53.4° at ff_cold (stability bench, schematic, 2026-12-21).

@@ -22,3 +22,10 @@ Break-before-make made both figures worse: the slower bottom-plate edges lengthe
 ## Status
 
 34.2% at tt, VF 2.8 V (loop bench, schematic, 2026-12-21), one attempt of three made. The row gates nothing. The losses that remain are at the crossing, so a further attempt would separate the transfer switches' gates from the top plates (a non-overlapping drive) rather than trim the drivers.
+
+## Attempt 2
+
+The level shifter's latch PMOS went from 2 to 6 µm so that its rising edge keeps pace with the
+drawn wiring (extracted-pump note), which also shortens the skew between the bottom plates. The
+loop bench at tt and VF 2.8 V then gives 35.7% (schematic, reltol 5e-4, 2026-12-21), 41.7% at
+ss_cold and 41.2% at ss_hot. The row stays short of 45% at tt.
