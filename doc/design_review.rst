@@ -60,7 +60,10 @@ First review
        the loop settles. The post scripts refuse a window whose 10 ns average of VDDOD moved
        more than 5 mV in the 0.2 us before it.
      - channel and loop benches; the window check is tested in ``tests/``
-     - the benches now start settled instead (T7); the 2 us later repeat of the loop agrees within 2 mV and 0.01% at ss_hot and at ff_cold VF 1.6 V, and was refused at ff_cold VF 2.2 and 2.8 V; the channel repeat gave no figures (later-window note)
+     - the benches now start settled instead (T7); at reltol 5e-4 the repeat with the window
+       2 us later agrees within 2.7 mV and 0.01% for the loop at VF 1.6, 2.2 and 2.8 V and
+       within 1.8 ps and 0.12% for the channel at 1 and 1.25 Gb/s, at ss_hot and ff_cold (met,
+       later-window note)
    * - R6
      - The CPU estimate was 202 minutes, not 150.
      - degrades margin

@@ -42,3 +42,32 @@ runs with the window 2 us later are still to be made with `review-later`.
 | ss_hot, 1.25 Gb/s | 5.7297 mA, 7.20 ps, 97.6% | no figure, data ended |
 | ff_cold, 1 Gb/s | refused, 6.0 mV | no figure, data ended |
 | ff_cold, 1.25 Gb/s | refused, 5.4 mV | no figure, data ended |
+
+## At reltol 5e-4
+
+The refusals above came from the simulator's wander (wander note). With the benches at reltol
+5e-4, `review-later` was run again on the final circuit (schematic, 2026-12-21). The loop's
+normal windows are from `signoff sim signoff/salto.toml loop` of the same day, at 1.01 us
+(1.11 us for ss_hot, VF 2.8 V), and the later ones at 3.01 us.
+
+| Corner, VF | mod_ma | dv_min_v | dv_max_v | Agreement |
+|---|---|---|---|---|
+| ss_hot, 1.6 V | 5.7676 / 5.7678 | 1.3560 / 1.3574 | 1.3863 / 1.3871 | within 1.4 mV and 0.01% |
+| ss_hot, 2.2 V | 5.7229 / 5.7226 | 0.94859 / 0.94967 | 0.97815 / 0.97867 | within 1.1 mV and 0.01% |
+| ss_hot, 2.8 V | 5.7323 / 5.7325 | 0.94910 / 0.95183 | 0.97990 / 0.98085 | within 2.7 mV and 0.01% |
+| ff_cold, 1.6 V | 5.8679 / 5.8679 | 1.8755 / 1.8753 | 1.9404 / 1.9402 | within 0.2 mV and 0.01% |
+| ff_cold, 2.2 V | 5.8479 / 5.8475 | 1.2845 / 1.2844 | 1.3488 / 1.3489 | within 0.1 mV and 0.01% |
+| ff_cold, 2.8 V | 5.8153 / 5.8148 | 0.94171 / 0.94159 | 1.00522 / 1.00509 | within 0.2 mV and 0.01% |
+
+The channel's normal windows are from `signoff sim signoff/salto.toml channel` of the same day,
+at 1.01 us (1.11 us for ss_hot), and the later ones at 3.01 us.
+
+| Corner, bit rate | mod_ma | dj_ps | eye_pct | Agreement |
+|---|---|---|---|---|
+| ss_hot, 1 Gb/s | 5.7594 / 5.7619 | 5.04 / 6.81 | 98.81 / 98.79 | within 1.8 ps and 0.05% |
+| ss_hot, 1.25 Gb/s | 5.7646 / 5.7633 | 5.30 / 7.14 | 97.25 / 97.28 | within 1.8 ps and 0.03% |
+| ff_cold, 1 Gb/s | 5.8159 / 5.8169 | 11.47 / 11.99 | 96.86 / 96.81 | within 0.5 ps and 0.05% |
+| ff_cold, 1.25 Gb/s | 5.8178 / 5.8110 | 13.46 / 14.80 | 96.09 / 96.08 | within 1.3 ps and 0.12% |
+
+Every pair agrees within the 5 mV, 5 ps and 1% that the design review asks, so the short start
+changes no figure.
