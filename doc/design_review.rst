@@ -70,7 +70,8 @@ First review
      - Mismatch samples run at tt only; benches settle with idle data; minutes are taken
        from the first typical runs.
      - wall time of a full sign-off run, recorded in the bench-time note
-     - the whole ``.ci/run`` in a fresh clone took 23.6 minutes on 8 cores and 102 CPU minutes, with both configurations (met, see the bench run-time note)
+     - the whole ``.ci/run`` in a fresh clone took 27.7 minutes on 8 cores and 124 CPU
+       minutes at reltol 5e-4, with both configurations (met, see the bench run-time note)
    * - R7
      - With 400 pF of load capacitance the ripple at ff_cold is 95 mV pp; the diode's average
        offset was missing from the budget.
@@ -219,8 +220,9 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - Every bench but startup starts settled, with the logic's latches set by .ic, and opens
        its window within 1 to 1.5 us; startup runs 6 us.
      - run time of a whole sign-off run (bench run-time note)
-     - 100 CPU minutes for the channel's sign-off, 17.6 minutes on 8 cores; 23.6 minutes for
-       the whole ``.ci/run`` (met)
+     - about 128 CPU minutes for both configurations at reltol 5e-4, longest run 6.8 minutes
+       (met); 27.7 minutes for the whole ``.ci/run`` on 8 cores, 2.7 over the 25-minute aim
+       (bench run-time note)
    * - T8
      - Start-up from rest drove a top plate to -0.37 V at tt and -1.2 V at ff_cold.
      - degrades margin

@@ -37,9 +37,9 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 
 ## Results
 
-The figures below are from `signoff sim` runs of each bench at tt, ss_cold, ss_hot and ff_cold
-on this design, 2026-12-21, at reltol 5e-4 (the simulator's tolerance for every run of the
-channel's configuration). The channel's benches simulate every block from its schematic,
+The figures below are from the whole `signoff run signoff/salto.toml` of the clean-clone
+`.ci/run` of 2026-12-21 on this design, at reltol 5e-4 (the simulator's tolerance for every run
+of the channel's configuration). The channel's benches simulate every block from its schematic,
 salto_pump and salto_feedback included; the drawn core is judged in its own configuration,
 `signoff run signoff/core.toml`, which simulates salto_feedback extracted. The typical corner is
 tt, 27 C, VDD 1.8 V, VDDP 3.3 V; the worst value is over the four corners. `signoff/pending`
@@ -47,22 +47,22 @@ holds every row that is not met yet, with its reason.
 
 | Row | Limit | tt | Worst | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | schematic | met |
-| function (mA) | at least 5.4 | 5.80 | 5.76 (ss_hot) | channel | schematic | met |
-| eye_dj (ps, 1 Gb/s) | at most 100 | 8.0 | 15.7 (ss_cold) | channel | schematic | met |
-| eye_height (% of modulation) | at least 70 | 98.3 | 96.9 (ff_cold) | channel | schematic | met |
-| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.3 | | channel | schematic | met |
-| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 11.8 ps, 96.6% | 16.9 ps (ss_cold), 96.1% (ff_cold) | channel | schematic | met |
+| function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.79 | | channel | schematic | met |
+| function (mA) | at least 5.4 | 5.79 | 5.76 (ss_hot) | channel | schematic | met |
+| eye_dj (ps, 1 Gb/s) | at most 100 | 8.8 | 15.8 (ss_cold) | channel | schematic | met |
+| eye_height (% of modulation) | at least 70 | 98.5 | 97.0 (ff_cold) | channel | schematic | met |
+| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.1 | | channel | schematic | met |
+| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 11.7 ps, 96.5% | 16.4 ps (ss_cold), 96.0% (ff_cold) | channel | schematic | met |
 | modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.84 / 5.81 / 5.79 | 5.72 (ss_hot, 2.2 V) | loop | schematic | met |
 | headroom_min (V) | at least 0.85 | 1.67 / 1.08 / 0.952 | 0.942 (ff_cold, 2.8 V) | loop | schematic | met |
 | headroom_max (V, VF 2.8 V) | at most 1.15 | 0.995 | 1.005 (ff_cold) | loop | schematic | met |
 | modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least | | loop | schematic | met |
 | headroom_min_mismatch (V) | at least 0.85 | 0.916 least | | loop | schematic | met |
 | headroom_max_mismatch (V) | at most 1.15 | 1.042 most | | loop | schematic | met |
-| startup_settle (us) | at most 5 | 1.51 | 1.82 (ss_hot) | startup | schematic | met |
+| startup_settle (us) | at most 5 | 1.51 | 1.81 (ss_hot) | startup | schematic | met |
 | startup_peak (V) | at most 4.5 | 3.77 | 3.78 (ff_cold) | startup | schematic | met |
 | loadstep_recover (us) | at most 2 | 0.73 | 1.03 (ss_hot) | loadstep | schematic | pending: ff_cold window refused |
-| loadstep_ringing | at most 0.2 | 0.0001 | 0.002 (ss_hot) | loadstep | schematic | pending: as above |
+| loadstep_ringing | at most 0.2 | 0.0002 | 0.002 (ss_hot) | loadstep | schematic | pending: as above |
 | stability (deg) | at least 60 | 51.2 | 51.2 (tt) | stability | schematic | pending: three attempts recorded |
 | efficiency (%, stretch) | at least 45 | 35.7 | | loop | schematic | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | | pending: not built |
@@ -71,12 +71,13 @@ The project's own rows from the same runs: review_vtoi_margin 89.5 degrees least
 review_ripple 43.4 mV pp at tt and 63.5 at ff_cold, review_top_plate 0.326 V least (ff_cold,
 VF 1.6 V), review_tail 0.493 V least (ss_cold), review_sense_input 1.835 V least (ss_hot,
 VF 2.2 V), review_startup_top_plate -0.081 V least (ss_cold), review_loadstep_anode -5.7 mV at tt
-and -10.0 mV at ss_cold, and the load step at the operating anode level 0.73 us at tt and
+and -10.1 mV at ss_cold, and the load step at the operating anode level 0.74 us at tt and
 0.90 us at ss_cold, all met; review_loadstep_anode at ff_cold is listed with the load step.
 
-The core configuration gives zero DRC errors in the kit's KLayout deck and in Magic's rules, an
+The core configuration (SIGNOFF PASS in the same CI run) gives zero DRC errors in the kit's KLayout deck and in Magic's rules, an
 LVS match for salto_pump and salto_feedback, the project's extraction accepted, the V-to-I
-margin of the extracted salto_feedback (feedback_vtoi_margin, extracted) and 0.137 mm2 for
+margin of the extracted salto_feedback at 82.6 to 83.9 degrees over tt, ss_hot and ff_cold
+(feedback_vtoi_margin, extracted) and 0.137 mm2 for
 salto_feedback (feedback_area). salto_pump covers 1.32 mm2. With both cells extracted the loop
 bench regulates at tt, ss_hot and ff_cold (extracted-pump note), but the channel's benches keep
 the schematic core because an extracted run costs about three times as much. The layout is

@@ -78,3 +78,28 @@ configuration agree with the run's user time. The core's checks are the times th
 The loop runs over their budget by 7 minutes, the anode-level load-step rows double the load
 step's, and the core's checks pass theirs by 1.5; the whole, about 107 minutes, stays under 150.
 
+
+## At reltol 5e-4
+
+`.ci/run` in a fresh clone with an empty HOME, on the 8-core machine on 2026-12-21, after the
+benches moved to reltol 5e-4 and the windows above, took 27.7 minutes of wall time and 124 CPU
+minutes of user time in all: pytest (76 tests), the build with the drawn core, `signoff run
+signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/salto.toml` (SIGNOFF OPEN). Minutes
+per bench are read as before, from each run's deck to its last output file.
+
+| Bench or check | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| channel | 8 | 21.9 | 3.0 |
+| loop | 20 | 22.0 | 1.3 |
+| startup | 4 | 22.8 | 6.5 |
+| loadstep | 6 | 30.7 | 6.0 |
+| stability | 4 | 18.7 | 5.0 |
+| vtoi | 4 | 0.1 | |
+| core: drc, lvs, pex, spec, faults | | 11.5 (410, 46, 41, 14 and 177 s) | 6.8 (drc) |
+
+That is about 128 minutes, under the 150 of the design review, with no run over 15 minutes, and
+62 minutes of simulation on a 2-core machine, inside CI's 120. The wall time on 8 cores is
+2.7 minutes over the 25-minute aim of the review of the first cut, because the two
+configurations run one after the other and the core's KLayout DRC runs on one thread for 6.8
+minutes. The anode-level load-step rows run at tt and ss_cold only, which saves two runs of
+about 5 minutes.
