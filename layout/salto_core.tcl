@@ -261,24 +261,18 @@ proc draw_risers {} {
 # so probes reach inner nets of the extracted cell; ports keep the
 # schematic's order
 proc draw_tracks {ports {local_ports 0}} {
-    global tracks risers
+    global tracks
     foreach net $tracks {
-        set xs {}
-        foreach r $risers {
-            if {[lindex $r 0] eq $net} {
-                lappend xs [lindex $r 1]
-            }
+        set span [riser_span $net]
+        if {$span eq ""} {
+            set span {-1.0 1.0}
+        }
+        lassign $span x1 x2
+        if {$net in $ports && !$local_ports} {
+            set x1 [expr {min(-1.0, $x1)}]
         }
         set y [track_y $net]
         set half [expr {[width_of $net] / 2.0 + 0.1}]
-        if {[llength $xs] == 0} {
-            set xs {0}
-        }
-        set x1 [expr {min(0, [tcl::mathfunc::min {*}$xs]) - 1.0}]
-        if {$net ni $ports || $local_ports} {
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
-        }
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
         paint_box metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         box [snapped $x1]um [snapped [expr {$y - $half}]]um [snapped [expr {$x1 + 1}]]um [snapped [expr {$y + $half}]]um
         label $net FreeSans 0.4um 0 0 0 c metal4
