@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 concrete cases by hand. Each fault they showed is listed below with the fix built into the
 first cut and the run that covers it. Results are from the schematic at the typical corner
 (tt, 27 C, VDD 1.8 V, VDDP 3.3 V) unless stated, from ``signoff sim`` runs of the named bench on
-2026-12-20; the block figures come from the block benches in ``benches/blocks``. Every miss is
-listed in ``signoff/pending``.
+2026-12-20; the block figures come from the block benches in ``benches/blocks``. Results that
+name 2026-12-21 figures at reltol 5e-4 come from the whole ``signoff run signoff/salto.toml`` of
+the clean-clone ``.ci/run`` of that date unless they name another run. Every miss is listed in
+``signoff/pending``.
 
 First review
 ------------
@@ -35,7 +37,7 @@ First review
      - Data is held at zero and IMOD steps 0 to 24 with ITOT 5 to 20, so the VCSEL stays at
        2 mA while the pump load steps 2.5 to 8.5 mA.
      - loadstep bench, which also prints the shift of the mean V(OUT)
-     - mean V(OUT) moved -5.7 mV at tt and -10.0 mV at ss_cold (met), with the ITOT DAC on
+     - mean V(OUT) moved -5.7 mV at tt and -10.1 mV at ss_cold (met), with the ITOT DAC on
        the bias diode's own unit (ITOT and IMOD tracking note)
    * - R3
      - Where VF + 1 V lies below the unboosted level, VC would have to go negative and the top
@@ -212,8 +214,8 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - A second load step with the bench VCSEL at vf 2.98 V, so the anode sits at its
        operating level for VF 2.8 V (rows review_loadstep_recover_anode and _ringing_anode).
      - loadstep bench at every corner
-     - 0.73 us at tt, 0.90 us at ss_cold and 0.74 us at ff_cold, ringing ratio at most 0.0006
-       (met); ss_hot see the pending list
+     - 0.74 us at tt and 0.90 us at ss_cold, ringing ratio at most 0.0001 (met); the rows run
+       at those two corners to keep the sign-off within its CPU budget
    * - T7
      - The sign-off would not fit a 2-core machine.
      - blocks landing

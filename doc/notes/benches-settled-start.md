@@ -52,3 +52,15 @@ Most of these refusals were the simulator's own wander of the clock-averaged rai
 reltol 5e-4 removes (wander note). With it the forced start settles to within a millivolt in
 0.6 to 0.9 us at tt, ss_hot and ff_cold, and the loop window opens 1.0 us after the data starts,
 as the channel's does.
+
+At reltol 5e-4 two forced starts were still too far off. At ss_hot and VF 2.8 V the loop and
+channel windows at 1.01 us were refused (7.9 and 8.8 mV), because the forced VC and VG take the
+typical corner's levels and the loop was still closing the last 20 mV; by 1.1 us it moved
+2.1 mV, so both windows open 1.1 us after the data starts. At ff_cold the load-step deck forced
+the light-load start onto the VC floor with VG railed high, but at VDDP 3.6 V the pump drops
+0.36 V at 2.5 mA and the loop regulates with VC near 0.37 V and VG near 2.18 V; the rail fell
+0.25 V and came back over 0.9 us (38 mV in the 0.2 us before the step). The deck now takes that
+drop and VG level where VDDP is above 3.45 V, and the step moved from 0.9 to 1.0 us, after which
+the window before the step is accepted at every corner (loadstep bench, schematic,
+2026-12-21). The ff_cold run is still refused at its end for another reason, listed with the
+load-step rows.
