@@ -10,13 +10,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := salto_la salto_coupler salto_driver salto_bias salto_pump salto_feedback salto_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
 DRAWN := salto_pump salto_feedback
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice)
 LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice)
 
-.PHONY: all netlists ctrl stim layout plots sim blocks test pytest signoff clean
+.PHONY: all netlists ctrl stim layout plots sim blocks test pytest signoff clean $(SIGNOFF_RUNS)
 
 all: netlists ctrl stim layout
 
@@ -77,8 +78,12 @@ blocks: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each printing its report whole when done
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j 2 --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 test: pytest signoff
 
