@@ -52,18 +52,29 @@ C {sky130_fd_pr/res_high_po.sym} 1020 -420 0 0 {name=RL1N W=2.85 L=3.95 model=re
 C {lab_pin.sym} 1020 -450 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -390 0 0 {name=l24 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1000 -420 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {297 ohm, 0.7 v drop} 960 -375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -200 0 0 {name=M1P L=0.15 W=480 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -230 2 0 {name=l26 sig_type=std_logic lab=a1n}
+T {297 ohm, 0.8 v drop} 960 -375 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -200 0 0 {name=M1P L=0.25 W=480 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 780 -230 2 0 {name=l26 sig_type=std_logic lab=c1n}
 C {lab_pin.sym} 740 -200 0 0 {name=l27 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 780 -170 2 0 {name=l28 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 780 -200 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -200 0 1 {name=M1N L=0.15 W=480 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l30 sig_type=std_logic lab=a1p}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -200 0 1 {name=M1N L=0.25 W=480 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 0 {name=l30 sig_type=std_logic lab=c1p}
 C {lab_pin.sym} 1060 -200 2 0 {name=l31 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1020 -170 0 0 {name=l32 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1020 -200 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {wide for gm/id and offset, driven from 25 ohm} 760 -140 0 0 0.25 0.25 {}
+T {wide for gm/id and offset, driven from 25 ohm, l 0.25 for gm/gds under the cascode} 760 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 -310 0 0 {name=MC1P L=0.15 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 780 -340 2 0 {name=l97 sig_type=std_logic lab=a1n}
+C {lab_pin.sym} 740 -310 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -280 2 0 {name=l99 sig_type=std_logic lab=c1n}
+C {lab_pin.sym} 780 -310 2 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -310 0 1 {name=MC1N L=0.15 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -340 0 0 {name=l101 sig_type=std_logic lab=a1p}
+C {lab_pin.sym} 1060 -310 2 0 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -280 0 0 {name=l103 sig_type=std_logic lab=c1p}
+C {lab_pin.sym} 1020 -310 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {cascode on vdd, lvt for headroom at 1.71 v, small to keep a1 light} 860 -345 0 0 0.25 0.25 {}
 C {capa.sym} 1260 -330 0 0 {name=CW1P m=1 value=10f}
 C {lab_pin.sym} 1260 -360 0 0 {name=l34 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 1260 -300 0 0 {name=l35 sig_type=std_logic lab=VSS}
@@ -71,12 +82,12 @@ C {capa.sym} 1260 -170 0 0 {name=CW1N m=1 value=10f}
 C {lab_pin.sym} 1260 -200 0 0 {name=l36 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1260 -140 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {wire estimate} 1200 -125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 60 0 0 {name=MT1 L=0.5 W=4 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 60 0 0 {name=MT1 L=0.5 W=4 nf=1 mult=53 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 30 2 0 {name=l38 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 860 60 0 0 {name=l39 sig_type=std_logic lab=nbl}
 C {lab_pin.sym} 900 90 2 0 {name=l40 sig_type=std_logic lab=VSS}
 N 900 60 900 90 {lab=VSS}
-T {50 units, 2.5 ma} 820 105 0 0 0.25 0.25 {}
+T {53 units, 2.65 ma} 820 105 0 0 0.25 0.25 {}
 T {stage 2} 1400 -620 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 1480 -420 0 0 {name=RL2P W=2.85 L=2.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1480 -450 0 0 {name=l41 sig_type=std_logic lab=VDD}
@@ -87,17 +98,28 @@ C {lab_pin.sym} 1720 -450 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 -390 0 0 {name=l45 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 1700 -420 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {372 ohm, 0.7 v drop} 1660 -375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=M2P L=0.15 W=96 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 -230 2 0 {name=l47 sig_type=std_logic lab=a2n}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -200 0 0 {name=M2P L=0.17 W=112 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -230 2 0 {name=l47 sig_type=std_logic lab=c2n}
 C {lab_pin.sym} 1440 -200 0 0 {name=l48 sig_type=std_logic lab=a1p}
 C {lab_pin.sym} 1480 -170 2 0 {name=l49 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1480 -200 2 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 -200 0 1 {name=M2N L=0.15 W=96 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -230 0 0 {name=l51 sig_type=std_logic lab=a2p}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -200 0 1 {name=M2N L=0.17 W=112 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -230 0 0 {name=l51 sig_type=std_logic lab=c2p}
 C {lab_pin.sym} 1760 -200 2 0 {name=l52 sig_type=std_logic lab=a1n}
 C {lab_pin.sym} 1720 -170 0 0 {name=l53 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1720 -200 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {kept small, stage 3 input loads it} 1460 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -310 0 0 {name=MC2P L=0.15 W=60 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1480 -340 2 0 {name=l105 sig_type=std_logic lab=a2n}
+C {lab_pin.sym} 1440 -310 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 -280 2 0 {name=l107 sig_type=std_logic lab=c2n}
+C {lab_pin.sym} 1480 -310 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -310 0 1 {name=MC2N L=0.15 W=60 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 -340 0 0 {name=l109 sig_type=std_logic lab=a2p}
+C {lab_pin.sym} 1760 -310 2 0 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 -280 0 0 {name=l111 sig_type=std_logic lab=c2p}
+C {lab_pin.sym} 1720 -310 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {cascode on vdd, lifts gain where gds is high (ff, hot)} 1560 -345 0 0 0.25 0.25 {}
 C {capa.sym} 1960 -330 0 0 {name=CW2P m=1 value=10f}
 C {lab_pin.sym} 1960 -360 0 0 {name=l55 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 1960 -300 0 0 {name=l56 sig_type=std_logic lab=VSS}
@@ -121,17 +143,17 @@ C {lab_pin.sym} 2420 -450 0 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -390 0 0 {name=l66 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2400 -420 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {72 ohm, 0.5 v swing a side} 2360 -375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -200 0 0 {name=M3P L=0.15 W=160 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -200 0 0 {name=M3P L=0.15 W=140 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -230 2 0 {name=l68 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2140 -200 0 0 {name=l69 sig_type=std_logic lab=a2p}
 C {lab_pin.sym} 2180 -170 2 0 {name=l70 sig_type=std_logic lab=t3p}
 C {lab_pin.sym} 2180 -200 2 0 {name=l71 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 1 {name=M3N L=0.15 W=160 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 -200 0 1 {name=M3N L=0.15 W=140 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -230 0 0 {name=l72 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2460 -200 2 0 {name=l73 sig_type=std_logic lab=a2n}
 C {lab_pin.sym} 2420 -170 0 0 {name=l74 sig_type=std_logic lab=t3n}
 C {lab_pin.sym} 2420 -200 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {switches fully on about 0.35 v in} 2160 -140 0 0 0.25 0.25 {}
+T {switches fully on about 0.45 v in} 2160 -140 0 0 0.25 0.25 {}
 C {capa.sym} 2660 -330 0 0 {name=CW3P m=1 value=20f}
 C {lab_pin.sym} 2660 -360 0 0 {name=l76 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2660 -300 0 0 {name=l77 sig_type=std_logic lab=VSS}
@@ -150,18 +172,18 @@ C {lab_pin.sym} 2460 60 2 0 {name=l84 sig_type=std_logic lab=nbl}
 C {lab_pin.sym} 2420 90 0 0 {name=l85 sig_type=std_logic lab=VSS}
 N 2420 60 2420 90 {lab=VSS}
 T {2 x 70 units, 7 ma} 2160 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 300 0 0 {name=RS3 W=5.73 L=2.74 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 2300 300 0 0 {name=RS3 W=5.73 L=3.95 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 2300 270 0 0 {name=l86 sig_type=std_logic lab=t3p}
 C {lab_pin.sym} 2300 330 0 0 {name=l87 sig_type=std_logic lab=t3n}
 C {lab_pin.sym} 2280 300 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {38 ohm, trades stage 3 gain for bandwidth} 2240 345 0 0 0.25 0.25 {}
+T {49 ohm, trades stage 3 gain for bandwidth} 2240 345 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=CS3A model=cap_mim_m3_1 W=23 L=23 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2080 270 0 0 {name=l89 sig_type=std_logic lab=t3p}
 C {lab_pin.sym} 2080 330 0 0 {name=l90 sig_type=std_logic lab=t3n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 300 0 0 {name=CS3B model=cap_mim_m3_1 W=23 L=23 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l91 sig_type=std_logic lab=t3n}
 C {lab_pin.sym} 2520 330 0 0 {name=l92 sig_type=std_logic lab=t3p}
-T {zero near 1.0 ghz, halves swapped so each tail carries one bottom plate} 2000 390 0 0 0.25 0.25 {}
+T {zero near 0.75 ghz, halves swapped so each tail carries one bottom plate} 2000 390 0 0 0.25 0.25 {}
 C {capa.sym} 2080 520 0 0 {name=CB3A m=1 value=43f}
 C {lab_pin.sym} 2080 490 0 0 {name=l93 sig_type=std_logic lab=t3n}
 C {lab_pin.sym} 2080 550 0 0 {name=l94 sig_type=std_logic lab=VSS}

@@ -58,19 +58,19 @@ Misses are in bold. Where a bench runs at three VF values, the figure is the wor
 unless the row names one VF. ss_hot and ff_cold are the sign-off's other corners, run with the
 same decks for comparison.
 
-salto_la and salto_coupler (la_block):
+salto_la and salto_coupler (la_block), with the cascoded LA of the LA crossing-gain note:
 
 | Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| LA gain at 10 MHz (dB) | at least 26 | 27.71 | 32.53 | **22.26** | 32.28 | **25.15** | 30.29 | 27.97 |
-| gate swing, 1 Gb/s (V pp) | at least 0.72 | 0.956 | 1.072 | 0.779 | 1.082 | 0.808 | 1.114 | 0.807 |
-| LA supply (mA) | at most 12 | 11.54 | 11.48 | 11.34 | 11.60 | 11.31 | 11.42 | 11.71 |
-| DJ at the gates, 1 Gb/s (ps) | at most 30 | 1.89 | 1.86 | 2.19 | 1.95 | 2.12 | 1.99 | 1.92 |
-| DJ at the gates, 1.25 Gb/s (ps) | at most 30 | 1.66 | 1.84 | 1.82 | 1.99 | 1.66 | 1.93 | 1.57 |
-| LA bandwidth (GHz) | no row | 1.06 | 0.95 | 1.19 | 1.06 | 1.06 | 0.91 | 1.21 |
+| LA gain at 10 MHz (dB) | at least 26 | 32.07 | 36.88 | 26.60 | 36.84 | 27.06 | 33.06 | 31.55 |
+| gate swing, 1 Gb/s (V pp) | at least 0.72 | 0.959 | 1.065 | 0.817 | 1.077 | 0.810 | 1.110 | 0.808 |
+| LA supply (mA) | at most 12 | 11.71 | 11.60 | 11.53 | 11.71 | 11.45 | 11.54 | 11.84 |
+| DJ at the gates, 1 Gb/s (ps) | at most 30 | 1.45 | 2.54 | 1.94 | 2.17 | 1.92 | 1.54 | 1.61 |
+| DJ at the gates, 1.25 Gb/s (ps) | at most 30 | 1.36 | 2.29 | 1.91 | 1.91 | 1.86 | 2.04 | 1.30 |
+| LA bandwidth (GHz) | no row | 1.36 | 1.29 | 1.42 | 1.29 | 1.46 | 1.24 | 1.51 |
 | coupler corner (kHz) | at most 400 | 150 | 123 | 188 | 119 | 195 | 117 | 197 |
 | coupler loss at 10 MHz (dB) | at least -0.915 | -0.73 | -0.68 | -0.80 | -0.72 | -0.76 | -0.61 | -0.91 |
-| gate common mode (V) | about 0.55·VDDP | 1.811 | 1.638 | 1.651 | 1.970 | 1.649 | 1.640 | 1.978 |
+| gate common mode (V) | about 0.55·VDDP | 1.809 | 1.638 | 1.649 | 1.970 | 1.648 | 1.640 | 1.977 |
 
 salto_driver and salto_bias (driver_block):
 
@@ -125,12 +125,11 @@ V-to-I loop of salto_feedback (vtoi) and salto_ctrl (ctrl_block):
 
 ## Misses
 
-The LA's gain falls below 26 dB at fast_hot_low (22.26 dB) and slow_rclow (25.15 dB), the two
-corners with low resistors and 85 C, which no sign-off corner combines. The gate swing and the
-jitter still meet their rows there, because the stages limit. Lengthening the first two
-stages' input pairs restores the gain (26.58 and 26.55 dB), but with it the channel run at tt
-refused its settled window by 0.3 mV of pump wander, so the change is drawn up and not
-applied (LA crossing-gain note).
+The first cut of the LA gave less than 26 dB at fast_hot_low (22.26 dB) and slow_rclow
+(25.15 dB), the two corners with low resistors and 85 C, which no sign-off corner combines,
+while its gate swing and jitter met their rows because the stages limit. Cascodes on its first
+two stages now give 26.60 and 27.06 dB there, and the bandwidth rose at every corner (LA
+crossing-gain note), so the LA meets every row of the bench at all seven corners.
 
 The IMOD DAC is 4.54% low at ss_cold, which is a sign-off corner and not a crossing; the
 crossings themselves stay within 3.5%. Its units sit at 0.46 V of Vds against the bias diode's
