@@ -85,9 +85,11 @@ First review
    * - R8
      - The LA cannot give 26 dB and 1.2 GHz into the 5 V pair from 6 mA.
      - degrades margin
-     - The LA may draw 12 mA; the coupler caps are at least ten times the gate load.
+     - The LA may draw 12 mA; the coupler caps are at least ten times the gate load. Since
+       2026-12-21 the first two stages carry cascodes with their gates on VDD.
      - LA block bench, loaded by the coupler and the pair
-     - 26.9 dB and 1.05 GHz at tt, 0.96 GHz at ss and 85 C (LA block bench); bandwidth missed, listed
+     - 32.1 dB and 1.36 GHz at tt, 1.24 GHz at ss_hot, 26.6 dB least at the crossings
+       (la_block bench of the crossings, 2026-12-21, LA crossing-gain note); met
    * - R9
      - From rest both OTA inputs sit below range and VG is undefined, so VDDOD can overshoot.
      - blocks startup rows
