@@ -589,10 +589,12 @@ proc draw_cell {name items ports {ring 0} {compact 0}} {
 
 # salto_feedback
 
-set tracks {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG
-    fa fb ra1 rb1 rab1 rab2 rab3 rab4 rab5 rab6 rab7 rab8 rab9 rab10
+# the OTA's inputs lie between quiet tracks, VSS between them, and VG runs
+# among the OTA's own output nodes, far from both
+set tracks {VDDP VDD VDDOD SENSE fb VSS fa VREF IBOTA LOOP_ON
+    ra1 rb1 rab1 rab2 rab3 rab4 rab5 rab6 rab7 rab8 rab9 rab10
     rbb1 rbb2 rbb3 rbb4 rbb5 rbb6 rbb7 rbb8 rbb9 rbb10 rv vifb vcz vo1
-    vrs lox vis vid vio nb o1d o1 sa sb cz lon ovt ovs ovd ovg}
+    vrs lox vis vid vio nb o1d o1 cz VG ovg sa sb lon ovt ovs ovd}
 # matched dividers, R1 and R2 interleaved, dummies at both ends
 set divider {dummy}
 foreach a {{ra1 VDDOD} {fa ra1} {rab1 fa} {rab2 rab1} {rab3 rab2} {rab4 rab3} {rab5 rab4}
@@ -650,7 +652,6 @@ set feedback_row [list \
     {mos movp pfet_g5v0d10v5 4 0.5 1 VG ovg VDDP VDDP} \
     {mim ccomp 30 21.4 1 1 cz VG} \
     {mim cvi 15 15 1 1 vcz vio} \
-    {mim cfa 6 6 1 1 fa VSS} \
     {mim css 30 25 2 1 vrs VSS} \
     {mim csf 30 26 6 1 fb VSS}]
 

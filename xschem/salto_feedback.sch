@@ -55,10 +55,6 @@ C {sky130_fd_pr/res_high_po.sym} 900 -1400 0 0 {name=RA10 W=1.41 L=85.5 model=re
 C {lab_pin.sym} 900 -1430 0 1 {name=l37 lab=rab7}
 C {lab_pin.sym} 900 -1370 0 1 {name=l38 lab=rab8}
 C {lab_pin.sym} 880 -1400 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -1400 0 0 {name=CFA model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -1430 0 1 {name=l250 lab=fa}
-C {lab_pin.sym} 1000 -1370 0 1 {name=l251 lab=VSS}
-T {80 fF with 34k, 58 MHz: cuts the 200 MHz ripple at the ota input} 1045 -1420 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -1200 0 0 {name=RA11 W=1.41 L=85.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1230 0 1 {name=l40 lab=rab8}
 C {lab_pin.sym} 0 -1170 0 1 {name=l41 lab=rab9}
