@@ -48,3 +48,9 @@ could give. The cause lies in the pump's floor, which sits at or above the VC th
 needs at VDDP 3.6 V, and not in salto_feedback. No check was loosened, and the loop windows at
 ff_cold VF 2.2 and 2.8 V remain pending.
 
+
+## Later change
+
+CFA is no longer drawn. In the extracted salto_feedback the fa wiring carries 115 fF to quiet
+nets, more than CFA's 80 fF, and the capacitor's place at the end of the row had stretched fa's
+track across the cell (feedback input-coupling note).
