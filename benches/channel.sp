@@ -34,6 +34,9 @@ vtiming_vddp timing_vddp 0 {vddp}
 .ic v(xchannel.xcore.xfeedback.fb)={ksense*vsense}
 .ic v(VDDOD)={vddod_level} v(xchannel.xcore.vc)={vc_level} v(xchannel.xcore.vg)={vg_level}
 .ic v(xchannel.xcore.xpump.t1)={vddod_level} v(xchannel.xcore.xpump.t2)={vc_level}
+* the lost-clock detector as it runs, as in the settled start of the loop decks
+.ic v(xchannel.xcore.xpump.dta)=0 v(xchannel.xcore.xpump.dtb)=0 v(xchannel.xcore.xpump.run)={vdd}
+.ic v(xchannel.xcore.xpump.runb)=0 v(xchannel.xcore.xpump.hla)=0 v(xchannel.xcore.xpump.hold)={vddod_level}
 .ic v(xchannel.xctrl.xen_meta.a_1108_47#)={vdd} v(xchannel.xctrl.xen_meta.a_1283_21#)=0
 .ic v(xchannel.xctrl.xen_sync.a_1108_47#)={vdd} v(xchannel.xctrl.xen_sync.a_1283_21#)=0
 .ic v(xchannel.xctrl.xloop_on.a_1108_47#)={vdd} v(xchannel.xctrl.xloop_on.a_1283_21#)=0

@@ -10,6 +10,11 @@
 * the clock is low at the start, so the first flying cap is transferring and the second charging
 .ic v(xcore.xpump.t1)={vddod_level} v(xcore.xpump.t2)={vc_level}
 
+* the lost-clock detector as it runs: at the operating point the clock stands still, and the
+* detector would otherwise start tripped and hold the pump for its first 150 ns
+.ic v(xcore.xpump.dta)=0 v(xcore.xpump.dtb)=0 v(xcore.xpump.run)={vdd} v(xcore.xpump.runb)=0
+.ic v(xcore.xpump.hla)=0 v(xcore.xpump.hold)={vddod_level}
+
 * slave latches of salto_ctrl: synchroniser and loop_on set, counter at 15, so every flop
 * holds its state with its clock low and the counter's clock gated off
 .ic v(xctrl.xen_meta.a_1108_47#)={vdd} v(xctrl.xen_meta.a_1283_21#)=0

@@ -48,11 +48,14 @@ xdriver VDDOD VDD 0 gatep gaten OUT nbdrv
 xctrl VDD 0 CLK EN clkp loop_on salto_ctrl
 xcore VDDP VDD 0 clkp EN loop_on VREF ibota OUT VDDOD iflr salto_core
 
-* settled start: loop levels, the pump's phase at a low clock, and the logic after release
+* settled start: loop levels, the pump's phase at a low clock, its lost-clock detector running,
+* and the logic after release
 * (en_meta, en_sync, the counter and loop_on all one; the slave latches hold with the clock low)
 .ic v(VDDOD)={vddod_ic} v(xcore.vc)={vc_ic} v(xcore.vg)={vg_ic}
 + v(xcore.xpump.T1)={vc_ic+vddp-0.05} v(xcore.xpump.T2)={vc_ic-0.02}
 + v(xcore.xfeedback.fb)={sense_ic*11/13} v(xcore.xfeedback.o1)={o1_ic} v(xcore.xfeedback.cz)={o1_ic}
++ v(xcore.xpump.dta)=0 v(xcore.xpump.dtb)=0 v(xcore.xpump.run)={vdd} v(xcore.xpump.runb)=0
++ v(xcore.xpump.hla)=0 v(xcore.xpump.hold)={vddod_ic}
 + v(xctrl.xen_meta.a_1108_47#)={vdd} v(xctrl.xen_meta.a_1283_21#)=0
 + v(xctrl.xen_sync.a_1108_47#)={vdd} v(xctrl.xen_sync.a_1283_21#)=0
 + v(xctrl.xloop_on.a_1108_47#)={vdd} v(xctrl.xloop_on.a_1283_21#)=0
