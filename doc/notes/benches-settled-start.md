@@ -64,3 +64,17 @@ drop and VG level where VDDP is above 3.45 V, and the step moved from 0.9 to 1.0
 the window before the step is accepted at every corner (loadstep bench, schematic,
 2026-12-21). The ff_cold run is still refused at its end for another reason, listed with the
 load-step rows.
+
+## The lost-clock detector at the operating point
+
+With the core extracted, the stability bench at ss_hot refused its 8.5 mA tones (|L| rose from
+1.08 at 1 MHz to 1.18 at 2 MHz) and gave a 2.5 mA phase of +150 degrees at 1 MHz. The waveform
+showed VG pulled to VDDP within 5 ns of the start and the pump standing still until 170 ns, so
+VDDOD fell to 2.93 V and was still settling from a 3.80 V overshoot when the fit window opened
+at 0.8 us. The operating point is solved with the clock standing still, so one of the
+detector's nodes dta and dtb charges to VDD, run falls and the hold latch stops the pump. Every
+settled deck (settled.inc, the channel deck and the stability deck) now also sets the detector
+as it runs: dta and dtb low, run high, runb and hla low, hold at the rail. The same ss_hot runs
+then gave 48.8 degrees at 2.5 mA and 49.4 at 8.5 mA (scratch copies of the stability folder,
+both cells extracted, 2026-12-21), and the loop bench at tt, VF 2.8 V was unchanged within
+1 mV (0.945 to 0.994 V, 5.80 mA).
