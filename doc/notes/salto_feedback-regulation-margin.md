@@ -169,3 +169,22 @@ device wide enough that VG stays off the rail at ss_hot, and not the Miller netw
 row stays listed. With the level shifter's latch PMOS at 6 µm and the pump's VDD-absent
 devices, the final circuit gives 51.2° at tt (2.5 mA, 2.81 MHz), 55.6° at ss_cold, 52.7° at
 ss_hot and 53.4° at ff_cold (stability bench, schematic, 2026-12-21).
+
+## With the core extracted
+
+The channel's benches now simulate salto_pump and salto_feedback from their extractions. The
+first drawing gave 40.1° at tt, and the feedback's track order and CFA were mended in the
+layout (feedback input-coupling note), which brought it to 46.7° at tt (2.5 mA, 2.77 MHz) and
+52.0° at ss_cold (stability bench, both cells extracted, 2026-12-21). The ss_hot tones were
+refused until the settled decks started the pump's lost-clock detector running (settled-start
+note), after which a scratch copy of the ss_hot run gave 48.8° at 2.5 mA and 49.4° at 8.5 mA.
+
+A fourth attempt followed the analysis above and widened the series device MSER from 200 to
+300 µm, so that VG stays further from its rail at ss_hot. On scratch copies of the extracted
+stability runs it lowered the tt margin from 46.7° to 45.0°, because the plant's gain rose and
+the crossover moved from 2.8 to 3.2 MHz, and the ss_hot tones at 8.5 mA were still refused
+(|L| 1.78 at 1 MHz, 1.99 at 2 MHz, before the detector's start was mended). With CC 1.93 pF and
+RZ 115 kohm added (attempt 3 on the extracted core), tt gave 51.3° with MSER at 200 µm and 51.6°
+with 300 µm, while |L| no longer fell from 1 to 2 MHz (2.1 and 1.9), a sign that the slower loop
+had not settled before the fit window. None of them was kept. The row stays listed with the
+extracted figures of the sign-off run.
