@@ -636,6 +636,7 @@ set feedback_row [list \
     {mos mtb nfet_g5v0d10v5 10 2 1 sb nb VSS VSS} \
     {mos m2 pfet_g5v0d10v5 4 2 4 VG o1 VDDP VDDP} \
     {mos ms2 nfet_g5v0d10v5 10 2 4 VG nb VSS VSS} \
+    {mos mwind nfet_g5v0d10v5 2 1 1 VDDP VG o1 VSS} \
     {mos mlow pfet_g5v0d10v5 0.5 20 1 lox VSS VDDP VDDP} \
     {mos mlon nfet_g5v0d10v5 2 0.5 1 lox LOOP_ON VSS VSS} \
     {mos mloip pfet_g5v0d10v5 1 0.5 1 lon lox VDDP VDDP} \

@@ -274,6 +274,12 @@ C {lab_pin.sym} 2180 -580 0 0 {name=l186 lab=nb}
 C {lab_pin.sym} 2220 -550 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 2220 -580 0 1 {name=l188 lab=VSS}
 T {40 uA} 2245 -600 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 -1100 0 0 {name=MWIND L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2440 -1130 0 1 {name=l254 lab=VDDP}
+C {lab_pin.sym} 2400 -1100 0 0 {name=l255 lab=VG}
+C {lab_pin.sym} 2440 -1070 0 1 {name=l256 lab=o1}
+C {lab_pin.sym} 2440 -1100 0 1 {name=l257 lab=VSS}
+T {keeps o1 from winding up; l = 1 so vg still reaches vddp for the floor} 2465 -1120 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -900 0 0 {name=RZ W=1.41 L=430.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -930 0 1 {name=l189 lab=o1}
 C {lab_pin.sym} 2400 -870 0 1 {name=l190 lab=cz}
