@@ -96,7 +96,8 @@ first row is a scratch rerun of the same run folders without MWIND).
 | MWIND 2/0.5 µm | 1.652 V, 3.283 V | 1.057 V, not read |
 | MWIND 2/1 µm | 1.660 V, 3.291 V | 1.068 V, 3.299 V |
 
-The stability bench gives 51.1° at tt (51.2° before) and the V-to-I loop 89.5°.
+At ss_cold and ss_hot the loop bench gives 5.72 mA least and a headroom of 0.949 to 1.422 V
+over the three VF values (schematic, 2026-12-21). The stability bench gives 51.1° at tt (51.2° before) and the V-to-I loop 89.5°.
 
 The startup bench settles in 1.36 us at tt with a 3.775 V peak and a least top plate of
 0.109 V. At ff_cold it settles in 1.30 us, but the run reads a 3.857 V peak and a top plate of
