@@ -62,8 +62,8 @@ the light-load start onto the VC floor with VG railed high, but at VDDP 3.6 V th
 0.25 V and came back over 0.9 us (38 mV in the 0.2 us before the step). The deck now takes that
 drop and VG level where VDDP is above 3.45 V, and the step moved from 0.9 to 1.0 us, after which
 the window before the step is accepted at every corner (loadstep bench, schematic,
-2026-12-21). The ff_cold run is still refused at its end for another reason, listed with the
-load-step rows.
+2026-12-21). The ff_cold run was then still refused at its end, because the OTA wound up after
+the step. The anti-windup clamp of the ff_cold load-step note mended that in the circuit.
 
 ## The lost-clock detector at the operating point
 
