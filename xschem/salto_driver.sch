@@ -212,7 +212,7 @@ C {lab_pin.sym} 20 180 0 1 {name=l128 lab=m0}
 C {lab_pin.sym} 20 150 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MMI0 L=0.5 W=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l130 lab=m0}
-C {lab_pin.sym} -20 250 0 0 {name=l131 lab=NBDRV}
+C {lab_pin.sym} -20 250 0 0 {name=l131 lab=nbloc}
 C {lab_pin.sym} 20 280 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l133 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 150 0 0 {name=MMS1 L=0.15 W=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 240 180 0 1 {name=l136 lab=m1}
 C {lab_pin.sym} 240 150 0 1 {name=l137 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 250 0 0 {name=MMI1 L=0.5 W=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 220 0 1 {name=l138 lab=m1}
-C {lab_pin.sym} 200 250 0 0 {name=l139 lab=NBDRV}
+C {lab_pin.sym} 200 250 0 0 {name=l139 lab=nbloc}
 C {lab_pin.sym} 240 280 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} 240 250 0 1 {name=l141 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 150 0 0 {name=MMS2 L=0.15 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 460 180 0 1 {name=l144 lab=m2}
 C {lab_pin.sym} 460 150 0 1 {name=l145 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 250 0 0 {name=MMI2 L=0.5 W=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 220 0 1 {name=l146 lab=m2}
-C {lab_pin.sym} 420 250 0 0 {name=l147 lab=NBDRV}
+C {lab_pin.sym} 420 250 0 0 {name=l147 lab=nbloc}
 C {lab_pin.sym} 460 280 0 1 {name=l148 lab=VSS}
 C {lab_pin.sym} 460 250 0 1 {name=l149 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 150 0 0 {name=MMS3 L=0.15 W=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 680 180 0 1 {name=l152 lab=m3}
 C {lab_pin.sym} 680 150 0 1 {name=l153 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 250 0 0 {name=MMI3 L=0.5 W=4 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 220 0 1 {name=l154 lab=m3}
-C {lab_pin.sym} 640 250 0 0 {name=l155 lab=NBDRV}
+C {lab_pin.sym} 640 250 0 0 {name=l155 lab=nbloc}
 C {lab_pin.sym} 680 280 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 680 250 0 1 {name=l157 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 0 {name=MMS4 L=0.15 W=8 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 900 180 0 1 {name=l160 lab=m4}
 C {lab_pin.sym} 900 150 0 1 {name=l161 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 250 0 0 {name=MMI4 L=0.5 W=4 nf=1 mult=80 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 1 {name=l162 lab=m4}
-C {lab_pin.sym} 860 250 0 0 {name=l163 lab=NBDRV}
+C {lab_pin.sym} 860 250 0 0 {name=l163 lab=nbloc}
 C {lab_pin.sym} 900 280 0 1 {name=l164 lab=VSS}
 C {lab_pin.sym} 900 250 0 1 {name=l165 lab=VSS}
 T {5 units of 4/0.5 per lsb} 0 310 0 0 0.2 0.2 {}
@@ -260,3 +260,79 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CNB model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 1200 220 0 1 {name=l166 lab=NBDRV}
 C {lab_pin.sym} 1200 280 0 1 {name=l167 lab=VSS}
 T {nbdrv decoupling} 1270 220 0 0 0.2 0.2 {}
+T {imod reference, units held at the diode current at their own vds} -20 400 0 0 0.3 0.3 {}
+T {nbloc drives the imod units: mrb carries the copy of iref with its drain where the units sit} -20 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 550 0 0 {name=MPA L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 520 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} -20 550 0 0 {name=l202 lab=pg}
+C {lab_pin.sym} 20 580 0 1 {name=l203 lab=pg}
+C {lab_pin.sym} 20 550 0 1 {name=l204 lab=VDD}
+T {lvt, 300/6: vsg leaves room for mcc and mcp at ss_cold} 60 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MCC L=0.5 W=80 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l205 lab=pg}
+C {lab_pin.sym} -20 700 0 0 {name=l206 lab=vcas}
+C {lab_pin.sym} 20 730 0 1 {name=l207 lab=x}
+C {lab_pin.sym} 20 700 0 1 {name=l208 lab=VSS}
+T {cascode, x follows y} 60 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MCP L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 820 0 1 {name=l209 lab=x}
+C {lab_pin.sym} -20 850 0 0 {name=l210 lab=NBDRV}
+C {lab_pin.sym} 20 880 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 20 850 0 1 {name=l212 lab=VSS}
+T {copy of the bias diode at its own vds} 60 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 550 0 0 {name=MPC L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 520 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} 480 550 0 0 {name=l214 lab=pg}
+C {lab_pin.sym} 520 580 0 1 {name=l215 lab=vcas}
+C {lab_pin.sym} 520 550 0 1 {name=l216 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 700 0 0 {name=MCC2 L=0.5 W=80 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l217 lab=vcas}
+C {lab_pin.sym} 480 700 0 0 {name=l218 lab=vcas}
+C {lab_pin.sym} 520 730 0 1 {name=l219 lab=y}
+C {lab_pin.sym} 520 700 0 1 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=MCP2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 820 0 1 {name=l221 lab=y}
+C {lab_pin.sym} 480 850 0 0 {name=l222 lab=y}
+C {lab_pin.sym} 520 880 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 520 850 0 1 {name=l224 lab=VSS}
+T {diode of the bias, y at its gate voltage} 560 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 550 0 0 {name=MSU L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 780 550 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 820 580 0 1 {name=l227 lab=vcas}
+C {lab_pin.sym} 820 550 0 1 {name=l228 lab=VDD}
+T {start-up, well under 1 ua} 860 510 0 0 0.2 0.2 {}
+T {without it the copy and vcas can both rest at zero} 860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 550 0 0 {name=MPB L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 520 0 1 {name=l229 lab=VDD}
+C {lab_pin.sym} 1280 550 0 0 {name=l230 lab=pg}
+C {lab_pin.sym} 1320 580 0 1 {name=l231 lab=nbloc}
+C {lab_pin.sym} 1320 550 0 1 {name=l232 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 700 0 0 {name=MRP L=0.5 W=11.66 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1320 670 0 1 {name=l233 lab=nbloc}
+C {lab_pin.sym} 1280 700 0 0 {name=l234 lab=INP}
+C {lab_pin.sym} 1320 730 0 1 {name=l235 lab=rt}
+C {lab_pin.sym} 1320 700 0 1 {name=l236 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 700 0 0 {name=MRN L=0.5 W=11.66 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l237 lab=nbloc}
+C {lab_pin.sym} 1580 700 0 0 {name=l238 lab=INN}
+C {lab_pin.sym} 1620 730 0 1 {name=l239 lab=rt}
+C {lab_pin.sym} 1620 700 0 1 {name=l240 lab=VSS}
+T {pair replica at 1:60, half the density of msh and mdm} 1660 650 0 0 0.2 0.2 {}
+T {at its low vds this puts rt at the real tail level} 1660 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 850 0 0 {name=MRS L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 820 0 1 {name=l241 lab=rt}
+C {lab_pin.sym} 1280 850 0 0 {name=l242 lab=VDD}
+C {lab_pin.sym} 1320 880 0 1 {name=l243 lab=rb}
+C {lab_pin.sym} 1320 850 0 1 {name=l244 lab=VSS}
+T {code switch of one unit, 8/5 um} 1360 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MRB L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 970 0 1 {name=l245 lab=rb}
+C {lab_pin.sym} 1280 1000 0 0 {name=l246 lab=nbloc}
+C {lab_pin.sym} 1320 1030 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 1320 1000 0 1 {name=l248 lab=VSS}
+T {one imod unit} 1360 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 850 0 0 {name=CNL model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 2000 820 0 1 {name=l249 lab=nbloc}
+C {lab_pin.sym} 2000 880 0 1 {name=l250 lab=VSS}
+T {nbloc decoupling, bottom plate on vss} 2070 820 0 0 0.2 0.2 {}
