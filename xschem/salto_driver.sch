@@ -72,7 +72,7 @@ C {lab_pin.sym} 20 -470 0 1 {name=l27 lab=t0}
 C {lab_pin.sym} 20 -500 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MTI0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l29 lab=t0}
-C {lab_pin.sym} -20 -400 0 0 {name=l30 lab=NBDRV}
+C {lab_pin.sym} -20 -400 0 0 {name=l30 lab=nbtot}
 C {lab_pin.sym} 20 -370 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -400 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -500 0 0 {name=MTS1 L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 240 -470 0 1 {name=l35 lab=t1}
 C {lab_pin.sym} 240 -500 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -400 0 0 {name=MTI1 L=0.5 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -430 0 1 {name=l37 lab=t1}
-C {lab_pin.sym} 200 -400 0 0 {name=l38 lab=NBDRV}
+C {lab_pin.sym} 200 -400 0 0 {name=l38 lab=nbtot}
 C {lab_pin.sym} 240 -370 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 240 -400 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -500 0 0 {name=MTS2 L=0.15 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 460 -470 0 1 {name=l43 lab=t2}
 C {lab_pin.sym} 460 -500 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MTI2 L=0.5 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -430 0 1 {name=l45 lab=t2}
-C {lab_pin.sym} 420 -400 0 0 {name=l46 lab=NBDRV}
+C {lab_pin.sym} 420 -400 0 0 {name=l46 lab=nbtot}
 C {lab_pin.sym} 460 -370 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 460 -400 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -500 0 0 {name=MTS3 L=0.15 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 680 -470 0 1 {name=l51 lab=t3}
 C {lab_pin.sym} 680 -500 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=MTI3 L=0.5 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -430 0 1 {name=l53 lab=t3}
-C {lab_pin.sym} 640 -400 0 0 {name=l54 lab=NBDRV}
+C {lab_pin.sym} 640 -400 0 0 {name=l54 lab=nbtot}
 C {lab_pin.sym} 680 -370 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 680 -400 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -500 0 0 {name=MTS4 L=0.15 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 900 -470 0 1 {name=l59 lab=t4}
 C {lab_pin.sym} 900 -500 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MTI4 L=0.5 W=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l61 lab=t4}
-C {lab_pin.sym} 860 -400 0 0 {name=l62 lab=NBDRV}
+C {lab_pin.sym} 860 -400 0 0 {name=l62 lab=nbtot}
 C {lab_pin.sym} 900 -370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 900 -400 0 1 {name=l64 lab=VSS}
 T {the diode's own 4/0.5 unit, 50 ua, so itot tracks imod over corners} 0 -340 0 0 0.2 0.2 {}
@@ -336,3 +336,32 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 850 0 0 {name=CNL model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 2000 820 0 1 {name=l249 lab=nbloc}
 C {lab_pin.sym} 2000 880 0 1 {name=l250 lab=VSS}
 T {nbloc decoupling, bottom plate on vss} 2070 820 0 0 0.2 0.2 {}
+T {itot reference, the same for the itot units behind mtc} -20 1150 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MPT L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} -20 1300 0 0 {name=l242 lab=pg}
+C {lab_pin.sym} 20 1330 0 1 {name=l243 lab=nbtot}
+C {lab_pin.sym} 20 1300 0 1 {name=l244 lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1450 0 0 {name=MRTC L=0.5 W=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l245 lab=nbtot}
+C {lab_pin.sym} -20 1450 0 0 {name=l246 lab=VDD}
+C {lab_pin.sym} 20 1480 0 1 {name=l247 lab=rtc}
+C {lab_pin.sym} 20 1450 0 1 {name=l248 lab=VSS}
+T {mtc replica at 2/3 of its density at code 20} 60 1400 0 0 0.2 0.2 {}
+T {at its low vds this puts rtc at the level of tcas} 60 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MRTS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l249 lab=rtc}
+C {lab_pin.sym} -20 1600 0 0 {name=l250 lab=VDD}
+C {lab_pin.sym} 20 1630 0 1 {name=l251 lab=rtb}
+C {lab_pin.sym} 20 1600 0 1 {name=l252 lab=VSS}
+T {code switch of one unit} 60 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MRTB L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l253 lab=rtb}
+C {lab_pin.sym} -20 1750 0 0 {name=l254 lab=nbtot}
+C {lab_pin.sym} 20 1780 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 20 1750 0 1 {name=l256 lab=VSS}
+T {one itot unit} 60 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1450 0 0 {name=CNT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 1420 0 1 {name=l257 lab=nbtot}
+C {lab_pin.sym} 500 1480 0 1 {name=l258 lab=VSS}
+T {nbtot decoupling, bottom plate on vss} 570 1420 0 0 0.2 0.2 {}
