@@ -76,12 +76,12 @@ salto_driver and salto_bias (driver_block):
 
 | Figure | Budget | tt | ss_cold | fast_hot_low | fast_rchigh | slow_rclow | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|
-| modulation at the junction (mA) | at least 5.4 | 5.79 | 5.85 | 5.64 | 5.91 | 5.61 | 5.68 | 5.86 |
+| modulation at the junction (mA) | at least 5.4 | 5.79 | 5.84 | 5.63 | 5.90 | 5.60 | 5.66 | 5.86 |
 | least VDDOD - V(OUT) (V) | at least 0.6 | 0.654 | 0.657 | 0.655 | 0.648 | 0.667 | 0.647 | 0.656 |
-| least Imod tail (V) | at least 0.35 | 0.710 | 0.479 | 0.663 | 0.840 | 0.569 | 0.569 | 0.847 |
-| IMOD error at code 24 (%) | within 4 | 0.74 | -0.54 | 0.93 | 0.82 | 0.36 | 0.36 | 1.56 |
+| least Imod tail (V) | at least 0.35 | 0.709 | 0.478 | 0.663 | 0.841 | 0.568 | 0.569 | 0.847 |
+| IMOD error at code 24 (%) | within 4 | 0.70 | -0.60 | 0.88 | 0.76 | 0.27 | 0.27 | 1.55 |
 | salto_bias current (uA) | at most 500 | 69.7 | 68.4 | 70.4 | 69.7 | 69.1 | 69.1 | 70.0 |
-| Itot in a settled one (mA) | no row | 8.01 | 7.90 | 8.01 | 8.12 | 7.72 | 8.01 | 7.94 |
+| Itot in a settled one (mA) | no row | 8.01 | 7.90 | 8.01 | 8.13 | 7.72 | 8.01 | 7.94 |
 | Itot lost from 1.0 to 0.85 V of rail (%) | no row | 1.24 | 1.24 | 1.33 | 1.16 | 1.68 | 1.85 | 1.17 |
 | least shunt device Vds (V) | no row | 0.682 | 0.776 | 0.692 | 0.409 | 0.793 | 0.713 | 0.653 |
 
@@ -135,7 +135,7 @@ applied (LA crossing-gain note).
 The IMOD DAC was 4.54% low at ss_cold, which is a sign-off corner and not a crossing, because
 its units sat at 0.45 V of Vds against the bias diode's 0.88 V. Its units now take their gate
 from a reference unit held at their own drain voltage (driver IMOD note), and the error is
-within -0.54 to +1.56% at all seven corners. The LA gain row stays in the configuration as
+within -0.60 to +1.55% at all seven corners. The LA gain row stays in the configuration as
 missed.
 
 The modulation at the junction is closest to its limit at slow_rclow (5.48 mA) and

@@ -22,57 +22,67 @@ a longer diode would move every mirror on NBIAS.
 
 ## Fix
 
-The IMOD units now take their gate from a local node, nbloc, in salto_driver. A reference unit
-MRB (4/0.5) is set to the current of the bias diode while its drain sits where the units'
-drains sit. NBDRV itself, and with it NBIAS, the ITOT and IFLR units, is unchanged.
+The IMOD units now take their gate from a local node, nbloc, in salto_driver. Two reference
+units, MRB1 and MRB2 (4/0.5 each), are set to the current of the bias diode while their drains
+sit where the units' drains sit. NBDRV itself, and with it NBIAS, the ITOT and IFLR units, is
+unchanged.
 
 | Device | Size | Role |
 |---|---|---|
-| MCP | nfet_01v8 4/0.5 | copy of the bias diode on NBDRV |
-| MCC | nfet_01v8_lvt 80/0.5 | cascode that holds MCP's drain at the diode voltage |
-| MCP2, MCC2 | as MCP and MCC, both diode-connected | give MCC's gate, vcas, one diode voltage above the bias diode's |
-| MPA, MPB, MPC | pfet_01v8_lvt 300/6 on VDD | mirror the copy into the replica (MPB) and into the vcas stack (MPC) |
+| MCP1 to MCP4 | nfet_01v8 4/0.5 each, gates on NBDRV | copy of the bias diode, 200 uA |
+| MCC | nfet_01v8_lvt 320/0.5 | cascode that holds the copy's drain, x, at the diode voltage |
+| MVD, MVC | nfet_01v8 4/0.5 and nfet_01v8_lvt 80/0.5, both diode-connected | give MCC's gate, vcas, one lvt Vgs above the bias diode's voltage |
+| MPA, MPB, MPC | pfet_01v8_lvt, 50/6 fingers, 24, 12 and 6 of them, on VDD | mirror the copy into the replica (MPB) and into the vcas stack (MPC) |
 | MSU | pfet_01v8 0.42/20 | start-up leak into vcas |
-| MRP, MRN | nfet_g5v0d10v5 11.66/0.5, gates on INP and INN | replica of the Imod pair at 1:60 |
-| MRS | nfet_01v8 1.6/0.15, gate on VDD | code switch of one unit |
-| MRB | nfet_01v8 4/0.5 | one unit, gate nbloc |
+| MRP, MRN | nfet_g5v0d10v5 23.32/0.5, gates on INP and INN | replica of the Imod pair at 1:60 in current |
+| MRS | nfet_01v8 3.2/0.15, gate on VDD | code switches of two units |
+| MRB1, MRB2 | nfet_01v8 4/0.5 each | two units, gates on nbloc |
 | CNL | cap_mim_m3_1 2 x 30 x 30 um | nbloc decoupling |
 
-MPB's current meets the replica stack at nbloc, which is MRB's gate, so nbloc settles where
-MRB carries the copy of IREF at the drain voltage of a unit. The copy is exact only if MCP's
-drain sits at the diode voltage, which is why MCC is there, with its gate one lvt Vgs above a
-second diode (MCP2) fed from the same mirror. The mirror runs from VDD with lvt devices so that
-at ss_cold and VDD 1.71 V it leaves 0.86 V for MCC and MCP. A VDDOD mirror was tried first:
-its 5 V PMOS lose several percent to the Vsd difference and, at ss corners above about 1.5 V
-of Vsd, to impact ionisation, both of which move with VF.
+MPB's current meets the replica stack at nbloc, which is the gate of MRB1 and MRB2, so nbloc
+settles where they carry the copy of IREF at the drain voltage of a unit. The copy is exact
+only if its drain sits at the diode voltage, which is why MCC is there, with its gate one lvt
+Vgs above a second diode (MVD) fed from the same mirror. The mirror runs from VDD with lvt
+devices so that at ss_cold and VDD 1.71 V it leaves 0.86 V for MCC and the copy. A VDDOD
+mirror was tried first: its 5 V PMOS lose several percent to the Vsd difference and, at ss
+corners above about 1.5 V of Vsd, to impact ionisation, both of which move with VF.
 
 The replica pair runs at half the real pair's current density. At its low Vds (nbloc is only
 0.9 V) this puts the replica tail within 15 mV of the real tail at ss_cold. At the fast
-corners the replica pair is in triode, because nbloc lies below the real tail, so MRB's drain
-is up to 70 mV under the units'. The mirror's own error adds to this where VDD is high: MPA
-sits at its Vsg, about 0.7 V, and MPB at VDD less nbloc, about 1.0 V, which gives MRB 0.6 to
-0.8% more than the copy at tt and the fast corners. Together they make Imod read up to 1.55%
-high at ff_cold.
+corners the replica pair is in triode, because nbloc lies below the real tail, so the
+reference units' drains are up to 70 mV under the units'. The mirror's own error adds to this
+where VDD is high: MPA sits at its Vsg, about 0.7 V, and MPB at VDD less nbloc, about 1.0 V,
+which gives the replica 0.6 to 0.8% more than the copy at tt and the fast corners. Together
+they make Imod read up to 1.55% high at ff_cold.
+
+The copy and the replica were first single units at 50 uA. Their offsets against the bias
+diode and against the units then add to the diode's own, and with the kit's mismatch the
+spread of the IMOD error at tt grew from 2.6% to 3.8% (one sigma, 40 seeds of the driver_block
+operating point at VF 2.8 V, scratch runs, schematic), and the loop bench's 8 mismatch samples
+at tt gave 5.414 mA of modulation least, against 5.4 mA. With four copy units and two replica
+units the same 40 seeds give 2.8%, and the loop bench's 8 samples give 5.542 mA least with a
+sigma of 0.173 mA (loop, tt, VF 2.8 V, schematic), where the README's run before the reference
+gave 5.57 mA.
 
 Without MSU the copy branch and the vcas stack have a second, zero-current state, each holding
-the other off. MSU puts well under 1 uA into vcas. The reference draws three branches of 50 uA
-from VDD, 0.15 mA in all, which adds about 0.27 mW. The three 300/6 PMOS put about 45 pF on
-their gate node, so after EN rises the Imod current takes of the order of a microsecond to
-reach its level.
+the other off. MSU puts well under 1 uA into vcas. The reference draws 200 uA for the copy, 100
+uA for the replica and 50 uA for the vcas stack from VDD, which adds about 0.63 mW at 1.8 V.
+The PMOS put about 120 pF on their gate node, so the DACs come up more slowly after EN rises:
+Imod is within 1% of its level 0.34 us after EN at tt and 0.74 us at ss_cold, and Itot, on the
+ITOT reference of the same mirror, 0.59 and 0.86 us after it (driver_block deck with EN stepped
+and the data at its mean level, VF 2.8 V, scratch runs, schematic).
 
 ## Result
 
 | Run (driver_block, schematic, 2026-12-21) | Before | After |
 |---|---|---|
-| IMOD error at code 24, tt | -1.74% | +0.60 to +0.74% |
-| IMOD error at code 24, ss_cold | -4.54% | -0.54 to -0.37% |
-| IMOD error at code 24, slow_rclow | -3.49% | +0.17 to +0.36% |
-| IMOD error at code 24, ff_cold | -0.21% | +1.42 to +1.56% |
-| modulation at the junction, ss_cold (least over VF) | 5.76 mA | 5.85 mA |
-| modulation at the junction, slow_rclow (least over VF) | 5.49 mA | 5.61 mA |
+| IMOD error at code 24, tt | -1.74% | +0.56 to +0.70% |
+| IMOD error at code 24, ss_cold | -4.54% | -0.60 to -0.43% |
+| IMOD error at code 24, slow_rclow | -3.49% | +0.09 to +0.27% |
+| IMOD error at code 24, ff_cold | -0.21% | +1.42 to +1.55% |
+| modulation at the junction, ss_cold (least over VF) | 5.76 mA | 5.84 mA |
+| modulation at the junction, slow_rclow (least over VF) | 5.49 mA | 5.60 mA |
 
-The error stays within -0.54 to +1.56% at all seven corners of the crossings configuration and
+The error stays within -0.60 to +1.55% at all seven corners of the crossings configuration and
 all three VF values. The "after" figures include the ITOT reference that the load step then
-needed (ITOT Vds note), which leaves Imod as it was. Mismatch was not simulated. MRB, MCP and
-MCP2 are single 4/0.5 devices, so their offset against the bias diode and against the units
-adds directly to the error.
+needed (ITOT Vds note), which leaves Imod as it was. The corner runs carry no mismatch.

@@ -23,7 +23,7 @@ The ITOT units take their gate from nbtot, a second output of the IMOD reference
 
 | Device | Size | Role |
 |---|---|---|
-| MPT | pfet_01v8_lvt 300/6 on VDD, gate pg | the copy of IREF, as for MPB |
+| MPT | pfet_01v8_lvt 300/6 on VDD, gate pg | a 50 uA copy of IREF from the IMOD reference's mirror |
 | MRTC | nfet_g5v0d10v5 3/0.5, gate on VDD | MTC replica |
 | MRTS | nfet_01v8 1/0.15, gate on VDD | code switch of one ITOT unit |
 | MRTB | nfet_01v8 4/0.5, gate nbtot | one ITOT unit |
@@ -43,15 +43,15 @@ to 11% under it at ss_cold, against 0 to 1% and 4 to 5% before (operating point,
 deck, VF 1.6 and 2.8 V). The pump's VC floor is set from IFLR, so at VF 1.6 V the floor now
 sits about 25 mV lower for the load than it did.
 
-MPT adds a fourth 50 uA branch, so the two references draw 0.2 mA from VDD. Itot itself rises
+MPT adds a 50 uA branch, so the two references draw 0.4 mA from VDD in all. Itot itself rises
 by about 5% at tt, and the channel's power at tt with it (below).
 
 ## Result
 
 | Run (schematic, 2026-12-21) | IMOD reference only | IMOD and ITOT references |
 |---|---|---|
-| loadstep, ss_cold, VF 2.8 V: vout_shift_mv | -20.7 mV | +9.5 mV |
-| loadstep, ss_cold, VF 2.8 V: recovery | 1.16 us | 0.89 us |
+| loadstep, ss_cold, VF 2.8 V: vout_shift_mv | -20.7 mV | +10.0 mV |
+| loadstep, ss_cold, VF 2.8 V: recovery | 1.16 us | 0.86 us |
 | driver_block, Itot in a settled one, least over the corners | 7.19 mA | 7.72 mA |
 | driver_block, Itot in a settled one, ss_cold | 7.40 mA | 7.90 mA |
 
@@ -59,10 +59,11 @@ The channel bench at 1 Gb/s and VF 2.8 V, schematic, same day:
 
 | Corner | Neither reference (tracking note) | IMOD reference only | Both references |
 |---|---|---|---|
-| tt: modulation, jitter, eye height | 5.80 mA, 7.9 ps, 96.9% | 5.90 mA, 10.6 ps, 98.5% | 5.90 mA, 8.7 ps, 98.4% |
-| tt: power | 119.4 mW | 119.5 mW | 122.6 mW |
-| ss_cold: modulation, jitter, eye height | | | 5.91 mA, 16.4 ps, 98.7% |
+| tt: modulation, jitter, eye height | 5.80 mA, 7.9 ps, 96.9% | 5.90 mA, 10.6 ps, 98.5% | 5.89 mA, 9.3 ps, 98.4% |
+| tt: power | 119.4 mW | 119.5 mW | 123.0 mW |
+| ss_cold: modulation, jitter, eye height | | | 5.90 mA, 15.7 ps, 98.7% |
 
-Jitter differed by up to 1.8 ps between two windows of one run (later-window note), so the
-spread of 7.9 to 10.6 ps at tt is not read as an effect of the references. Every channel row
-was met and every window accepted in these runs.
+The "IMOD reference only" runs had the first, single-unit copy and replica of the IMOD
+reference (driver IMOD note). Jitter differed by up to 1.8 ps between two windows of one run
+(later-window note), so the spread of 7.9 to 10.6 ps at tt is not read as an effect of the
+references. Every channel row was met and every window accepted in these runs.
