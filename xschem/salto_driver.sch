@@ -261,13 +261,13 @@ C {lab_pin.sym} 1200 220 0 1 {name=l166 lab=NBDRV}
 C {lab_pin.sym} 1200 280 0 1 {name=l167 lab=VSS}
 T {nbdrv decoupling} 1270 220 0 0 0.2 0.2 {}
 T {imod reference, units held at the diode current at their own vds} -20 400 0 0 0.3 0.3 {}
-T {nbloc drives the imod units: mrb1 and mrb2 carry the copy of iref with their drains where the units sit} -20 430 0 0 0.2 0.2 {}
+T {mrb1 and mrb2 carry the copy of iref with their drains where the units' drains sit} -20 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 550 0 0 {name=MPA L=6 W=1200 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} -20 550 0 0 {name=l202 lab=pg}
 C {lab_pin.sym} 20 580 0 1 {name=l203 lab=pg}
 C {lab_pin.sym} 20 550 0 1 {name=l204 lab=VDD}
-T {lvt, 50/6 fingers: vsg leaves room for mcc and mcp at ss_cold} 60 500 0 0 0.2 0.2 {}
+T {lvt 50/6 fingers leave room for mcc and the copy at ss_cold} 60 500 0 0 0.2 0.2 {}
 T {4 fingers per 50 ua in every branch} 60 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MCC L=0.5 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l205 lab=pg}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 720 820 0 1 {name=l233 lab=y}
 C {lab_pin.sym} 680 850 0 0 {name=l234 lab=y}
 C {lab_pin.sym} 720 880 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 720 850 0 1 {name=l236 lab=VSS}
-T {diode of the bias, y at its gate voltage} 760 880 0 0 0.2 0.2 {}
+T {a bias diode, y at its gate voltage} 760 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 550 0 0 {name=MSU L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 1 {name=l237 lab=VDD}
 C {lab_pin.sym} 980 550 0 0 {name=l238 lab=VSS}
