@@ -86,3 +86,18 @@ and the data at its mean level, VF 2.8 V, scratch runs, schematic).
 The error stays within -0.60 to +1.55% at all seven corners of the crossings configuration and
 all three VF values. The "after" figures include the ITOT reference that the load step then
 needed (ITOT Vds note), which leaves Imod as it was. The corner runs carry no mismatch.
+
+## Open: start-up bench at tt
+
+The startup bench at tt, VF 2.8 V, now gives a least top plate of -0.543 V, 11 ns after EN
+rises, against -0.3 V. Before the references it gave +0.116 V (startup, tt, schematic, same
+day, both runs). The deck starts from an operating point with the pump's cross-coupled
+switches at their symmetric point, both top plates at 2.15 V in all these runs, and the first
+edges decide which way the switches fall (pump start-up note, and the deck-state entry in
+signoff/pending). With the references the DAC currents are still near zero when the clock
+starts, where before Itot followed EN within tens of nanoseconds, and the switches fell the
+other way. A scratch run with the reference PMOS at L = 2 um, which come up about nine times
+faster, gave -0.354 V 14 ns into the run, before EN and before any current of the references,
+and -0.200 V after EN. The outcome follows how the switches leave the symmetric point rather
+than a level that the driver sets, so the row is listed as missed with this cause, and the
+deck's start from the symmetric point is the place to mend it.
