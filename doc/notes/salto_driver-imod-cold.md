@@ -94,9 +94,9 @@ rises, against -0.3 V. Before the references it gave +0.116 V (startup, tt, sche
 day, both runs). The deck starts from an operating point with the pump's cross-coupled
 switches at their symmetric point, both top plates at 2.15 V in all these runs, and the first
 edges decide which way the switches fall (pump start-up note, and the deck-state entry in
-signoff/pending). With the references the DAC currents are still near zero when the clock
-starts, where before Itot followed EN within tens of nanoseconds, and the switches fell the
-other way. A scratch run with the reference PMOS at L = 2 um, which come up about nine times
+signoff/pending). With the references Itot is still below 0.1 uA 0.19 us after EN, while
+the ITOT units used to sit on NBDRV, which is at 0.62 V 10 ns after EN, and the switches fell
+the other way. A scratch run with the reference PMOS at L = 2 um, which come up about nine times
 faster, gave -0.354 V 14 ns into the run, before EN and before any current of the references,
 and -0.200 V after EN. The outcome follows how the switches leave the symmetric point rather
 than a level that the driver sets, so the row is listed as missed with this cause, and the
