@@ -134,11 +134,11 @@ crossing-gain note), so the LA meets every row of the bench at all seven corners
 The IMOD DAC was 4.54% low at ss_cold, which is a sign-off corner and not a crossing, because
 its units sat at 0.45 V of Vds against the bias diode's 0.88 V. Its units now take their gate
 from a reference unit held at their own drain voltage (driver IMOD note), and the error is
-within -0.60 to +1.55% at all seven corners. The LA gain row stays in the configuration as
-missed.
+within -0.60 to +1.55% at all seven corners. With both mended, every row of the crossings
+configuration is met.
 
-The modulation at the junction is closest to its limit at slow_rclow (5.48 mA) and
-fast_hot_low (5.52 mA), with the rail at the least headroom, and the coupler's loss at ff_cold
+The modulation at the junction is closest to its limit at slow_rclow (5.60 mA) and
+fast_hot_low (5.63 mA), with the rail at the least headroom, and the coupler's loss at ff_cold
 (-0.907 dB) is within 0.01 dB of its 10%.
 
 The first core runs used the tt starting levels at every corner and were refused by the
@@ -151,7 +151,9 @@ design.
 ## Not run
 
 No mismatch samples were run, and the core was simulated from its schematic, not from its
-extraction. The whole channel was not run at the crossings. Slow transistors with high
+extraction. The configuration includes the channel's, so since the channel's benches take the
+drawn core extracted, a new run of the core bench at the crossings would simulate it
+extracted too. That run was not made. The whole channel was not run at the crossings. Slow transistors with high
 supplies and fast ones with low supplies and cold were not run as separate corners.
 
 ## Run time
@@ -167,6 +169,10 @@ load (the same core runs took 0.66 to 0.77 minutes with the window at 0.9 us an 
 | core_block (3 runs) | 1.62 | 1.79 | 1.63 | 1.39 | 1.02 | 1.02 | 1.37 |
 | vtoi (1 run) | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
 | ctrl_block (1 run) | 0.62 | 0.91 | 0.76 | 0.81 | 0.89 | 0.51 | 0.62 |
+
+These minutes are from the first cut of the LA and the driver. The cascoded LA and the
+driver with its IMOD and ITOT references took 0.07 to 0.27 and about 0.3 CPU minutes a corner
+(LA crossing-gain and driver IMOD notes).
 
 The 35 bench runs at seven corners took 17.0 CPU minutes in all. A whole run of the make
 target afterwards gave the same figures in 16.0 CPU minutes (12.5 minutes of wall time) and

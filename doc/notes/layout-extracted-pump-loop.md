@@ -138,3 +138,12 @@ salto_feedback extracted (scratch copy of the channel's configuration with their
 schematic core at the same corner in the same session, so with the core extracted the channel's
 sign-off would take about three times its present 150 CPU minutes. The channel's configuration
 keeps the schematic core for that reason, and the row stays listed.
+
+## Cost measured again
+
+The figure of three times came from runs on a machine loaded by three other workers. Plain
+ngspice reruns of the same loop decks, side by side on the same machine with `rusage`, gave 165
+against 135 s of analysis at tt (VF 2.8 V) and 201 against 172 s at ff_cold, 1.2 and 1.17 times
+the schematic core, with 11% more time points (2026-12-21). With device bypass (bypass note)
+paying for that, the channel's configuration now simulates salto_pump and salto_feedback from
+their extractions in every bench.
