@@ -97,7 +97,9 @@ the flying capacitors at the ends and the switches and drivers between them, so 
 half-cycles see the same wiring. The hold devices and the VC regulation stand at the pump's
 left end, and only the clock inverters and the lost-clock detector lie between the halves. The dividers, R1 and R2 are
 one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
-pair is split a b b a. A substrate ring on VSS surrounds salto_feedback. `layout/extract.tcl`
+pair is split a b b a. The OTA's inputs fa and fb run on either side of the VSS track, and its
+output VG among its own output nodes, so that no wire couples VG back into an input. A substrate
+ring on VSS surrounds salto_feedback. `layout/extract.tcl`
 extracts each cell from its GDS with wiring capacitance and merges parallel fingers and units into
 instances with m.
 
@@ -111,7 +113,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
     make sim     # whole channel at the typical corner, eye plot in build/plots/eye_tt.png
     make layout  # draw the core, extract it, and write the LVS netlists in build/layout
     make plots   # the core's layout plot in doc/plots, from the drawn GDS
-    make test    # pytest, then signoff run on each configuration in signoff/
+    make test    # pytest, then signoff run on each configuration in signoff/, side by side
     make review  # the recorded review runs outside CI (benches/review)
     make crossings  # block benches at the crossings of the ranges, outside CI
 
