@@ -72,7 +72,7 @@ C {lab_pin.sym} 20 -470 0 1 {name=l27 lab=t0}
 C {lab_pin.sym} 20 -500 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MTI0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l29 lab=t0}
-C {lab_pin.sym} -20 -400 0 0 {name=l30 lab=nbtot}
+C {lab_pin.sym} -20 -400 0 0 {name=l30 lab=NBDRV}
 C {lab_pin.sym} 20 -370 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 -400 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -500 0 0 {name=MTS1 L=0.15 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 240 -470 0 1 {name=l35 lab=t1}
 C {lab_pin.sym} 240 -500 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -400 0 0 {name=MTI1 L=0.5 W=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -430 0 1 {name=l37 lab=t1}
-C {lab_pin.sym} 200 -400 0 0 {name=l38 lab=nbtot}
+C {lab_pin.sym} 200 -400 0 0 {name=l38 lab=NBDRV}
 C {lab_pin.sym} 240 -370 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 240 -400 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -500 0 0 {name=MTS2 L=0.15 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 460 -470 0 1 {name=l43 lab=t2}
 C {lab_pin.sym} 460 -500 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -400 0 0 {name=MTI2 L=0.5 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 -430 0 1 {name=l45 lab=t2}
-C {lab_pin.sym} 420 -400 0 0 {name=l46 lab=nbtot}
+C {lab_pin.sym} 420 -400 0 0 {name=l46 lab=NBDRV}
 C {lab_pin.sym} 460 -370 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 460 -400 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -500 0 0 {name=MTS3 L=0.15 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 680 -470 0 1 {name=l51 lab=t3}
 C {lab_pin.sym} 680 -500 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -400 0 0 {name=MTI3 L=0.5 W=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -430 0 1 {name=l53 lab=t3}
-C {lab_pin.sym} 640 -400 0 0 {name=l54 lab=nbtot}
+C {lab_pin.sym} 640 -400 0 0 {name=l54 lab=NBDRV}
 C {lab_pin.sym} 680 -370 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 680 -400 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -500 0 0 {name=MTS4 L=0.15 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 900 -470 0 1 {name=l59 lab=t4}
 C {lab_pin.sym} 900 -500 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -400 0 0 {name=MTI4 L=0.5 W=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 -430 0 1 {name=l61 lab=t4}
-C {lab_pin.sym} 860 -400 0 0 {name=l62 lab=nbtot}
+C {lab_pin.sym} 860 -400 0 0 {name=l62 lab=NBDRV}
 C {lab_pin.sym} 900 -370 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 900 -400 0 1 {name=l64 lab=VSS}
 T {the diode's own 4/0.5 unit, 50 ua, so itot tracks imod over corners} 0 -340 0 0 0.2 0.2 {}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 20 180 0 1 {name=l128 lab=m0}
 C {lab_pin.sym} 20 150 0 1 {name=l129 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MMI0 L=0.5 W=4 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l130 lab=m0}
-C {lab_pin.sym} -20 250 0 0 {name=l131 lab=nbloc}
+C {lab_pin.sym} -20 250 0 0 {name=l131 lab=NBDRV}
 C {lab_pin.sym} 20 280 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l133 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 150 0 0 {name=MMS1 L=0.15 W=8 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 240 180 0 1 {name=l136 lab=m1}
 C {lab_pin.sym} 240 150 0 1 {name=l137 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 220 250 0 0 {name=MMI1 L=0.5 W=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 220 0 1 {name=l138 lab=m1}
-C {lab_pin.sym} 200 250 0 0 {name=l139 lab=nbloc}
+C {lab_pin.sym} 200 250 0 0 {name=l139 lab=NBDRV}
 C {lab_pin.sym} 240 280 0 1 {name=l140 lab=VSS}
 C {lab_pin.sym} 240 250 0 1 {name=l141 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 150 0 0 {name=MMS2 L=0.15 W=8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 460 180 0 1 {name=l144 lab=m2}
 C {lab_pin.sym} 460 150 0 1 {name=l145 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 440 250 0 0 {name=MMI2 L=0.5 W=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 220 0 1 {name=l146 lab=m2}
-C {lab_pin.sym} 420 250 0 0 {name=l147 lab=nbloc}
+C {lab_pin.sym} 420 250 0 0 {name=l147 lab=NBDRV}
 C {lab_pin.sym} 460 280 0 1 {name=l148 lab=VSS}
 C {lab_pin.sym} 460 250 0 1 {name=l149 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 150 0 0 {name=MMS3 L=0.15 W=8 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 680 180 0 1 {name=l152 lab=m3}
 C {lab_pin.sym} 680 150 0 1 {name=l153 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 660 250 0 0 {name=MMI3 L=0.5 W=4 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 220 0 1 {name=l154 lab=m3}
-C {lab_pin.sym} 640 250 0 0 {name=l155 lab=nbloc}
+C {lab_pin.sym} 640 250 0 0 {name=l155 lab=NBDRV}
 C {lab_pin.sym} 680 280 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 680 250 0 1 {name=l157 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 0 {name=MMS4 L=0.15 W=8 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 900 180 0 1 {name=l160 lab=m4}
 C {lab_pin.sym} 900 150 0 1 {name=l161 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 880 250 0 0 {name=MMI4 L=0.5 W=4 nf=1 mult=80 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 1 {name=l162 lab=m4}
-C {lab_pin.sym} 860 250 0 0 {name=l163 lab=nbloc}
+C {lab_pin.sym} 860 250 0 0 {name=l163 lab=NBDRV}
 C {lab_pin.sym} 900 280 0 1 {name=l164 lab=VSS}
 C {lab_pin.sym} 900 250 0 1 {name=l165 lab=VSS}
 T {5 units of 4/0.5 per lsb} 0 310 0 0 0.2 0.2 {}
@@ -260,130 +260,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 250 0 0 {name=CNB model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 1200 220 0 1 {name=l166 lab=NBDRV}
 C {lab_pin.sym} 1200 280 0 1 {name=l167 lab=VSS}
 T {nbdrv decoupling} 1270 220 0 0 0.2 0.2 {}
-T {imod reference, units held at the diode current at their own vds} -20 400 0 0 0.3 0.3 {}
-T {mrb1 and mrb2 carry the copy of iref with their drains where the units' drains sit} -20 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 550 0 0 {name=MPA L=6 W=1200 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l201 lab=VDD}
-C {lab_pin.sym} -20 550 0 0 {name=l202 lab=pg}
-C {lab_pin.sym} 20 580 0 1 {name=l203 lab=pg}
-C {lab_pin.sym} 20 550 0 1 {name=l204 lab=VDD}
-T {lvt 50/6 fingers leave room for mcc and the copy at ss_cold} 60 500 0 0 0.2 0.2 {}
-T {4 fingers per 50 ua in every branch} 60 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MCC L=0.5 W=320 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l205 lab=pg}
-C {lab_pin.sym} -20 700 0 0 {name=l206 lab=vcas}
-C {lab_pin.sym} 20 730 0 1 {name=l207 lab=x}
-C {lab_pin.sym} 20 700 0 1 {name=l208 lab=VSS}
-T {cascode, x follows y} 60 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MCP1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 820 0 1 {name=l209 lab=x}
-C {lab_pin.sym} -20 850 0 0 {name=l210 lab=NBDRV}
-C {lab_pin.sym} 20 880 0 1 {name=l211 lab=VSS}
-C {lab_pin.sym} 20 850 0 1 {name=l212 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 850 0 0 {name=MCP2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 170 820 0 1 {name=l213 lab=x}
-C {lab_pin.sym} 130 850 0 0 {name=l214 lab=NBDRV}
-C {lab_pin.sym} 170 880 0 1 {name=l215 lab=VSS}
-C {lab_pin.sym} 170 850 0 1 {name=l216 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MCP3 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 820 0 1 {name=l217 lab=x}
-C {lab_pin.sym} 280 850 0 0 {name=l218 lab=NBDRV}
-C {lab_pin.sym} 320 880 0 1 {name=l219 lab=VSS}
-C {lab_pin.sym} 320 850 0 1 {name=l220 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 850 0 0 {name=MCP4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 820 0 1 {name=l221 lab=x}
-C {lab_pin.sym} 430 850 0 0 {name=l222 lab=NBDRV}
-C {lab_pin.sym} 470 880 0 1 {name=l223 lab=VSS}
-C {lab_pin.sym} 470 850 0 1 {name=l224 lab=VSS}
-T {copy of the bias diode at its own vds, four units for matching, 200 ua} 0 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 550 0 0 {name=MPC L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 520 0 1 {name=l225 lab=VDD}
-C {lab_pin.sym} 680 550 0 0 {name=l226 lab=pg}
-C {lab_pin.sym} 720 580 0 1 {name=l227 lab=vcas}
-C {lab_pin.sym} 720 550 0 1 {name=l228 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=MVC L=0.5 W=80 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 670 0 1 {name=l229 lab=vcas}
-C {lab_pin.sym} 680 700 0 0 {name=l230 lab=vcas}
-C {lab_pin.sym} 720 730 0 1 {name=l231 lab=y}
-C {lab_pin.sym} 720 700 0 1 {name=l232 lab=VSS}
-T {as mcc, at its density} 760 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=MVD L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 820 0 1 {name=l233 lab=y}
-C {lab_pin.sym} 680 850 0 0 {name=l234 lab=y}
-C {lab_pin.sym} 720 880 0 1 {name=l235 lab=VSS}
-C {lab_pin.sym} 720 850 0 1 {name=l236 lab=VSS}
-T {a bias diode, y at its gate voltage} 760 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 550 0 0 {name=MSU L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 520 0 1 {name=l237 lab=VDD}
-C {lab_pin.sym} 980 550 0 0 {name=l238 lab=VSS}
-C {lab_pin.sym} 1020 580 0 1 {name=l239 lab=vcas}
-C {lab_pin.sym} 1020 550 0 1 {name=l240 lab=VDD}
-T {start-up, well under 1 ua} 1060 510 0 0 0.2 0.2 {}
-T {without it the copy and vcas can both rest at zero} 1060 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 550 0 0 {name=MPB L=6 W=600 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 520 0 1 {name=l241 lab=VDD}
-C {lab_pin.sym} 1480 550 0 0 {name=l242 lab=pg}
-C {lab_pin.sym} 1520 580 0 1 {name=l243 lab=nbloc}
-C {lab_pin.sym} 1520 550 0 1 {name=l244 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 700 0 0 {name=MRP L=0.5 W=23.32 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l245 lab=nbloc}
-C {lab_pin.sym} 1480 700 0 0 {name=l246 lab=INP}
-C {lab_pin.sym} 1520 730 0 1 {name=l247 lab=rt}
-C {lab_pin.sym} 1520 700 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 700 0 0 {name=MRN L=0.5 W=23.32 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 1 {name=l249 lab=nbloc}
-C {lab_pin.sym} 1780 700 0 0 {name=l250 lab=INN}
-C {lab_pin.sym} 1820 730 0 1 {name=l251 lab=rt}
-C {lab_pin.sym} 1820 700 0 1 {name=l252 lab=VSS}
-T {pair replica at 1:60, half the density of msh and mdm} 1860 650 0 0 0.2 0.2 {}
-T {at its low vds this puts rt at the real tail level} 1860 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 850 0 0 {name=MRS L=0.15 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 820 0 1 {name=l253 lab=rt}
-C {lab_pin.sym} 1480 850 0 0 {name=l254 lab=VDD}
-C {lab_pin.sym} 1520 880 0 1 {name=l255 lab=rb}
-C {lab_pin.sym} 1520 850 0 1 {name=l256 lab=VSS}
-T {code switches of two units, 8/5 um each} 1560 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MRB1 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l257 lab=rb}
-C {lab_pin.sym} 1480 1000 0 0 {name=l258 lab=nbloc}
-C {lab_pin.sym} 1520 1030 0 1 {name=l259 lab=VSS}
-C {lab_pin.sym} 1520 1000 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 1000 0 0 {name=MRB2 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 970 0 1 {name=l261 lab=rb}
-C {lab_pin.sym} 1630 1000 0 0 {name=l262 lab=nbloc}
-C {lab_pin.sym} 1670 1030 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 1670 1000 0 1 {name=l264 lab=VSS}
-T {two imod units, 100 ua} 1500 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 850 0 0 {name=CNL model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 2200 820 0 1 {name=l265 lab=nbloc}
-C {lab_pin.sym} 2200 880 0 1 {name=l266 lab=VSS}
-T {nbloc decoupling, bottom plate on vss} 2270 820 0 0 0.2 0.2 {}
-T {itot reference, the same for the itot units behind mtc} -20 1150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1300 0 0 {name=MPT L=6 W=300 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l267 lab=VDD}
-C {lab_pin.sym} -20 1300 0 0 {name=l268 lab=pg}
-C {lab_pin.sym} 20 1330 0 1 {name=l269 lab=nbtot}
-C {lab_pin.sym} 20 1300 0 1 {name=l270 lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1450 0 0 {name=MRTC L=0.5 W=3 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1420 0 1 {name=l271 lab=nbtot}
-C {lab_pin.sym} -20 1450 0 0 {name=l272 lab=VDD}
-C {lab_pin.sym} 20 1480 0 1 {name=l273 lab=rtc}
-C {lab_pin.sym} 20 1450 0 1 {name=l274 lab=VSS}
-T {mtc replica at 2/3 of its density at code 20} 60 1400 0 0 0.2 0.2 {}
-T {at its low vds this puts rtc at the level of tcas} 60 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MRTS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l275 lab=rtc}
-C {lab_pin.sym} -20 1600 0 0 {name=l276 lab=VDD}
-C {lab_pin.sym} 20 1630 0 1 {name=l277 lab=rtb}
-C {lab_pin.sym} 20 1600 0 1 {name=l278 lab=VSS}
-T {code switch of one unit} 60 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MRTB L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1720 0 1 {name=l279 lab=rtb}
-C {lab_pin.sym} -20 1750 0 0 {name=l280 lab=nbtot}
-C {lab_pin.sym} 20 1780 0 1 {name=l281 lab=VSS}
-C {lab_pin.sym} 20 1750 0 1 {name=l282 lab=VSS}
-T {one itot unit} 60 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1450 0 0 {name=CNT model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 1420 0 1 {name=l283 lab=nbtot}
-C {lab_pin.sym} 500 1480 0 1 {name=l284 lab=VSS}
-T {nbtot decoupling, bottom plate on vss} 570 1420 0 0 0.2 0.2 {}
