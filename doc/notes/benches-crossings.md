@@ -133,9 +133,10 @@ crossing-gain note), so the LA meets every row of the bench at all seven corners
 
 The IMOD DAC was 4.54% low at ss_cold, which is a sign-off corner and not a crossing, because
 its units sat at 0.45 V of Vds against the bias diode's 0.88 V. Its units now take their gate
-from a reference unit held at their own drain voltage (driver IMOD note), and the error is
-within -0.60 to +1.55% at all seven corners. With both mended, every row of the crossings
-configuration is met.
+from a reference unit held at their own drain voltage (driver IMOD note), and the error was
+within -0.60 to +1.55% at all seven corners. The references answered the load step's code
+change too slowly and were taken out again, so the IMOD row at ss_cold stays missed and the
+driver table above is that of the references.
 
 The modulation at the junction is closest to its limit at slow_rclow (5.60 mA) and
 fast_hot_low (5.63 mA), with the rail at the least headroom, and the coupler's loss at ff_cold

@@ -145,5 +145,11 @@ The figure of three times came from runs on a machine loaded by three other work
 ngspice reruns of the same loop decks, side by side on the same machine with `rusage`, gave 165
 against 135 s of analysis at tt (VF 2.8 V) and 201 against 172 s at ff_cold, 1.2 and 1.17 times
 the schematic core, with 11% more time points (2026-12-21). With device bypass (bypass note)
-paying for that, the channel's configuration now simulates salto_pump and salto_feedback from
-their extractions in every bench.
+meant to pay for that, the channel's configuration was set to simulate salto_pump and
+salto_feedback from their extractions in every bench, and the whole sign-off was run in a clean
+clone. It failed. The settled starts take VC and VG from the schematic pump's output resistance,
+and at ss_cold the extracted pump was still climbing to its level at every window (VC 1.24 to
+1.26 V at the loop window, VF 2.8 V), so the loop, channel and start-up windows there were
+refused. The planted Miller-capacitor fault patches the schematic, which the extracted runs no
+longer read, so it went uncaught. The whole run also took 312 CPU minutes, with the driver
+references of that day. The channel's configuration went back to the schematic core.

@@ -101,3 +101,18 @@ faster, gave -0.354 V 14 ns into the run, before EN and before any current of th
 and -0.200 V after EN. The outcome follows how the switches leave the symmetric point rather
 than a level that the driver sets, so the row is listed as missed with this cause, and the
 deck's start from the symmetric point is the place to mend it.
+
+## Taken out again
+
+The references were merged and the whole sign-off run in a clean clone (2026-12-21, with the
+core extracted in the channel's benches as well). The load step at tt and ff_cold refused its
+window, and at tt VDDOD fell 0.6 V after the step. A rerun of the tt folder with the loop's
+nodes saved showed why: the data is held at zero while ITOT goes from code 5 to 20 and IMOD
+from 0 to 24 at the same instant, and the ITOT reference, with its 1.8 pF node and L = 6 um
+mirror, brings Itot up far more slowly than the IMOD switches take it away. The VCSEL current
+collapses for about 100 ns, the sensed anode and fb fall by 0.36 V, the OTA reads the rail as
+far too high and drives VG up, and the pump stops. The same run also cost about 1.5 times the
+CPU of the plain units. salto_driver went back to the units on NBDRV, and the IMOD error at
+ss_cold stays listed. A second attempt has to keep the references' answer to a code step as
+fast as the switches, for example with the reference node held by a smaller capacitor and a
+shorter mirror, and be run through the load step before it is merged.

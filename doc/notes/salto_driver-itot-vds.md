@@ -67,3 +67,8 @@ The "IMOD reference only" runs had the first, single-unit copy and replica of th
 reference (driver IMOD note). Jitter differed by up to 1.8 ps between two windows of one run
 (later-window note), so the spread of 7.9 to 10.6 ps at tt is not read as an effect of the
 references. Every channel row was met and every window accepted in these runs.
+
+## Taken out again
+
+The ITOT reference was taken out with the IMOD reference, for the reason given in the driver
+IMOD note: its slow answer to the load step's code change let Itot lag Imod by about 100 ns.
