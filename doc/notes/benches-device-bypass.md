@@ -53,3 +53,7 @@ a fraction of a time step.
 A run now costs about two thirds of what it did. The two channel runs at tt took 182 and 194 s
 with bypass against 264 and 270 s without, run side by side on the shared machine, and the loop
 run at tt, VF 2.8 V took 80 s against 135 s.
+
+The clean-clone run that first took the core extracted in every bench failed for other reasons
+(extracted-pump note), and the channel's configuration went back to the schematic core. It
+keeps device bypass, whose figures above hold for either core.
