@@ -56,4 +56,5 @@ run at tt, VF 2.8 V took 80 s against 135 s.
 
 The clean-clone run that first took the core extracted in every bench failed for other reasons
 (extracted-pump note), and the channel's configuration went back to the schematic core. It
-keeps device bypass, whose figures above hold for either core.
+keeps device bypass. Of the comparisons above, the first loop run used the schematic core and
+the others the extracted one.
