@@ -112,7 +112,9 @@ from 0 to 24 at the same instant, and the ITOT reference, with its 1.8 pF node a
 mirror, brings Itot up far more slowly than the IMOD switches take it away. The VCSEL current
 collapses for about 100 ns, the sensed anode and fb fall by 0.36 V, the OTA reads the rail as
 far too high and drives VG up, and the pump stops. The same run also cost about 1.5 times the
-CPU of the plain units. salto_driver went back to the units on NBDRV, and the IMOD error at
-ss_cold stays listed. A second attempt has to keep the references' answer to a code step as
+CPU of the plain units. With salto_driver back on its plain units and everything else as in
+that run, the same tt load step recovered in 0.76 us (loadstep, tt, VF 2.8 V, core extracted,
+scratch worktree). salto_driver went back to the units on NBDRV, and the IMOD error at ss_cold
+stays listed. A second attempt has to keep the references' answer to a code step as
 fast as the switches, for example with the reference node held by a smaller capacitor and a
 shorter mirror, and be run through the load step before it is merged.
