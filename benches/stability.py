@@ -39,7 +39,7 @@ SETTLED = {
     ("ss_hot", "2.5mA"): (0.82, 1.53, 1.467),
     ("ss_hot", "8.5mA"): (1.16, 0.44, 1.50),
     ("ff_cold", "2.5mA"): (0.30, 2.31, 2.055),
-    ("ff_cold", "8.5mA"): (0.62, 2.31, 2.05),
+    ("ff_cold", "8.5mA"): (0.62, 1.40, 2.065),
 }
 
 # the anode with 2 mA in the bench VCSEL, below its 5 mA level vf
