@@ -22,3 +22,24 @@ A weak NMOS pulling the top plate over the low bottom plate to VC was tried firs
 | ff_cold | -0.037 | -0.897 | 3.792 | 1.69 |
 
 Both runs were refused by the bench's own window check at 7.98 µs (6.1 and 6.0 mV in 0.2 µs, see the well-wander note), so the post script printed no figure; the table is read from their waveforms with the post script's own functions. At tt the top plate now stays positive. At ff_cold the -0.897 V falls 25 ns into the run, 75 ns before EN rises, while the switches leave the symmetric operating point, and VDDOD peaks at 3.830 V at the same moment. From EN on the least top plate is -0.037 V. The core block bench, which starts from a supply ramp instead of an operating point, gives 0.134 V at tt. A start-up deck that begins with the switches on one side (a supply ramp, or initial conditions that agree with the bottom plates) would not show the event at 25 ns; that deck is not part of this block's files, so the event is listed rather than changed.
+
+## The start-up deck from a supply ramp
+
+After the LA's cascodes, the anti-windup clamp and the driver references of 2026-12-21, the
+event came back on the operating point's side: the clean-clone run of that day gave -0.55 V at
+tt and -0.71 V at ff_cold for review_startup_top_plate (startup bench, schematic core), and the
+sign-off failed on that row. Which way the switches fall from their symmetric point follows
+small changes anywhere in the channel, so the deck, not the pump, had to change. The start-up
+deck now starts from rest with both supplies at zero and ramps VDD and VDDP over 50 ns
+(benches/pins.inc, only where the deck starts from rest), and EN still rises at 0.1 us. The
+operating point is then the trivial one and the switches take their side as the supplies rise.
+
+| Run (startup, VF 2.8 V, schematic core, 2026-12-21) | least top plate (V) | settling (µs) | peak VDDOD (V) |
+|---|---|---|---|
+| tt | 0.000 | 1.43 | 3.776 |
+| ss_cold | 0.000 | 1.84 | 3.765 |
+| ss_hot | 0.000 | 1.87 | 3.767 |
+| ff_cold | 0.000 | 1.35 | 3.783 |
+
+No top plate goes below zero at any corner. The least value is the top plates' level at the
+start, when the supplies are still at zero.
