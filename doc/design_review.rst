@@ -170,9 +170,11 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        tones (1 to 8 MHz) in a settled transient run at 2.5 and 8.5 mA; its least margin is
        pm_deg. A doubled Miller capacitor was tried and reverted (regulation-margin note).
      - stability bench, every corner; scratch runs of the ceiling and limiter loops
-     - 51.2 degrees at 2.5 mA and 55.2 at 8.5 mA at tt, 52.7 to 55.6 over the other corners
-       (missed after three recorded attempts, listed, regulation-margin note); the ceiling
-       loop settles to 0.4 mV pp and the limiter to 12 mV pp, no limit cycle
+     - 53.8 degrees at tt, 58.0 at ss_cold and 54.1 at ss_hot on the schematic core; the 8.5 mA
+       tones at ff_cold are refused at the floor's handover (missed after four recorded
+       attempts, listed, regulation-margin note); with the core extracted, scratch runs give
+       46.7 at tt after the feedback's track order was mended; the ceiling loop settles to
+       0.4 mV pp and the limiter to 12 mV pp, no limit cycle
    * - T2
      - At ff_cold the clock-averaged VDDOD wandered 6 to 10 mV pp, so every ff_cold window was
        refused.
@@ -180,7 +182,8 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - The floor follower conducts only while VG holds the series device off; an 80 fF MIM
        filters the pump ripple at fa. The wander left was the simulator's: at reltol 1e-3 the
        clock-averaged rail takes a random walk that tighter tolerances remove, so the channel's
-       configuration runs at reltol 5e-4 (wander note).
+       configuration runs at reltol 5e-4 (wander note), with device bypass, which moves no
+       figure by more than 1.8 ps or 0.1% (bypass note).
      - loop, channel and load-step benches at every corner
      - every loop and channel window accepted at every corner, with the windows 1.1 us after
        the data starts; a 6.3 us loop run at tt moves under 0.1 mV in 0.2 us from 0.6 us
@@ -221,8 +224,9 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
    * - T7
      - The sign-off would not fit a 2-core machine.
      - blocks landing
-     - Every bench but startup starts settled, with the logic's latches set by .ic, and opens
-       its window within 1 to 1.5 us; startup runs 6 us.
+     - Every bench but startup starts settled, with the logic's latches and the pump's
+       lost-clock detector set by .ic, and opens its window within 1 to 1.5 us; startup runs
+       4 us from a supply ramp; device bypass; the two configurations run side by side.
      - run time of a whole sign-off run (bench run-time note)
      - about 128 CPU minutes for both configurations at reltol 5e-4, longest run 6.8 minutes
        (met); 27.7 minutes for the whole ``.ci/run`` on 8 cores, 2.7 over the 25-minute aim
@@ -233,8 +237,9 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - The hold and the VG pull-up stay on until the clock runs, and while the clock is
        stopped each bottom-plate driver follows its own top plate.
      - startup bench (review_startup_top_plate)
-     - +0.116 V at tt, -0.081 V least over the corners from EN (met); -0.90 V at ff_cold
-       25 ns into the run, before EN rises, from the deck's start state (listed)
+     - no top plate below 0 V at any corner, with the deck starting from a 50 ns supply ramp
+       (met); the operating-point start gave -0.55 V at tt and -0.71 V at ff_cold once the
+       switches' symmetric point resolved the other way (start-up top-plate note)
    * - T9
      - The R11 row cited the load-step result.
      - minor

@@ -103,3 +103,39 @@ That is about 128 minutes, under the 150 of the design review, with no run over 
 configurations run one after the other and the core's KLayout DRC runs on one thread for 6.8
 minutes. The anode-level load-step rows run at tt and ss_cold only, which saves two runs of
 about 5 minutes.
+
+## With the core extracted, and back
+
+A clean-clone `.ci/run` of 2026-12-21 with salto_pump and salto_feedback extracted in every
+bench of the channel's configuration, device bypass on and the driver references of that day
+took 48.3 minutes of wall time and 313 CPU minutes of user time, and it failed (extracted-pump
+note). Minutes from deck to last output file, 8 runs at a time on the 8-core machine, with
+core.toml's checks beside them:
+
+| Bench | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| channel | 8 | 88 | 12 |
+| loop | 20 | 81 | 4 |
+| startup | 4 | 36 | 10 |
+| loadstep | 6 | 63 | 12 |
+| stability | 4 | 42 | 11 |
+
+The channel's configuration went back to the schematic core and the driver to its plain units.
+The next clean-clone run, with device bypass and the two configurations side by side, took
+19.4 minutes of wall time and 123 CPU minutes, and failed only on the start-up top plate,
+which the supply-ramp start then mended (start-up top-plate note):
+
+| Bench or check | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| channel | 8 | 39.9 | 5.5 |
+| loop | 20 | 31.9 | 2.1 |
+| startup | 4 | 13.7 | 3.5 |
+| loadstep | 6 | 19.6 | 3.8 |
+| stability | 4 | 16.3 | 4.7 |
+| vtoi | 4 | under 0.1 | |
+| core: drc, lvs, pex, spec, faults | | 12.9 (461, 87, 80, 22 and 125 s) | 7.7 (drc) |
+
+These minutes are wall time per run with eight runs sharing the machine, so they stand above
+CPU minutes. The whole run's 123 CPU minutes hold pytest, the build, both configurations and
+the core's KLayout DRC, under the 150 of the design review, and the wall time is under the
+25-minute aim because the two configurations now run side by side.
