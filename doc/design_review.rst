@@ -7,7 +7,7 @@ first cut and the run that covers it. Results are from the schematic at the typi
 (tt, 27 C, VDD 1.8 V, VDDP 3.3 V) unless stated, from ``signoff sim`` runs of the named bench on
 2026-12-20; the block figures come from the block benches in ``benches/blocks``. Results that
 name 2026-12-21 figures at reltol 5e-4 come from the whole ``signoff run signoff/salto.toml`` of
-the clean-clone ``.ci/run`` of that date unless they name another run. Every miss is listed in
+the last clean-clone ``.ci/run`` of that date (commit 8adcd59) unless they name another run. Every miss is listed in
 ``signoff/pending``.
 
 First review
@@ -81,7 +81,7 @@ First review
      - CL was 520 pF in the first cut and is 450 pF since the flying capacitors grew to
        120 pF (T3); the diode term is in the budget.
      - loop bench (vddod_pp_mv at most 80 mV at 8.5 mA)
-     - 43.4 mV pp at tt and 63.5 mV pp at ff_cold, VF 2.8 V (met)
+     - 43.1 mV pp at tt and 63.0 mV pp at ff_cold, VF 2.8 V (met)
    * - R8
      - The LA cannot give 26 dB and 1.2 GHz into the 5 V pair from 6 mA.
      - degrades margin
@@ -114,7 +114,7 @@ First review
      - degrades margin
      - Dividers at k about 0.85.
      - loop bench, least sense input (fb_min_v, project row review_sense_input)
-     - 1.835 V at ss_hot, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
+     - 1.836 V at ss_hot, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
 
 Second review
 -------------
@@ -219,7 +219,7 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - A second load step with the bench VCSEL at vf 2.98 V, so the anode sits at its
        operating level for VF 2.8 V (rows review_loadstep_recover_anode and _ringing_anode).
      - loadstep bench at every corner
-     - 0.74 us at tt and 0.90 us at ss_cold, ringing ratio at most 0.0001 (met); the rows run
+     - 0.74 us at tt and 0.88 us at ss_cold, ringing ratio at most 0.0005 (met); the rows run
        at those two corners to keep the sign-off within its CPU budget
    * - T7
      - The sign-off would not fit a 2-core machine.
@@ -228,9 +228,9 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        lost-clock detector set by .ic, and opens its window within 1 to 1.5 us; startup runs
        4 us from a supply ramp; device bypass; the two configurations run side by side.
      - run time of a whole sign-off run (bench run-time note)
-     - about 128 CPU minutes for both configurations at reltol 5e-4, longest run 6.8 minutes
-       (met); 27.7 minutes for the whole ``.ci/run`` on 8 cores, 2.7 over the 25-minute aim
-       (bench run-time note)
+     - 139 CPU minutes for the whole ``.ci/run`` (pytest, build and both configurations),
+       longest run 7.5 minutes (the core's DRC), and 20.9 minutes of wall time on 8 cores
+       (met, bench run-time note)
    * - T8
      - Start-up from rest drove a top plate to -0.37 V at tt and -1.2 V at ff_cold.
      - degrades margin
@@ -245,4 +245,4 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - minor
      - The loop bench prints the least sense input.
      - loop bench, ss_cold, VF 2.2 V
-     - 1.825 V (R11 above)
+     - 1.836 V at ss_hot, VF 2.2 V (R11 above)

@@ -139,3 +139,19 @@ These minutes are wall time per run with eight runs sharing the machine, so they
 CPU minutes. The whole run's 123 CPU minutes hold pytest, the build, both configurations and
 the core's KLayout DRC, under the 150 of the design review, and the wall time is under the
 25-minute aim because the two configurations now run side by side.
+
+The run after the supply-ramp start (commit 8adcd59) passed: 20.9 minutes of wall time and
+139 CPU minutes of user time for the whole `.ci/run`, with signoff/core.toml SIGNOFF PASS and
+signoff/salto.toml SIGNOFF OPEN. Minutes from deck to last output file:
+
+| Bench or check | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| channel | 8 | 39.0 | 5.5 |
+| loop | 20 | 38.9 | 2.3 |
+| startup | 4 | 23.1 | 6.1 |
+| loadstep | 6 | 25.1 | 5.2 |
+| stability | 4 | 13 | |
+| core: drc, lvs, pex, spec, faults | | 13.0 (453, 77, 70, 25 and 156 s) | 7.6 (drc) |
+
+The start-up runs grew from 3.5 to 6.1 minutes at the longest, because the deck now ramps the
+supplies from zero, and the whole run stays under the 150 CPU minutes and the 25-minute aim.
