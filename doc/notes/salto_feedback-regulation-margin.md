@@ -188,3 +188,13 @@ RZ 115 kohm added (attempt 3 on the extracted core), tt gave 51.3° with MSER at
 with 300 µm, while |L| no longer fell from 1 to 2 MHz (2.1 and 1.9), a sign that the slower loop
 had not settled before the fit window. None of them was kept. The row stays listed with the
 extracted figures of the sign-off run.
+
+## ff_cold at 8.5 mA after the anti-windup clamp
+
+With MWIND in place, the loop at ff_cold and 8.5 mA no longer rests with VG wound up at 2.31 V
+on the floor follower. It regulates at VG 1.41 V and VC 0.62 V, where the series device and the
+floor follower share the load, and the stability bench's tones there are refused (|L| 2.13 at
+1 MHz, 2.23 at 2 MHz, clean-clone run of commit 8adcd59, schematic core). Giving the deck's
+settled start those levels (benches/stability.py) left the tones as they were, so the refusal
+comes from the handover itself and not from the start. The row stays listed with the other
+corners' figures: 53.8° at tt, 58.0° at ss_cold and 54.1° at ss_hot.
