@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch
 # (its plain C elements), so LVS compares against the netlist without them
 layout: $(LAYOUTS) $(EXTRACTED) $(LVS_NETLISTS)
 
-$(LAYOUTS) &: layout/salto_core.tcl
+$(LAYOUTS) &: layout/salto_core.tcl layout/devices.tcl layout/salto_pump.tcl layout/salto_feedback.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	LAYOUT_OUT=build/layout $(MAGIC) layout/salto_core.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
