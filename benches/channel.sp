@@ -29,7 +29,7 @@ vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
 * settled start at 8.5 mA, as in the loop deck
-.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+.param vsense={vf - by_corner(0.0175, 0.040, 0.040, 0.010)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
 .include benches/levels.inc
 .ic v(xchannel.xcore.xfeedback.fb)={ksense*vsense}
 .ic v(VDDOD)={vddod_level} v(xchannel.xcore.vc)={vc_level} v(xchannel.xcore.vg)={vg_level}
@@ -49,6 +49,14 @@ vtiming_vddp timing_vddp 0 {vddp}
 
 .control
 set num_threads=1
+* the corner's levels need the temperature
+save thermometer
+tran 0.1n 1n
+let celsius = v(thermometer)[0]
+if celsius lt 0
+  alterparam cold=1
+  reset
+end
 save VDDOD v.xvcsel.vjunc#branch vvdd#branch vvddp#branch
 save timing_tdata timing_ui timing_twindow timing_vdd timing_vddp
 run

@@ -1,7 +1,13 @@
 * settled levels of the rail for the decks that start regulating
 * expects .param vsense (mean anode voltage), iload (pump load), rout (the pump's output
 * resistance at that load), vc_floor (the VC floor, which follows the ITOT code) and vg_drop
-* (VDDP - VG while the OTA regulates at that load, at tt)
+* (VDDP - VG while the OTA regulates at that load), each of them by_corner where it differs
+
+* a parameter can't see the temperature, so the deck's control section reads the thermometer
+* in a 1 ns run and sets cold before the real one; VDDP tells the other corners apart
+.param cold=0
+.func by_corner(tt, ss_cold, ss_hot, ff_cold) {vddp > 3.45 ? ff_cold : vddp > 3.15 ? tt : cold ? ss_cold : ss_hot}
+bthermometer thermometer 0 v=temper
 
 * the target lies 1.0 V (VREF R2/R1) above the sensed anode, and the ceiling holds VC + VDDP
 * near 4.40 VREF.

@@ -37,7 +37,7 @@ vtiming_vddp timing_vddp 0 {vddp}
 * settled start at 8.5 mA. With data the mean anode lies below vf by the diode's average over
 * the two levels and by the ITOT mirror's shortfall, which grows at ss: 17.5 mV at tt, 30 to 42 mV
 * at ss and 10 mV at ff_cold (loop bench, schematic). VDDP stands for the corner here.
-.param vsense={vf - (vddp < 3.15 ? 0.040 : vddp > 3.45 ? 0.010 : 0.0175)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+.param vsense={vf - by_corner(0.0175, 0.040, 0.040, 0.010)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver
@@ -46,6 +46,14 @@ vtiming_vddp timing_vddp 0 {vddp}
 
 .control
 set num_threads=1
+* the corner's levels need the temperature
+save thermometer
+tran 0.1n 1n
+let celsius = v(thermometer)[0]
+if celsius lt 0
+  alterparam cold=1
+  reset
+end
 save VDDOD v.xvcsel.vjunc#branch xdriver:vddod#branch xcore:vddp#branch
 save xcore.vc xcore.xpump.t1 xcore.xpump.t2 xdriver.tail xcore.xfeedback.fb
 save timing_tdata timing_ui timing_twindow timing_tstop timing_vf timing_vddp
