@@ -7,8 +7,8 @@ foreach part {devices salto_feedback salto_pump} {
     source [file join $here $part.tcl]
 }
 
-# salto_core: the feedback sits above the pump's tracks, centred over the
-# pump, away from its drivers and switches
+# salto_core: the feedback sits under the pump's bottom edge, where the
+# pump's ports leave its axis, centred on that axis
 
 file delete -force salto_core.mag
 load salto_core
@@ -19,8 +19,8 @@ box 0 0 0 0
 set feedback_inst [getcell salto_feedback]
 select cell $feedback_inst
 set feedback [box values]
-set x [expr {(([lindex $pump 0] + [lindex $pump 2]) - ([lindex $feedback 2] - [lindex $feedback 0])) / 2 * 0.005}]
-set y [expr {[lindex $pump 3] * 0.005 + 20}]
+set x [expr {$pump_axis - ([lindex $feedback 2] - [lindex $feedback 0]) / 2 * 0.005}]
+set y [expr {[lindex $pump 1] * 0.005 - 20 - ([lindex $feedback 3] - [lindex $feedback 1]) * 0.005}]
 move to [snapped $x]um [snapped $y]um
 select clear
 save salto_core

@@ -204,6 +204,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1000 0 0 {name=CVC model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2400 -1030 0 1 {name=l148 lab=VC}
 C {lab_pin.sym} 2400 -970 0 1 {name=l149 lab=VSS}
 T {80 pF on vc, which shortens its sawtooth} 2445 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -1000 0 0 {name=CDEC model=cap_mim_m3_1 W=30 L=30 MF=18 spiceprefix=X}
+C {lab_pin.sym} 3800 -1030 0 1 {name=l2101 lab=VDDP}
+C {lab_pin.sym} 3800 -970 0 1 {name=l2102 lab=VSS}
+T {33 pF on vddp, 9 units beside each half's drivers: it carries their edge current} 3845 -1020 0 0 0.20 0.20 {}
 T {bottom plates of cl and cvc sit on vss, so their estimate is shorted} 2200 -900 0 0 0.20 0.20 {}
 T {series device sets the charge level vc} 1160 -680 0 0 0.30 0.30 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -600 0 0 {name=RSER W=5.73 L=7.53 model=res_high_po spiceprefix=X mult=10}

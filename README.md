@@ -79,7 +79,7 @@ KLayout deck and in Magic's rules, an LVS match for salto_pump and salto_feedbac
 project's extraction accepted, the V-to-I margin of the extracted salto_feedback at 82.6 to
 83.9 degrees over tt, ss_hot and ff_cold (feedback_vtoi_margin, extracted) and 0.136 mm2 for
 salto_feedback (feedback_area).
-salto_pump covers 1.32 mm2. With both cells extracted in the channel's benches, scratch runs
+salto_pump covers 0.862 mm2 (compact-pump note). With both cells extracted in the channel's benches, scratch runs
 regulate at every corner tried and give 46.7 degrees of regulation margin at tt, but a whole
 sign-off run with them failed at ss_cold, where the settled starts do not fit the extracted
 pump, so the channel's benches keep the schematic core (core_extracted_benches in the pending
@@ -91,13 +91,15 @@ in `doc/design_review.rst`, and the design failures met on the way in `doc/notes
 ## Drawn core
 
 `layout/salto_core.tcl` draws salto_pump and salto_feedback with the kit's device generators in
-Magic and places them in salto_core. Each cell is one row of devices with one metal4 track per
-net above it, and each device terminal rises on metal3 to its net's track. Nets whose track
-crosses no multi-row MIM array run low, just above their devices, so the clock, level-shifter
-and driver nets stay short. The two pump halves are mirror images about the pump's centre, with
-the flying capacitors at the ends and the switches and drivers between them, so both
-half-cycles see the same wiring. The hold devices and the VC regulation stand at the pump's
-left end, and only the clock inverters and the lost-clock detector lie between the halves. The dividers, R1 and R2 are
+Magic and places them in salto_core. salto_feedback is one row of devices with one metal4 track
+per net above it, and each device terminal rises on metal3 to its net's track; nets whose track
+crosses no multi-row MIM array run low, just above their devices. salto_pump is one row of
+devices under a band of metal4 lanes, with its MIM arrays in nine rows over the band and their
+plates dropping to the lanes. Its two halves are mirror images about an axis through the clock,
+run logic and series device, each flying capacitor over its own switches and drivers, and its
+ports leave that axis on metal5 at the bottom edge, next to salto_feedback. The rails run on
+14 um metal4 lanes under metal5 straps, about 1 to 1.8 ohm from the ports to each half
+(compact-pump note). The dividers, R1 and R2 are
 one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
 pair is split a b b a. The OTA's inputs fa and fb run on either side of the VSS track, and its
 output VG among its own output nodes, so that no wire couples VG back into an input. A substrate
