@@ -78,12 +78,34 @@ metal3 bottom plates forbid in this drawing style.
 
 ## Results
 
-Both on 2026-12-21, `signoff run signoff/core.toml --only drc,lvs`:
+On 2026-12-21, `signoff run signoff/core.toml --only drc,lvs` and `--only faults`:
 
 | Check | Result |
 |---|---|
 | LVS, salto_pump and salto_feedback | match |
-| DRC, KLayout deck and Magic | zero errors |
+| DRC, KLayout deck and Magic | zero errors, 407 s |
+| fault pump_half_copied (cf2's bottom plate on B1) | caught by LVS: B1 and B2 become one net |
+
+## Extracted pump in the loop
+
+Loop bench at tt, VF 2.8 V, 2026-12-21, one run each (no mismatch samples), with salto_pump from
+the project's capacitance-only extraction of this layout (`layout` and `extracted` keys in a
+scratch copy of the channel's configuration) and every other block from its schematic, against
+the schematic pump with its decoupling in the same configuration:
+
+| Pump | Modulation (mA) | Headroom min to max (V) | Ripple (mV pp) | Efficiency (%) |
+|---|---|---|---|---|
+| extracted | 5.809 | 0.934 to 0.997 | 62.7 | 32.8 |
+| schematic | 5.790 | 0.952 to 0.995 | 43.1 | 35.6 |
+| extracted, previous single-row layout (extracted-pump note) | 5.774 | 0.933 to 0.998 | 65.2 | 31.5 |
+
+The extraction carries 0.05 pF on CLKP, 0.07 and 0.09 pF on ck and ckb, 0.11 pF on each of lsa
+and lsb and 0.12 pF on each of da1 and db1. The 5.6 pF from each top plate to its bottom plate
+lies between the top-plate metal4 and the joined metal3 sheet, in parallel with the 120 pF
+flying capacitor; each bottom plate has about 1 pF to VSS. The added ripple is the level
+shifter's sensitivity to wiring that the extracted-pump note describes, about as large as with
+the previous layout. The extraction has no resistance, so these runs do not yet show the rails'
+drops.
 
 ## Failures met
 
