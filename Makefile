@@ -13,6 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
 DRAWN := salto_pump salto_feedback
+RAILED := salto_pump
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice)
 LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice)
@@ -39,8 +40,11 @@ $(LAYOUTS) &: layout/salto_core.tcl layout/devices.tcl layout/salto_pump.tcl lay
 	LAYOUT_OUT=build/layout $(MAGIC) layout/salto_core.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
 	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || exit 1; done
 
-$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl
+# the pump's rails get their wiring resistance, reduced to its devices
+$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl layout/reduce.py
 	LAYOUT_OUT=build/layout $(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; exit 1)
+	for cell in $(RAILED); do $(PYTHON) layout/reduce.py build/layout/$$cell.merged.spice build/layout/$${cell}_rc.spice \
+		build/layout/extract_$${cell}_rc/$${cell}_flat.res.ext build/layout/$$cell.extracted.spice || exit 1; done
 	@for cell in $(DRAWN); do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
 
 # committed plot of the drawn core, made from the script's own layout

@@ -12,9 +12,15 @@ proc spice_number {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
+# nets whose wiring resistance the benches see
+set rails {
+    salto_feedback {}
+    salto_pump {VDDP VSS VDDOD VC T1 T2 B1 B2}
+}
+
 # flat extraction with wiring capacitance from the written GDS, as the
 # sign-off reads it, merged so the benches keep the schematic's device count
-foreach cell {salto_feedback salto_pump} {
+foreach {cell nets} $rails {
     file mkdir extract_$cell
     cd extract_$cell
     gds read ../$cell.gds
@@ -86,8 +92,37 @@ foreach cell {salto_feedback salto_pump} {
             lappend kept $line
         }
     }
-    set fh [open $cell.extracted.spice w]
+    set merged [expr {[llength $nets] ? "$cell.merged.spice" : "$cell.extracted.spice"}]
+    set fh [open $merged w]
     puts $fh [join $kept "\n"]
     close $fh
+    if {[llength $nets] == 0} continue
+
+    # resistance of the rails from a flattened copy; capacitance is extracted
+    # too, since extresist finds no node without it, but is taken from the
+    # run above
+    file mkdir extract_${cell}_rc
+    cd extract_${cell}_rc
+    gds read ../$cell.gds
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    port makeall
+    extract do local
+    extract all
+    extresist simplify off
+    extresist threshold 0
+    extresist tolerance 1e-6
+    foreach net $nets {
+        extresist include $net
+    }
+    extresist all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice extresist on
+    ext2spice -o ../${cell}_rc.spice
+    cd ..
 }
 quit -noprompt
