@@ -13,10 +13,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
 DRAWN := salto_pump salto_feedback
-RAILED := salto_pump
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice)
-LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice)
+RAILED := salto_pump salto_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/salto_core.gds
+EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice) build/layout/salto_core.extracted.spice
+LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice) build/layout/salto_core.lvs.spice
 
 .PHONY: all netlists ctrl stim layout plots sim blocks test pytest signoff clean $(SIGNOFF_RUNS)
 
@@ -34,18 +34,21 @@ build/xschem/%.spice: xschem/%.sch
 # (its plain C elements), so LVS compares against the netlist without them
 layout: $(LAYOUTS) $(EXTRACTED) $(LVS_NETLISTS)
 
-$(LAYOUTS) &: layout/salto_core.tcl layout/devices.tcl layout/salto_pump.tcl layout/salto_feedback.tcl
+$(LAYOUTS) &: layout/salto_core.tcl layout/devices.tcl layout/salto_pump.tcl layout/salto_feedback.tcl layout/compose.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag
 	LAYOUT_OUT=build/layout $(MAGIC) layout/salto_core.tcl > build/layout/draw.log 2>&1 || (tail -20 build/layout/draw.log; exit 1)
-	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || exit 1; done
+	@for cell in $(DRAWN) salto_core; do test -s build/layout/$$cell.gds || exit 1; done
+	$(PYTHON_EXE) layout/compose.py build/layout/salto_core.gds $(DRAWN:%=build/layout/%.gds)
 
 # the pump's rails get their wiring resistance, reduced to its devices
-$(EXTRACTED) &: $(LAYOUTS) layout/extract.tcl layout/reduce.py
+$(EXTRACTED) &: $(LAYOUTS) $(LVS_NETLISTS) layout/extract.tcl layout/reduce.py layout/flatten.py
+	$(PYTHON_EXE) layout/flatten.py build/layout/salto_core.gds build/layout/salto_core.flat.gds spice/salto_core.spice \
+		$(DRAWN:%=build/layout/%.lvs.spice)
 	LAYOUT_OUT=build/layout $(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1 || (tail -20 build/layout/extract.log; exit 1)
 	for cell in $(RAILED); do $(PYTHON) layout/reduce.py build/layout/$$cell.merged.spice build/layout/$${cell}_rc.spice \
-		build/layout/extract_$${cell}_rc/$${cell}_flat.res.ext build/layout/$$cell.extracted.spice || exit 1; done
-	@for cell in $(DRAWN); do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
+		build/layout/extract_$${cell}_rc/$${cell}_flat.res.ext build/layout/$$cell.extracted.spice build/layout/$$cell.lvs.spice || exit 1; done
+	@for cell in $(DRAWN) salto_core; do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
 
 # committed plot of the drawn core, made from the script's own layout
 plots: layout
@@ -54,6 +57,9 @@ plots: layout
 build/layout/%.lvs.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	grep -v '^C' $< > $@
+
+build/layout/salto_core.lvs.spice: build/layout/salto_pump.lvs.spice build/layout/salto_feedback.lvs.spice spice/salto_core.spice
+	cat $^ > $@
 
 ctrl: build/ctrl/salto_ctrl.spice
 

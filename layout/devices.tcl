@@ -238,6 +238,7 @@ proc layout_tracks {base {compact 0}} {
     }
 }
 
+# a device above its tracks rises down to them
 proc draw_risers {} {
     global risers
     foreach r $risers {
@@ -245,7 +246,8 @@ proc draw_risers {} {
         set top [track_y $net]
         set half [expr {$width / 2.0}]
         set track_half [expr {[width_of $net] / 2.0 + 0.1}]
-        paint_box metal3 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$top + $track_half}]
+        set end [expr {$y > $top ? $top - $track_half : $top + $track_half}]
+        paint_box metal3 [expr {$x - $half}] [expr {min($y, $end)}] [expr {$x + $half}] [expr {max($y, $end)}]
         if {$width > 0.4} {
             via_area via3 [expr {$x - $half}] [expr {$top - $track_half}] [expr {$x + $half}] [expr {$top + $track_half}]
         } else {

@@ -12,18 +12,23 @@ proc spice_number {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
-# nets whose wiring resistance the benches see
+# nets whose wiring resistance the benches see: the pump's high-current
+# nets, and in salto_core also the routes between the cells
 set rails {
     salto_feedback {}
     salto_pump {VDDP VSS VDDOD VC T1 T2 B1 B2}
+    salto_core {VDDP VSS VDDOD vc xpump_T1 xpump_T2 xpump_B1 xpump_B2 VDD VREF vg}
 }
 
 # flat extraction with wiring capacitance from the written GDS, as the
 # sign-off reads it, merged so the benches keep the schematic's device count
 foreach {cell nets} $rails {
+    # a cell of drawn cells is read as flattened beforehand, with its
+    # instances' nets named as the sign-off names them
+    set source [expr {[file exists $cell.flat.gds] ? "$cell.flat.gds" : "$cell.gds"}]
     file mkdir extract_$cell
     cd extract_$cell
-    gds read ../$cell.gds
+    gds read ../$source
     load $cell
     select top cell
     expand
@@ -103,12 +108,11 @@ foreach {cell nets} $rails {
     # run above
     file mkdir extract_${cell}_rc
     cd extract_${cell}_rc
-    gds read ../$cell.gds
+    gds read ../$source
     load $cell
     flatten ${cell}_flat
     load ${cell}_flat
     select top cell
-    port makeall
     extract do local
     extract all
     extresist simplify off

@@ -1,8 +1,12 @@
 """Worst wiring resistance of the pump's high-current nets, from the project's extraction.
 
 Usage: rails.py NETLIST [CELL]
+
+Under the sign-off, the netlist simulated ($SIGNOFF_NETLIST) gives the wiring and
+NETLIST only the places of its nodes.
 """
 
+import os
 import re
 import sys
 
@@ -17,10 +21,9 @@ PAIRS = {"T1": "T2", "B1": "B2"}
 AXIS_UM = 1.0
 
 
-def read(path, cell):
-    """Ports, resistors and kept-node positions of the cell's subcircuit."""
-    ports, resistors, positions, kinds, widths = None, [], {}, {}, {}
-    inside = False
+def subcircuit(path, cell):
+    """The ports and lines of the cell's subcircuit."""
+    ports, lines, inside = None, [], False
     for line in open(path):
         words = line.split()
         if not words:
@@ -29,22 +32,44 @@ def read(path, cell):
             ports, inside = words[2:], True
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0] == "*" and len(words) == 5:
-            positions[words[1]] = (float(words[2]), float(words[3]))
-            kinds[words[1]] = words[4]
-        elif inside and words[0][0] in "Rr" and len(words) >= 4:
+        elif inside:
+            lines.append(words)
+    if ports is None:
+        raise ValueError(f"{path} has no subcircuit {cell}")
+    return ports, lines
+
+
+def read(path, cell):
+    """Ports, resistors, and the kind of each node that a device's channel or plate holds."""
+    ports, lines = subcircuit(path, cell)
+    resistors, widths, kinds = [], {}, {}
+    for words in lines:
+        if words[0][0] in "Rr" and len(words) >= 4:
             resistors.append((words[1], words[2], float(words[3])))
-        elif inside and words[0][0] in "Xx":
+        elif words[0][0] in "Xx":
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), "")
             values = dict(word.split("=", 1) for word in words if "=" in word)
             if re.search(r"[np]fet", model):
                 width = number(values["w"]) * number(values.get("m", "1"))
-                for node in set(words[1:5]):
+                for node in {words[1], words[3]}:
                     widths[node] = widths.get(node, 0.0) + width
-    if ports is None:
-        raise ValueError(f"{path} has no subcircuit {cell}")
-    kinds = {node: "wide" if kind == "channel" and widths.get(node, 0.0) >= WIDE_UM else kind for node, kind in kinds.items()}
-    return ports, resistors, positions, kinds
+            elif "cap_mim" in model:
+                kinds[words[1]] = kinds[words[2]] = "plate"
+    for node, width in widths.items():
+        if width >= WIDE_UM:
+            kinds.setdefault(node, "wide")
+    return ports, resistors, kinds
+
+
+def read_positions(path, cell):
+    """Positions of the kept nodes, which the project's extraction gives in comments."""
+    positions = {}
+    for words in subcircuit(path, cell)[1]:
+        if words[0] == "*" and len(words) == 5:
+            positions[words[1]] = (float(words[2]), float(words[3]))
+    if not positions:
+        raise ValueError(f"{path} gives no node position")
+    return positions
 
 
 def number(text):
@@ -124,7 +149,10 @@ def mirror_axis(positions, kinds):
     """Midway between the plate and switch nodes of the two halves' top plates."""
     centres = []
     for net in ("T1", "T2"):
-        xs = [positions[node][0] for node, kind in kinds.items() if kind in CARRIERS and node.split("__")[0] == net]
+        nodes = [node for node, kind in kinds.items() if kind in CARRIERS and node.split("__")[0] == net]
+        if any(node not in positions for node in nodes):
+            raise ValueError(f"no position for a node of {net}")
+        xs = [positions[node][0] for node in nodes]
         if not xs:
             raise ValueError(f"{net} reaches no wide channel or plate")
         centres.append(sum(xs) / len(xs))
@@ -135,8 +163,10 @@ def mismatch(a, b):
     return abs(a - b) / max(a, b) * 100 if max(a, b) > 0 else 0.0
 
 
-def figures(path, cell="salto_pump"):
-    ports, resistors, positions, kinds = read(path, cell)
+def figures(path, cell="salto_pump", simulated=None):
+    """Figures of the netlist simulated, placed by the project's extraction at path."""
+    ports, resistors, kinds = read(simulated or path, cell)
+    positions = read_positions(path, cell)
     axis = mirror_axis(positions, kinds)
     worst_of, halves = {}, {}
     for net in NETS:
@@ -157,7 +187,8 @@ def figures(path, cell="salto_pump"):
 def main(arguments):
     if not 1 <= len(arguments) <= 2:
         sys.exit(__doc__)
-    for name, value in figures(*arguments).items():
+    simulated = os.environ.get("SIGNOFF_NETLIST")
+    for name, value in figures(*arguments, simulated=simulated).items():
         print(f"{name} = {value:.4g}")
     return 0
 

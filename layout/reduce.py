@@ -1,10 +1,10 @@
 """Put the wiring resistance of a cell's high-current nets into its merged extraction.
 
-Usage: reduce.py MERGED RC RES_EXT OUT
+Usage: reduce.py MERGED RC RES_EXT OUT [SCHEMATIC]
 
 MERGED is the capacitance extraction with fingers and units merged, RC the flat
 resistance extraction of the same cell, made for the nets meant, and RES_EXT its
-node positions.
+node positions. SCHEMATIC, where given, sets the ports and their order.
 """
 
 import heapq
@@ -22,9 +22,25 @@ JOINED = 1e-4
 NEGLIGIBLE = 1e-6
 
 
+def plain(net):
+    """A flattened net's name as the sign-off gives it: x1/n and x1.n as x1_n."""
+    return re.sub(r"[/.]", "_", net)
+
+
+# other labels of a net, which Magic's resistance extraction keeps as nodes
+# of their own, to the net's name in the merged netlist
+ALIASES = {}
+
+
 def base(node):
     found = PIECE.match(node)
-    return found.group(1) if found else node
+    net = plain(found.group(1) if found else node)
+    return ALIASES.get(net, net)
+
+
+def rc_node(node):
+    """Magic's pieces keep their names; a net's own node takes its plain name."""
+    return node if PIECE.match(node) else plain(node)
 
 
 def params(words):
@@ -57,9 +73,19 @@ def split_device(line):
     raise ValueError(f"no kit model in: {line}")
 
 
+def plain_nodes(line):
+    words = line.split()
+    if not words or words[0][0] not in "XCR":
+        return line
+    if words[0][0] == "X":
+        name, nodes, model, rest = split_device(line)
+        return " ".join([name, *map(plain, nodes), model, *rest])
+    return " ".join([words[0], plain(words[1]), plain(words[2]), *words[3:]])
+
+
 def read_merged(path):
-    """Lines of the merged netlist, and {key: (line index, nodes)} of its devices."""
-    lines = open(path).read().split("\n")
+    """Lines of the merged netlist, and {key: line index} of its devices."""
+    lines = [plain_nodes(line) for line in open(path).read().split("\n")]
     groups = {}
     for index, line in enumerate(lines):
         if not line.startswith("X"):
@@ -77,23 +103,59 @@ def read_merged(path):
 
 
 def read_rc(path):
-    """Resistors of each net, and each device's terminal pieces."""
-    resistors = defaultdict(list)
+    """Resistors, and each device's terminal pieces."""
+    resistors = []
     devices = []
     for line in open(path):
         words = line.split()
         if not words:
             continue
         if words[0].startswith("R") and len(words) >= 4:
-            a, b = words[1], words[2]
-            if base(a) != base(b):
-                raise ValueError(f"{path}: {words[0]} joins {a} and {b}")
-            resistors[base(a)].append((a, b, float(words[3])))
+            resistors.append((rc_node(words[1]), rc_node(words[2]), float(words[3])))
         elif words[0].startswith("X"):
-            devices.append(split_device(line))
+            name, nodes, model, rest = split_device(line)
+            devices.append((name, [rc_node(node) for node in nodes], model, rest))
     if not resistors:
         raise ValueError(f"{path} holds no resistor")
     return resistors, devices
+
+
+def find_aliases(resistors, known):
+    """Join the names that resistors join, each group under the one name the merged netlist knows."""
+    parent = {}
+
+    def root(name):
+        while parent.setdefault(name, name) != name:
+            name = parent[name]
+        return name
+
+    for a, b, _ in resistors:
+        parent[root(base(a))] = root(base(b))
+    groups = defaultdict(set)
+    for name in list(parent):
+        groups[root(name)].add(name)
+    for names in groups.values():
+        named = sorted(names & known)
+        if len(named) != 1:
+            raise ValueError(f"the merged netlist knows {len(named)} of the joined names {' '.join(sorted(names))}")
+        for name in names:
+            if name != named[0]:
+                ALIASES[name] = named[0]
+
+
+def split_by_net(resistors):
+    """Resistors of each net; where the net's own name has no node, its first other label takes it."""
+    found = defaultdict(list)
+    for a, b, ohms in resistors:
+        found[base(a)].append((a, b, ohms))
+    for net, wires in found.items():
+        nodes = {node for a, b, _ in wires for node in (a, b)}
+        if net not in nodes:
+            labels = sorted(node for node in nodes if not PIECE.match(node))
+            if not labels:
+                raise ValueError(f"no node of {net} bears a label")
+            found[net] = [tuple(net if node == labels[0] else node for node in (a, b)) + (ohms,) for a, b, ohms in wires]
+    return found
 
 
 def read_positions(path):
@@ -101,7 +163,7 @@ def read_positions(path):
     for line in open(path):
         found = re.match(r'^rnode "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)', line)
         if found:
-            positions[found.group(1)] = (int(found.group(2)) * UNIT_UM, int(found.group(3)) * UNIT_UM)
+            positions[rc_node(found.group(1))] = (int(found.group(2)) * UNIT_UM, int(found.group(3)) * UNIT_UM)
     if not positions:
         raise ValueError(f"{path} holds no node position")
     return positions
@@ -153,9 +215,20 @@ def reduce_net(resistors, pieces, port, named=()):
     return sorted(found)
 
 
-def main(merged, rc, res_ext, out):
+def schematic_ports(path, cell):
+    for line in open(path):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise ValueError(f"{path} has no subcircuit {cell}")
+
+
+def main(merged, rc, res_ext, out, schematic=None):
     lines, groups = read_merged(merged)
     resistors, devices = read_rc(rc)
+    known = {word for line in lines if line[:1] in ("X", "C", ".") for word in line.split()[1:]}
+    find_aliases(resistors, known)
+    resistors = split_by_net(resistors)
     nets = sorted(resistors)
     positions = read_positions(res_ext)
 
@@ -215,11 +288,24 @@ def main(merged, rc, res_ext, out):
     ends = max(index for index, line in enumerate(lines) if line.startswith(".ends"))
     wiring = [f"Rr{number} {a} {b} {ohms:.6g}" for number, (a, b, ohms) in enumerate(wires, 1)]
     lines[ends:ends] = notes + wiring
+    # a flattened cell's inner labels read back as ports too
+    if schematic:
+        top = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt"))
+        end = top + 1
+        while end < len(lines) and lines[end].startswith("+"):
+            end += 1
+        words = " ".join(line.lstrip("+") for line in lines[top:end]).split()
+        del lines[top + 1:end]
+        ports = schematic_ports(schematic, words[1])
+        missing = [port for port in ports if port not in words[2:]]
+        if missing:
+            raise ValueError(f"{merged} lacks the ports {' '.join(missing)}")
+        lines[top] = " ".join(words[:2] + ports)
     with open(out, "w") as handle:
         handle.write("\n".join(lines))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
+    if len(sys.argv) not in (5, 6):
         sys.exit(__doc__)
     main(*sys.argv[1:])

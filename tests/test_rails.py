@@ -11,16 +11,20 @@ import rails  # noqa: E402
 import reduce  # noqa: E402
 
 
+def plates(net):
+    return "\n".join(f"X{net}{n} {net}__{n} other sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1" for n in (1, 2))
+
+
 def netlist(tmp_path, left=(1.0, 2.0, 3.0), inner=(2.0, 4.0), extra=""):
     """Each port net: port, a plate left of the axis and one right of it;
     T1 and T2 each a plate and a switch, mirrored about x = 50."""
     a, b, c = left
     lines = [".subckt salto_pump VDDP VSS VDDOD VC"]
     for net in ("VDDP", "VSS", "VDDOD", "VC"):
-        lines += [f"* {net} 0 0 port", f"* {net}__1 10 0 plate", f"* {net}__2 90 0 plate",
+        lines += [f"* {net} 0 0 port", f"* {net}__1 10 0 plate", f"* {net}__2 90 0 plate", plates(net),
                   f"R{net}1 {net} {net}__1 {a}", f"R{net}2 {net}__1 {net}__2 {b}", f"R{net}3 {net} {net}__2 {c}"]
     for net, ohms, x in (("T1", inner[0], 10), ("T2", inner[1], 80), ("B1", 1.0, 10), ("B2", 1.0, 80)):
-        lines += [f"* {net}__1 {x} 0 plate", f"* {net}__2 {x + 10} 0 plate", f"R{net} {net}__1 {net}__2 {ohms}"]
+        lines += [f"* {net}__1 {x} 0 plate", f"* {net}__2 {x + 10} 0 plate", plates(net), f"R{net} {net}__1 {net}__2 {ohms}"]
     lines += [extra, ".ends"]
     path = tmp_path / "pump.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -61,6 +65,19 @@ def test_printed_figures(tmp_path):
     assert "rail_b2_ohm = 1\n" in run.stdout
 
 
+def test_simulated_netlist_gives_the_wiring(tmp_path):
+    placed = netlist(tmp_path)
+    simulated = tmp_path / "simulated.spice"
+    simulated.write_text(placed.read_text().replace("RVDDP3 VDDP VDDP__2 3.0", "RVDDP3 VDDP VDDP__2 7.0"))
+    # 7 ohm beside 3 ohm
+    assert rails.figures(placed, simulated=simulated)["rail_vddp_ohm"] == pytest.approx(2.1)
+    simulated.write_text(placed.read_text().replace("* VDDP__2 90 0 plate", ""))
+    assert rails.figures(placed, simulated=simulated)["rail_vddp_ohm"] == pytest.approx(1.5)
+    placed.write_text(placed.read_text().replace("* VDDP__2 90 0 plate", ""))
+    with pytest.raises(ValueError):
+        rails.figures(placed, simulated=simulated)
+
+
 def test_missing_input_fails(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "layout" / "rails.py"), str(tmp_path / "none.spice")],
                          capture_output=True, text=True)
@@ -98,3 +115,17 @@ def test_fingers_of_one_device_join(tmp_path):
     assert joined == [("N", "N__1", pytest.approx(1.0))]
     with pytest.raises(ValueError):
         reduce.reduce_net([("N", "N.n1", 2.0)], {"N.t1": "N__1"}, "N")
+
+
+def test_other_labels_join_the_net():
+    reduce.ALIASES.clear()
+    wires = [("xfeedback.VG", "vg.n0", 1.0), ("vg.n0", "vg.t1", 2.0)]
+    reduce.find_aliases(wires, {"vg", "VSS"})
+    assert reduce.base("xfeedback.VG") == "vg"
+    # the net's own name has no node, so its first other label takes it
+    found = reduce.split_by_net(wires)
+    assert found["vg"][0][0] == "vg"
+    reduce.ALIASES.clear()
+    with pytest.raises(ValueError):
+        reduce.find_aliases(wires, {"VSS"})
+    reduce.ALIASES.clear()

@@ -1,0 +1,35 @@
+# Layout: the compact salto_feedback
+
+salto_feedback is drawn as two rows about one band of metal4 tracks, inside its substrate ring
+on VSS. The lower row holds the tall parts, whose terminals rise to the band: the matched divider
+(R1 and R2 interleaved res_high_po units with a dummy at each end), the other resistor chains and
+the MIM arrays, with CSF in two rows of three and CSS in two rows of one. The upper row holds the
+transistors, placed above the band and wired down to it.
+
+| | One row | Two rows |
+|---|---|---|
+| Drawn area (signoff's figure) | 0.136 mm2 | see the result below |
+| Row width | 0.99 mm | about 0.43 mm |
+
+## Track order
+
+A riser from below and one from above at the same place would cross if the lower one's track lay
+above the upper one's. The script therefore lays the tracks of nets that only the lower row uses
+lowest, then the nets both rows use, then those of the upper row, each group in the order of the
+`tracks` list. In that list fb and fa stay on either side of VSS, between vrs and VREF, and VG
+runs among the OTA's own nodes six tracks from fb. VDDP and VDD lie two tracks apart, so that
+salto_core can reach each from its own column.
+
+The upper row starts past the divider, whose risers stand less than 1 um apart. The script draws
+the upper row once in a scratch cell to learn its risers, then places it at the first offset,
+from 60 um on in 0.25 um steps, where no riser meets one from below or lands half over one of
+its own net; it stops with an error if none does. A change of a device's size, such as CCOMP or
+MS2, thus moves the row without hand work. The input pair (a b b a) and MI1 stand first in the
+upper row, so fa's track runs from the divider's tap to the pair over about 60 um, where the one
+row needed 270 um.
+
+## Planted fault
+
+The V-to-I Miller-capacitor fault now shrinks CVI in the layout script as well as in the
+schematic, so the core configuration, which simulates salto_feedback extracted, sees it too
+(fault vtoi_miller_cap of the core configuration, judged on feedback_vtoi_margin).
