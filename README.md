@@ -78,7 +78,8 @@ The core configuration (SIGNOFF PASS in the same CI run) gives zero DRC errors i
 KLayout deck and in Magic's rules, an LVS match for salto_pump and salto_feedback, the
 project's extraction accepted, the V-to-I margin of the extracted salto_feedback at 82.6 to
 83.9 degrees over tt, ss_hot and ff_cold (feedback_vtoi_margin, extracted) and 0.136 mm2 for
-salto_feedback (feedback_area).
+salto_feedback (feedback_area). The feedback has since been redrawn in two rows, 0.078 mm2, and
+salto_core is drawn, compared and extracted as one cell with the routes between the two.
 salto_pump covers 1.32 mm2. With both cells extracted in the channel's benches, scratch runs
 regulate at every corner tried and give 46.7 degrees of regulation margin at tt, but a whole
 sign-off run with them failed at ss_cold, where the settled starts do not fit the extracted
@@ -101,9 +102,15 @@ left end, and only the clock inverters and the lost-clock detector lie between t
 one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
 pair is split a b b a. The OTA's inputs fa and fb run on either side of the VSS track, and its
 output VG among its own output nodes, so that no wire couples VG back into an input. A substrate
-ring on VSS surrounds salto_feedback. `layout/extract.tcl`
-extracts each cell from its GDS with wiring capacitance and merges parallel fingers and units into
-instances with m.
+ring on VSS surrounds salto_feedback, which stands in two rows about one band of tracks: the
+resistors and capacitor arrays below it, the transistors above (compact-feedback note). In
+salto_core the feedback stands beside the pump's edge that holds its ports, mirrored so that its
+ports face them, and short routes on metal4 and metal5 join VG, VDDOD (from the pump's port, as a
+Kelvin line to the divider), VREF and the supplies; salto_core's own ports are labelled in the
+top cell. `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges
+parallel fingers and units into instances with m; for salto_pump and salto_core it adds the
+wiring resistance of the pump's high-current nets and of the routes, reduced to one node per
+merged device (rail-resistance note).
 
 ## Running it
 
@@ -130,7 +137,7 @@ SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 | spice/ | salto_core (pump and feedback) and salto_channel, the levels above the leaf cells |
 | rtl/, flow/ | salto_ctrl in SystemVerilog, its synthesis script and SPICE writer |
 | benches/ | ngspice decks, the bench VCSEL, stimuli, post scripts and block benches |
-| layout/ | salto_core.tcl, the Magic script that draws salto_pump, salto_feedback and salto_core; extract.tcl, the project's extraction; plot.py |
+| layout/ | salto_core.tcl, the Magic script that draws salto_pump, salto_feedback and salto_core; extract.tcl, reduce.py, flatten.py and compose.py, the project's extraction; rails.py, the rail resistance figures; plot.py |
 | signoff/ | salto.toml (the channel, kind models), core.toml (the drawn core, kind analog), the copy of the locked limits and the pending list |
 | tests/ | tests of the measurements, cases/ for own inputs, faults/ for planted bugs |
 | doc/ | design review, design notes, plots |

@@ -8,8 +8,8 @@ transistors, placed above the band and wired down to it.
 
 | | One row | Two rows |
 |---|---|---|
-| Drawn area (signoff's figure) | 0.136 mm2 | see the result below |
-| Row width | 0.99 mm | about 0.43 mm |
+| Drawn area, signoff's salto_feedback.area_um2 | 0.136 mm2 | 0.0785 mm2 |
+| Width | 0.99 mm | about 0.43 mm |
 
 ## Track order
 
@@ -33,3 +33,9 @@ row needed 270 um.
 The V-to-I Miller-capacitor fault now shrinks CVI in the layout script as well as in the
 schematic, so the core configuration, which simulates salto_feedback extracted, sees it too
 (fault vtoi_miller_cap of the core configuration, judged on feedback_vtoi_margin).
+
+## Result
+
+LVS of salto_feedback and of salto_core matched (core configuration, 2026-12-21). The V-to-I
+margin of the extracted salto_feedback (vtoi bench, feedback_vtoi_margin) is 84.2 degrees at tt,
+84.8 at ss_hot and 84.0 at ff_cold, against 82.6 to 83.9 with the one-row drawing.
