@@ -122,7 +122,7 @@ proc route_shapes {net x} {
     lassign $f xf yf
     lassign $p xp yp
     set m4 [list [list [expr {$xf - 0.6}] [expr {$yf - 0.3}] $x [expr {$yf + 0.3}]] [square_at $x $yf 0.59]]
-    set m5 [list [list [expr {$x - 0.8}] [expr {min($yf, $yp) - 0.8}] [expr {$x + 0.8}] [expr {max($yf, $yp) + 0.8}]]]
+    set m5 [list [list [expr {$x - 0.8}] [expr {min($yf, $yp, max($yf, $yp) - 0.9) - 0.8}] [expr {$x + 0.8}] [expr {max($yf, $yp) + 0.8}]]]
     if {$level} {
         lappend m4 [list $x [expr {$yp - 0.3}] [expr {$xp + 0.59}] [expr {$yp + 0.3}]] [square_at $x $yp 0.59]
     } else {
@@ -189,11 +189,17 @@ foreach net $order x $column_xs {
     lassign [dict get $ends $net] f p level
     lassign $f xf yf
     lassign $p xp yp
+    # ports level with each other and reached on m4 join in one line
+    if {$level && abs($yf - $yp) < 0.01} {
+        paint_box metal4 [expr {$xf - 0.6}] [expr {$yf - 0.3}] [expr {$xp + 0.59}] [expr {$yf + 0.3}]
+        continue
+    }
     paint_box metal4 [expr {$xf - 0.6}] [expr {$yf - 0.3}] $x [expr {$yf + 0.3}]
     via4 $x $yf
-    if {abs($yf - $yp) > 0.01} {
-        paint_box metal5 [expr {$x - 0.8}] [expr {min($yf, $yp)}] [expr {$x + 0.8}] [expr {max($yf, $yp)}]
-    }
+
+    # a column at least as long as m5's least area needs
+    set low [expr {min($yf, $yp, max($yf, $yp) - 0.9)}]
+    paint_box metal5 [expr {$x - 0.8}] $low [expr {$x + 0.8}] [expr {max($yf, $yp)}]
     if {$level} {
         via4 $x $yp
         paint_box metal4 $x [expr {$yp - 0.3}] [expr {$xp + 0.59}] [expr {$yp + 0.3}]

@@ -25,7 +25,7 @@ gate, body, plate or resistor end, named NET__1, NET__2 and so on from left to r
 the net's label keeps the net's name. All other nodes of Magic's network (about 88,000 resistors
 for the pump) are removed by Kron reduction, one star-mesh step at a time, fewest links first,
 which is exact. Links below a millionth of both ends' conductance are dropped. The pump's
-netlist then holds 3,021 resistors between 430 kept nodes. Where two instances share one of
+netlist then holds 3,021 resistors between 174 kept nodes and the eight named ones. Where two instances share one of
 Magic's pieces, their nodes are joined by 0.1 mohm. The capacitors stay on the net's named node,
 as in the capacitance-only extraction.
 
