@@ -36,6 +36,8 @@ schematic, so the core configuration, which simulates salto_feedback extracted, 
 
 ## Result
 
-LVS of salto_feedback and of salto_core matched (core configuration, 2026-12-21). The V-to-I
+salto_feedback, salto_pump and salto_core have no DRC error in the kit's KLayout deck or in
+Magic's rules, match in LVS and have their extractions accepted (core configuration, drc, lvs and
+pex, 2026-12-21). salto_core covers 1.86 mm2, almost all of it the present pump. The V-to-I
 margin of the extracted salto_feedback (vtoi bench, feedback_vtoi_margin) is 84.2 degrees at tt,
 84.8 at ss_hot and 84.0 at ff_cold, against 82.6 to 83.9 with the one-row drawing.
