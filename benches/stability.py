@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from waveform import MeasureError, read_wrdata  # noqa: E402
+from waveform import CLOCK_PERIOD, MeasureError, clock_average, read_wrdata  # noqa: E402
 
 CELL = "salto_feedback"
 VTOI_NET = "vifb"
@@ -21,30 +21,36 @@ REGULATION_NET = "fa"
 CORE = os.path.join(ROOT, "spice", "salto_core.spice")
 LOOP_DECK = os.path.join(ROOT, "benches", "stability_loop.sp")
 
-TONES = (1e6, 2e6, 4e6, 8e6)
-FIT_START = 0.8e-6
-FIT_SPAN = 1.0e-6
+# four harmonics of 1/FIT_SPAN; two consecutive windows must agree, each with its rail settled
+TONES = (5e6 / 3, 10e6 / 3, 5e6, 20e6 / 3)
+FIT_START = 0.6e-6
+FIT_SPAN = 0.6e-6
+WINDOWS = 2
+DRIFT_LIMIT = 0.5e-3 / 1e-6
+AGREEMENT = 1.0
 MIN_TONE = 1e-6
+AVERAGE_POINTS = 50
 
 # pump loads with the data held at zero, as in the load-step bench: (itot, imod) codes
 LOADS = {"2.5mA": (5, 0), "8.5mA": (20, 24)}
 
-# settled VC, VG and OTA first-stage levels (V) at VF 2.8 V, from scratch runs of this deck;
-# a level a few tens of mV off only lengthens the settling before the fit window
+# settled VDDOD, VC, VG and OTA first-stage levels (V) at VF 2.8 V with the anode at 2.78 V, from
+# scratch runs of this deck; a level a few mV off lengthens the settling into the fit windows
 SETTLED = {
-    ("tt", "2.5mA"): (0.53, 1.87, 1.767),
-    ("tt", "8.5mA"): (0.83, 1.00, 1.775),
-    ("ss_cold", "2.5mA"): (0.78, 1.42, 1.387),
-    ("ss_cold", "8.5mA"): (1.02, 0.58, 1.405),
-    ("ss_hot", "2.5mA"): (0.82, 1.53, 1.467),
-    ("ss_hot", "8.5mA"): (1.16, 0.44, 1.50),
-    ("ff_cold", "2.5mA"): (0.30, 2.31, 2.055),
-    ("ff_cold", "8.5mA"): (0.62, 1.40, 2.065),
+    ("tt", "2.5mA"): (3.7795, 0.775, 1.835, 1.766),
+    ("tt", "8.5mA"): (3.7747, 0.996, 0.867, 1.776),
+    ("ss_cold", "2.5mA"): (3.775, 0.96, 1.38, 1.387),
+    ("ss_cold", "8.5mA"): (3.770, 1.20, 0.50, 1.405),
+    ("ss_hot", "2.5mA"): (3.770, 1.028, 1.488, 1.467),
+    ("ss_hot", "8.5mA"): (3.744, 1.258, 0.329, 1.50),
+    ("ff_cold", "2.5mA"): (3.791, 0.543, 2.173, 2.057),
+    ("ff_cold", "8.5mA"): (3.7834, 0.748, 1.380, 2.065),
 }
 
-# the anode with 2 mA in the bench VCSEL, below its 5 mA level vf
+# with the data held at zero the bench VCSEL carries 2 mA, 0.2 V below its 5 mA level; its vf is
+# raised by 0.18 V so that the anode sits where the mean anode with data does (2.78 V at VF 2.8 V)
 ANODE_DROP = 0.2
-DELTA_V = 1.0
+ANODE_LIFT = 0.18
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -145,31 +151,59 @@ def phase_margin(frequency, magnitude, phase):
     return margin, crossover
 
 
-def phasors(time, value, frequencies, start, stop):
-    """Complex amplitude of each tone over [start, stop], which must hold whole periods of each."""
+def fit_tones(time, value, frequencies, start, stop, period=CLOCK_PERIOD):
+    """Offset, slope (V/s) and complex tone amplitudes of the clock-averaged value over [start, stop].
+
+    The line takes up a rail that still drifts, which a plain Fourier coefficient would read as
+    part of every tone. The pump's ripple is taken out by the clock average first, because it
+    leaks into a fitted slope; the tones are scaled back by the average's response. The window
+    must hold whole periods of each tone.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if len(time) != len(value) or len(time) < 2:
         raise MeasureError("time and value differ in length or are too short")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasureError("a waveform value is not finite")
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"fit window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise through the run")
     span = stop - start
+    if start < time[0] or stop > time[-1] or span <= 0:
+        raise MeasureError(f"fit window {start:g} to {stop:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
     for frequency in frequencies:
         periods = span * frequency
         if abs(periods - round(periods)) > 1e-6 * max(periods, 1) or round(periods) < 1:
             raise MeasureError(f"the fit window holds {periods:.4g} periods of {frequency:g} Hz, not a whole number")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    if np.min(np.diff(grid)) <= 0:
-        raise MeasureError("time does not rise through the fit window")
-    result = []
+    step = period / AVERAGE_POINTS
+    centre, average = clock_average(time, value, period, step)
+    if start < centre[0] - step / 2 or stop > centre[-1] + step / 2:
+        raise MeasureError(f"fit window {start:g} to {stop:g} s reaches within half a clock period of the run's ends")
+
+    # uniform grid of the average with interpolated ends, trapezoid weights
+    inside = (centre > start) & (centre < stop)
+    grid = np.concatenate(([start], centre[inside], [stop]))
+    samples = np.interp(grid, centre, average)
+    interval = np.diff(grid)
+    weights = np.zeros_like(grid)
+    weights[:-1] += interval / 2
+    weights[1:] += interval / 2
+    middle = (start + stop) / 2
+    columns = [np.ones_like(grid), (grid - middle) / span]
     for frequency in frequencies:
-        kernel = np.exp(-2j * np.pi * frequency * grid)
-        result.append(2 / span * np.trapezoid(samples * kernel, grid))
-    return np.array(result)
+        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
+    matrix = np.column_stack(columns) * np.sqrt(weights)[:, None]
+    solution = np.linalg.lstsq(matrix, samples * np.sqrt(weights), rcond=None)[0]
+
+    # response of the running average of AVERAGE_POINTS samples, centred so without phase
+    frequencies = np.asarray(frequencies, dtype=float)
+    response = np.sin(np.pi * frequencies * period) / (AVERAGE_POINTS * np.sin(np.pi * frequencies * step))
+    tones = (solution[2::2] - 1j * solution[3::2]) / response
+    return solution[0], solution[1] / span, tones
+
+
+def phasors(time, value, frequencies, start, stop):
+    """Complex amplitude of each tone over [start, stop], fitted together with a line."""
+    return fit_tones(time, value, frequencies, start, stop)[2]
 
 
 def loop_gain(time, forward, returned, frequencies, start, stop):
@@ -219,13 +253,15 @@ def regulation_deck(header, netlist, probe, corner, load, vf):
     itot, imod = LOADS[load]
     if (corner, load) not in SETTLED:
         raise MeasureError(f"no settled levels for corner {corner} at {load}")
-    vc, vg, o1 = SETTLED[(corner, load)]
-    anode = vf - ANODE_DROP
+    vddod, vc, vg, o1 = SETTLED[(corner, load)]
+    anode = vf + ANODE_LIFT - ANODE_DROP
     values = {
         "HEADER": header, "NETLIST": netlist, "PROBE": probe, "ROOT": ROOT,
-        "ITOT": itot, "IMOD": imod, "TSTART": f"{FIT_START:g}", "TSTOP": f"{FIT_START + FIT_SPAN:g}",
-        "VDDOD": f"{anode + DELTA_V:g}", "VC": vc, "VG": vg, "O1": o1, "SENSE": f"{anode:g}",
-        "TONES": " ".join(f"tone{index}={frequency:g}" for index, frequency in enumerate(TONES, start=1)),
+        "ITOT": itot, "IMOD": imod, "TSTART": f"{FIT_START:.10g}",
+        "TSTOP": f"{FIT_START + WINDOWS * FIT_SPAN + 2 * CLOCK_PERIOD:.10g}",
+        "VCSEL": f"{vf + ANODE_LIFT:g}", "VDDOD": vddod, "VC": vc, "VG": vg, "O1": o1,
+        "SENSE": f"{anode:g}",
+        "TONES": " ".join(f"tone{index}={frequency:.10g}" for index, frequency in enumerate(TONES, start=1)),
     }
     text = open(LOOP_DECK).read()
     for key, value in values.items():
@@ -248,30 +284,81 @@ def regulation_margin(folder, header, netlist, corner, load, vf):
     print(f"# {load}: ngspice {elapsed:.0f} s", file=sys.stderr)
     wave_path = os.path.join(folder, f"loopgain_{tag}.txt")
     os.replace(os.path.join(folder, "loopgain_tran.txt"), wave_path)
-    wave = read_wrdata(wave_path, ["forward", "returned", "vc", "vg", "tstart", "tstop"])
-    start, stop = wave["tstart"][0], wave["tstop"][0]
-    gain = loop_gain(wave["time"], wave["forward"], wave["returned"], TONES, start, stop)
+    wave = read_wrdata(wave_path, ["forward", "returned", "vddod", "vc", "vg", "o1", "vout", "tstart"])
+    start = wave["tstart"][0]
+    inside = (wave["time"] >= start) & (wave["time"] <= start + WINDOWS * FIT_SPAN)
+    levels = ", ".join(f"{name} {np.mean(wave[name][inside]):.4f}" for name in ("vddod", "vc", "vg", "o1", "vout"))
+    print(f"# {load}: mean levels in the windows (V): {levels}", file=sys.stderr)
+    return settled_margin(wave, TONES, start, FIT_SPAN, WINDOWS, label=load)
 
-    # the loop's state in the window, for a corner where the floor or the ceiling holds VC
-    inside = (wave["time"] >= start) & (wave["time"] <= stop)
-    print(f"# {load}: VC {np.mean(wave['vc'][inside]):.3f} V, VG {np.mean(wave['vg'][inside]):.3f} V in the window",
-          file=sys.stderr)
-    for frequency, value in zip(TONES, gain):
-        print(f"# {load} {frequency / 1e6:g} MHz: |L| {abs(value):.4g}, {np.degrees(np.angle(value)):.1f} deg",
-              file=sys.stderr)
-    return tone_margin(TONES, gain)
+
+def settled_margin(wave, frequencies, start, span, windows=WINDOWS, label="loop"):
+    """Margin from consecutive windows; the rail and VG must hold still and the margins agree.
+
+    Within one window a drift cannot be told well from the lowest tone, so the drift is read
+    between the means of consecutive windows, which hold whole periods of every tone.
+    """
+    levels = {name: [] for name in ("vddod", "vg")}
+    results = []
+    for index in range(windows):
+        low, high = start + index * span, start + (index + 1) * span
+        for name in levels:
+            levels[name].append(fit_tones(wave["time"], wave[name], frequencies, low, high)[0])
+        gain = loop_gain(wave["time"], wave["forward"], wave["returned"], frequencies, low, high)
+        for frequency, value in zip(frequencies, gain):
+            print(f"# {label} {low * 1e6:.2f} us, {frequency / 1e6:.3g} MHz: |L| {abs(value):.4g}, "
+                  f"{np.degrees(np.angle(value)):.1f} deg", file=sys.stderr)
+        margin, crossover = tone_margin(frequencies, gain)
+        print(f"# {label} {low * 1e6:.2f} us: {margin:.2f} deg at {crossover / 1e6:.3g} MHz", file=sys.stderr)
+        results.append((margin, crossover))
+
+    for name, values in levels.items():
+        drifts = np.diff(values) / span
+        print(f"# {label}: {name.upper()} {values[0]:.4f} V, drifting "
+              f"{', '.join(f'{drift * 1e-3:+.2f}' for drift in drifts)} mV/us", file=sys.stderr)
+        worst = int(np.argmax(np.abs(drifts)))
+        if abs(drifts[worst]) > DRIFT_LIMIT:
+            low = start + worst * span
+            raise MeasureError(
+                f"windows from {low * 1e6:.2f} to {(low + 2 * span) * 1e6:.2f} us refused: {name.upper()} drifts "
+                f"{drifts[worst] * 1e-3:+.2f} mV/us, more than {DRIFT_LIMIT * 1e-3:g}")
+    margins = [margin for margin, _ in results]
+    if max(margins) - min(margins) > AGREEMENT:
+        raise MeasureError(f"consecutive windows disagree: {', '.join(f'{m:.2f}' for m in margins)} deg, "
+                           f"more than {AGREEMENT:g} apart")
+    return min(results)
 
 
 def tone_margin(frequencies, gain):
-    """Phase margin from the tones; a gain that rises from one tone to the next is no settled loop's."""
-    magnitude = np.abs(np.asarray(gain))
+    """Phase margin from the tones; a gain that rises from one tone to the next is no settled loop's.
+
+    Between tones an octave apart a straight line in log f misreads the phase by about a degree,
+    so log |L| and the phase are taken through a polynomial in log f that passes every tone.
+    """
+    gain = np.asarray(gain)
+    magnitude = np.abs(gain)
     rising = np.nonzero(np.diff(magnitude) > 0)[0]
     if len(rising):
         index = rising[0]
         raise MeasureError(
-            f"|L| rises from {magnitude[index]:.3g} at {frequencies[index] / 1e6:g} MHz to "
-            f"{magnitude[index + 1]:.3g} at {frequencies[index + 1] / 1e6:g} MHz: the tones do not show a settled loop")
-    return phase_margin(frequencies, magnitude, np.degrees(np.angle(gain)))
+            f"|L| rises from {magnitude[index]:.3g} at {frequencies[index] / 1e6:.3g} MHz to "
+            f"{magnitude[index + 1]:.3g} at {frequencies[index + 1] / 1e6:.3g} MHz: the tones do not show a settled loop")
+    phase = np.degrees(np.angle(gain))
+    phase_margin(frequencies, magnitude, phase)
+    index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
+    position = np.log(np.asarray(frequencies, dtype=float))
+    degree = len(frequencies) - 1
+    level = np.polyfit(position, np.log(magnitude), degree)
+    angle = np.polyfit(position, np.degrees(np.unwrap(np.radians(phase))), degree)
+    low, high = position[index], position[index + 1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if np.polyval(level, middle) > 0:
+            low = middle
+        else:
+            high = middle
+    margin = 180 + np.polyval(angle, low)
+    return (margin + 180) % 360 - 180, float(np.exp(low))
 
 
 def main():

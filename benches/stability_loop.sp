@@ -7,10 +7,11 @@ SALTO regulation loop gain: tones in series with the OTA's fa input, pump loaded
 
 * case, written by benches/stability.py
 .param itot=@ITOT@ imod=@IMOD@ tstart=@TSTART@ tstop=@TSTOP@
-.param vddod_ic=@VDDOD@ vc_ic=@VC@ vg_ic=@VG@ o1_ic=@O1@ sense_ic=@SENSE@
+.param vcsel_vf=@VCSEL@ vddod_ic=@VDDOD@ vc_ic=@VC@ vg_ic=@VG@ o1_ic=@O1@ sense_ic=@SENSE@
 
-* tones at fa: a few mV each, the return side stays in its small-signal range
-.param tone_amplitude=3m @TONES@
+* tones at fa: a few mV each, the return side stays in its small-signal range while the tones
+* stand well above the pump's residue in the clock average
+.param tone_amplitude=6m @TONES@
 
 vvdd VDD 0 {vdd}
 vvddp VDDP 0 {vddp}
@@ -41,7 +42,7 @@ vimod4 IMOD4 0 {vdd*bit(imod,4)}
 .param gate_diff=-0.72
 .include @ROOT@/benches/gates.inc
 
-xvcsel OUT 0 salto_vcsel vf={vf}
+xvcsel OUT 0 salto_vcsel vf={vcsel_vf}
 xbias VDD VDDP 0 IREF EN nbias nbdrv ibota salto_bias
 xdriver VDDOD VDD 0 gatep gaten OUT nbdrv
 + ITOT0 ITOT1 ITOT2 ITOT3 ITOT4 IMOD0 IMOD1 IMOD2 IMOD3 IMOD4 iflr salto_driver
@@ -65,29 +66,28 @@ xcore VDDP VDD 0 clkp EN loop_on VREF ibota OUT VDDOD iflr salto_core
 + v(xctrl.xcount_3.a_1108_47#)={vdd} v(xctrl.xcount_3.a_1283_21#)=0
 
 vtiming_tstart timing_tstart 0 {tstart}
-vtiming_tstop timing_tstop 0 {tstop}
 
 .option klu
 .tran 0.1n {tstop} 0 1n
 
 .control
 set num_threads=1
-save VDDOD loop_on xcore.vc xcore.vg xcore.xfeedback.fa xcore.xfeedback.fa_gate xcore.xfeedback.o1
-save timing_tstart timing_tstop
+save VDDOD OUT loop_on xcore.vc xcore.vg xcore.xfeedback.fa xcore.xfeedback.fa_gate xcore.xfeedback.o1
+save timing_tstart
 run
 let vddod = v(VDDOD)
 let loop_on = v(loop_on)
+let vout = v(OUT)
 let vc = v(xcore.vc)
 let vg = v(xcore.vg)
 let forward = v(xcore.xfeedback.fa_gate)
 let returned = v(xcore.xfeedback.fa)
 let o1 = v(xcore.xfeedback.o1)
 let tstart = v(timing_tstart)
-let tstop = v(timing_tstop)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata loopgain_tran.txt forward returned vddod vc vg o1 loop_on tstart tstop
+wrdata loopgain_tran.txt forward returned vddod vc vg o1 vout loop_on tstart
 rusage totalcputime
 .endc
 .end

@@ -12,6 +12,8 @@ import stability as st  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 TONES = np.array(st.TONES)
+START, SPAN = st.FIT_START, st.FIT_SPAN
+STOP = START + st.WINDOWS * SPAN + 20e-9
 
 
 def ideal_loop(frequency, gain=1.3e14, zero=1.2e6, pole=40e6):
@@ -38,11 +40,11 @@ def uneven_time(stop, step=0.25e-9, seed=3):
     return np.append(time[time < stop], stop)
 
 
-def injected(loop, tones=TONES, amplitude=3e-3, stop=1.8e-6, ripple=10e-3):
-    """Forward and returned sides of a series injection with a loop of known gain."""
+def injected(loop, tones=TONES, amplitude=3e-3, stop=STOP, ripple=10e-3, drift=0.0):
+    """Forward and returned sides of a series injection with a loop of known gain; drift in V/s on fa."""
     time = uneven_time(stop)
-    forward = np.full_like(time, 2.2)
-    returned = np.full_like(time, 2.2)
+    forward = 2.2 + drift * time
+    returned = 2.2 + drift * time
     for frequency in tones:
         phase = 2 * np.pi * frequency * time + 0.3 * frequency / 1e6
         gain = loop(frequency)
@@ -64,7 +66,7 @@ def test_phasor_of_a_known_tone():
 
 def test_loop_gain_recovers_a_known_loop():
     time, forward, returned = injected(ideal_loop)
-    gain = st.loop_gain(time, forward, returned, TONES, 0.8e-6, 1.8e-6)
+    gain = st.loop_gain(time, forward, returned, TONES, START, START + SPAN)
     expected = ideal_loop(TONES)
     assert np.allclose(np.abs(gain), np.abs(expected), rtol=5e-3)
     assert np.allclose(np.angle(gain), np.angle(expected), atol=5e-3)
@@ -73,7 +75,7 @@ def test_loop_gain_recovers_a_known_loop():
 def test_margin_of_a_known_loop():
     crossover, margin = exact_crossover(ideal_loop)
     time, forward, returned = injected(ideal_loop)
-    gain = st.loop_gain(time, forward, returned, TONES, 0.8e-6, 1.8e-6)
+    gain = st.loop_gain(time, forward, returned, TONES, START, START + SPAN)
     measured, measured_crossover = st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
     assert 2e6 < crossover < 4e6 and 50 < margin < 70
     assert measured_crossover == pytest.approx(crossover, rel=0.06)
@@ -99,13 +101,13 @@ def test_swapped_sides_give_no_margin():
     time, forward, returned = injected(ideal_loop)
     with pytest.raises(MeasureError):
         # the sides swapped: 1/L rises through unity, it never falls through it
-        gain = st.loop_gain(time, returned, forward, TONES, 0.8e-6, 1.8e-6)
+        gain = st.loop_gain(time, returned, forward, TONES, START, START + SPAN)
         st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
 
 
 def test_positive_feedback_reads_a_negative_margin():
     time, forward, returned = injected(ideal_loop)
-    gain = st.loop_gain(time, forward, 4.4 - returned, TONES, 0.8e-6, 1.8e-6)
+    gain = st.loop_gain(time, forward, 4.4 - returned, TONES, START, START + SPAN)
     margin, _ = st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
     _, expected = exact_crossover(ideal_loop)
     assert margin == pytest.approx(expected - 180, abs=3)
@@ -127,29 +129,29 @@ def test_least_margin_refuses_a_missing_margin(margins):
 def test_window_of_broken_periods_fails():
     time, forward, returned = injected(ideal_loop)
     with pytest.raises(MeasureError):
-        st.loop_gain(time, forward, returned, TONES, 0.8e-6, 1.7e-6)
+        st.loop_gain(time, forward, returned, TONES, START, START + 0.9 * SPAN)
 
 
 def test_window_outside_the_run_fails():
-    time, forward, returned = injected(ideal_loop, stop=1.5e-6)
+    time, forward, returned = injected(ideal_loop, stop=START + 0.5 * SPAN)
     with pytest.raises(MeasureError):
-        st.loop_gain(time, forward, returned, TONES, 0.8e-6, 1.8e-6)
+        st.loop_gain(time, forward, returned, TONES, START, START + SPAN)
 
 
 def test_garbled_waveform_fails():
     time, forward, returned = injected(ideal_loop)
     forward[100] = np.nan
     with pytest.raises(MeasureError):
-        st.loop_gain(time, forward, returned, TONES, 0.8e-6, 1.8e-6)
+        st.loop_gain(time, forward, returned, TONES, START, START + SPAN)
     with pytest.raises(MeasureError):
-        st.loop_gain(time[:-5], forward, returned, TONES, 0.8e-6, 1.8e-6)
+        st.loop_gain(time[:-5], forward, returned, TONES, START, START + SPAN)
 
 
 def test_no_tone_on_the_forward_side_fails():
-    time = uneven_time(1.8e-6)
+    time = uneven_time(STOP)
     flat = np.full_like(time, 2.2)
     with pytest.raises(MeasureError):
-        st.loop_gain(time, flat, flat, TONES, 0.8e-6, 1.8e-6)
+        st.loop_gain(time, flat, flat, TONES, START, START + SPAN)
 
 
 @pytest.mark.parametrize("magnitude", [[4.0, 3.0, 2.0, 1.5], [0.08, 0.06, 0.05, 0.04]])
@@ -204,7 +206,8 @@ def test_regulation_deck_fills_every_placeholder():
     text = st.regulation_deck("h.spice", "n.spice", "p.spice", "tt", "8.5mA", 2.8)
     assert "@" not in text.replace("a_1108_47#", "")
     assert ".param itot=20 imod=24 " in text
-    assert "tone1=1e+06 tone2=2e+06 tone3=4e+06 tone4=8e+06" in text
+    assert "tone1=1666666.667 tone2=3333333.333 tone3=5000000 tone4=6666666.667" in text
+    assert "vcsel_vf=2.98 vddod_ic=3.7747 " in text
     with pytest.raises(MeasureError):
         st.regulation_deck("h.spice", "n.spice", "p.spice", "sf", "8.5mA", 2.8)
 
@@ -217,10 +220,113 @@ def test_bench_without_its_environment_fails():
     assert "measure error" in result.stderr
 
 
-def test_tone_margin_matches_the_margin():
-    gain = ideal_loop(TONES)
-    expected = st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
-    assert st.tone_margin(TONES, gain) == pytest.approx(expected)
+def pump_loop(frequency, gain=1.3e14, zero=1.24e6, pole=42.93e6, delay=5e-9):
+    """The regulation loop with the pump's transfer delay and output pole: 57.7 degrees at 2.88 MHz."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return gain * (1 + s / (2 * np.pi * zero)) * np.exp(-s * delay) / (s ** 2 * (1 + s / (2 * np.pi * pole)))
+
+
+@pytest.mark.parametrize("loop", [ideal_loop, pump_loop])
+def test_tone_margin_reads_the_exact_margin(loop):
+    crossover, margin = exact_crossover(loop)
+    gain = loop(TONES)
+    measured, measured_crossover = st.tone_margin(TONES, gain)
+    assert measured == pytest.approx(margin, abs=0.2)
+    assert measured_crossover == pytest.approx(crossover, rel=0.01)
+    linear, _ = st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
+    assert abs(measured - margin) < abs(linear - margin)
+
+
+def test_pump_loop_is_the_reviewed_case():
+    crossover, margin = exact_crossover(pump_loop)
+    assert margin == pytest.approx(57.7, abs=0.05)
+    assert crossover == pytest.approx(2.88e6, rel=0.01)
+
+
+def plain_fourier(time, value, start, stop):
+    grid = np.linspace(start, stop, 20001)
+    samples = np.interp(grid, time, value)
+    return np.array([2 / (stop - start) * np.trapezoid(samples * np.exp(-2j * np.pi * frequency * grid), grid)
+                     for frequency in TONES])
+
+
+@pytest.mark.parametrize("drift", [3e3, -3e3, -4e3, 4e3])
+def test_drift_on_fa_leaves_the_margin(drift):
+    _, margin = exact_crossover(pump_loop)
+    time, forward, returned = injected(pump_loop, drift=drift)
+    for window in range(st.WINDOWS):
+        start = START + window * SPAN
+        gain = st.loop_gain(time, forward, returned, TONES, start, start + SPAN)
+        assert st.tone_margin(TONES, gain)[0] == pytest.approx(margin, abs=0.5)
+
+    # a Fourier coefficient without the line misreads the same window by degrees, with the drift's sign
+    plain = -plain_fourier(time, returned, START, START + SPAN) / plain_fourier(time, forward, START, START + SPAN)
+    misread = st.phase_margin(TONES, np.abs(plain), np.degrees(np.angle(plain)))[0] - margin
+    assert abs(misread) > 2 and np.sign(misread) == -np.sign(drift)
+
+
+def test_fit_reads_offset_and_slope():
+    time = uneven_time(STOP)
+    value = 3.78 + 2e3 * (time - 1e-6) + 0.004 * np.cos(2 * np.pi * TONES[1] * time - 0.4)
+    value += 0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.01 * np.sin(2 * np.pi * 200e6 * time + 1)
+    offset, slope, tones = st.fit_tones(time, value, TONES, START, START + SPAN)
+    assert slope == pytest.approx(2e3, rel=5e-3)
+    assert offset == pytest.approx(3.78 + 2e3 * (START + SPAN / 2 - 1e-6), abs=1e-5)
+    assert abs(tones[1]) == pytest.approx(0.004, rel=2e-3)
+    assert np.angle(tones[1]) == pytest.approx(-0.4, abs=2e-3)
+    assert np.all(np.abs(tones[[0, 2, 3]]) < 2e-5)
+
+
+def settled_wave(loop=pump_loop, rail_drift=0.0, gate_drift=0.0, late_gain=1.0):
+    """Stability deck output: the injection, and VDDOD and VG with clock ripple and the given drifts (V/s)."""
+    time, forward, returned = injected(loop)
+    if late_gain != 1.0:
+        _, late_forward, late_returned = injected(lambda frequency: late_gain * loop(frequency))
+        later = time > START + SPAN
+        forward[later], returned[later] = late_forward[later], late_returned[later]
+    ripple = 0.03 * np.sin(2 * np.pi * 100e6 * time) + 0.01 * np.sin(2 * np.pi * 200e6 * time + 1)
+    tone = 0.01 * np.sin(2 * np.pi * TONES[0] * time)
+    return {"time": time, "forward": forward, "returned": returned,
+            "vddod": 3.78 + rail_drift * time + ripple + tone, "vg": 1.2 + gate_drift * time + 5 * tone}
+
+
+def test_settled_margin_of_the_reviewed_loop():
+    _, margin = exact_crossover(pump_loop)
+    measured, crossover = st.settled_margin(settled_wave(rail_drift=0.4e3, gate_drift=-0.4e3), TONES, START, SPAN)
+    assert measured == pytest.approx(margin, abs=0.5)
+    assert crossover == pytest.approx(2.88e6, rel=0.02)
+
+
+@pytest.mark.parametrize("name, drifts", [("VDDOD", (0.6e3, 0)), ("VDDOD", (-0.6e3, 0)),
+                                          ("VG", (0, 0.6e3)), ("VG", (0, -0.6e3))])
+def test_drifting_window_is_refused(name, drifts):
+    with pytest.raises(MeasureError, match=f"{name} drifts"):
+        st.settled_margin(settled_wave(rail_drift=drifts[0], gate_drift=drifts[1]), TONES, START, SPAN)
+
+
+def test_windows_that_disagree_are_refused():
+    # a loop gain 15% lower in the second window moves the margin by about 2 degrees
+    with pytest.raises(MeasureError, match="disagree"):
+        st.settled_margin(settled_wave(late_gain=0.85), TONES, START, SPAN)
+
+
+def test_settled_margin_takes_the_lesser_window():
+    margin, _ = st.settled_margin(settled_wave(late_gain=0.97), TONES, START, SPAN)
+    early, _ = st.tone_margin(TONES, pump_loop(TONES))
+    late, _ = st.tone_margin(TONES, 0.97 * pump_loop(TONES))
+    assert early != pytest.approx(late, abs=0.05)
+    assert margin == pytest.approx(min(early, late), abs=0.1)
+
+
+def test_settled_margin_needs_its_waveforms():
+    wave = settled_wave()
+    del wave["vg"]
+    with pytest.raises((MeasureError, KeyError)):
+        st.settled_margin(wave, TONES, START, SPAN)
+    wave = settled_wave()
+    wave["vddod"][len(wave["vddod"]) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        st.settled_margin(wave, TONES, START, SPAN)
 
 
 def test_tone_margin_refuses_a_rising_gain():
