@@ -23,9 +23,13 @@ LOOP_DECK = os.path.join(ROOT, "benches", "stability_loop.sp")
 
 # four harmonics of 1/FIT_SPAN; two consecutive windows must agree, each with its rail settled
 TONES = (5e6 / 3, 10e6 / 3, 5e6, 20e6 / 3)
-FIT_START = 0.6e-6
+FIT_START = 0.9e-6
 FIT_SPAN = 0.6e-6
 WINDOWS = 2
+
+# the lowest tone meets the most loop gain, so the least of it reaches the gate; it is larger
+# to stand as far above the pump's residue as the others do
+TONE_AMPLITUDES = (18e-3, 10e-3, 6e-3, 6e-3)
 DRIFT_LIMIT = 0.5e-3 / 1e-6
 AGREEMENT = 1.0
 MIN_TONE = 1e-6
@@ -34,22 +38,23 @@ AVERAGE_POINTS = 50
 # pump loads with the data held at zero, as in the load-step bench: (itot, imod) codes
 LOADS = {"2.5mA": (5, 0), "8.5mA": (20, 24)}
 
-# settled VDDOD, VC, VG and OTA first-stage levels (V) at VF 2.8 V with the anode at 2.78 V, from
-# scratch runs of this deck; a level a few mV off lengthens the settling into the fit windows
+# settled VDDOD, VC, VG, OTA first-stage and anode levels (V) at VF 2.8 V, the clock averages of
+# scratch runs of this deck; a level a few mV off lengthens the settling into the fit windows,
+# most of all the anode, which moves with VDDOD through the ITOT mirror
 SETTLED = {
-    ("tt", "2.5mA"): (3.7795, 0.775, 1.835, 1.766),
-    ("tt", "8.5mA"): (3.7747, 0.996, 0.867, 1.776),
-    ("ss_cold", "2.5mA"): (3.775, 0.96, 1.38, 1.387),
-    ("ss_cold", "8.5mA"): (3.770, 1.20, 0.50, 1.405),
-    ("ss_hot", "2.5mA"): (3.770, 1.028, 1.488, 1.467),
-    ("ss_hot", "8.5mA"): (3.744, 1.258, 0.329, 1.50),
-    ("ff_cold", "2.5mA"): (3.791, 0.543, 2.173, 2.057),
-    ("ff_cold", "8.5mA"): (3.7834, 0.748, 1.380, 2.065),
+    ("tt", "2.5mA"): (3.7791, 0.774, 1.835, 1.766, 2.7798),
+    ("tt", "8.5mA"): (3.7739, 0.995, 0.868, 1.777, 2.7747),
+    ("ss_cold", "2.5mA"): (3.7855, 1.009, 1.384, 1.388, 2.7865),
+    ("ss_cold", "8.5mA"): (3.7755, 1.205, 0.439, 1.410, 2.7770),
+    ("ss_hot", "2.5mA"): (3.7678, 1.026, 1.490, 1.469, 2.7686),
+    ("ss_hot", "8.5mA"): (3.7570, 1.272, 0.325, 1.507, 2.7605),
+    ("ff_cold", "2.5mA"): (3.7907, 0.543, 2.173, 2.057, 2.7912),
+    ("ff_cold", "8.5mA"): (3.7831, 0.747, 1.380, 2.065, 2.7833),
 }
+SETTLED_VF = 2.8
 
 # with the data held at zero the bench VCSEL carries 2 mA, 0.2 V below its 5 mA level; its vf is
 # raised by 0.18 V so that the anode sits where the mean anode with data does (2.78 V at VF 2.8 V)
-ANODE_DROP = 0.2
 ANODE_LIFT = 0.18
 
 SPICEINIT = """set ngbehavior=hsa
@@ -114,7 +119,7 @@ def tone_sources(net, count):
     """Sine sources in series from net_gate down to net, one per tone parameter."""
     nodes = [f"{net}_gate"] + [f"{net}_tone{index}" for index in range(1, count)] + [net]
     return [
-        f"vtone{index} {nodes[index - 1]} {nodes[index]} dc 0 sin(0 {{tone_amplitude}} {{tone{index}}})"
+        f"vtone{index} {nodes[index - 1]} {nodes[index]} dc 0 sin(0 {{amplitude{index}}} {{tone{index}}})"
         for index in range(1, count + 1)
     ]
 
@@ -253,15 +258,16 @@ def regulation_deck(header, netlist, probe, corner, load, vf):
     itot, imod = LOADS[load]
     if (corner, load) not in SETTLED:
         raise MeasureError(f"no settled levels for corner {corner} at {load}")
-    vddod, vc, vg, o1 = SETTLED[(corner, load)]
-    anode = vf + ANODE_LIFT - ANODE_DROP
+    vddod, vc, vg, o1, anode = SETTLED[(corner, load)]
+    shift = vf - SETTLED_VF
     values = {
         "HEADER": header, "NETLIST": netlist, "PROBE": probe, "ROOT": ROOT,
         "ITOT": itot, "IMOD": imod, "TSTART": f"{FIT_START:.10g}",
         "TSTOP": f"{FIT_START + WINDOWS * FIT_SPAN + 2 * CLOCK_PERIOD:.10g}",
-        "VCSEL": f"{vf + ANODE_LIFT:g}", "VDDOD": vddod, "VC": vc, "VG": vg, "O1": o1,
-        "SENSE": f"{anode:g}",
-        "TONES": " ".join(f"tone{index}={frequency:.10g}" for index, frequency in enumerate(TONES, start=1)),
+        "VCSEL": f"{vf + ANODE_LIFT:g}", "VDDOD": f"{vddod + shift:.5g}",
+        "VC": f"{vc + shift:.5g}", "VG": vg, "O1": o1, "SENSE": f"{anode + shift:.5g}",
+        "TONES": " ".join(f"tone{index}={frequency:.10g} amplitude{index}={amplitude:g}"
+                          for index, (frequency, amplitude) in enumerate(zip(TONES, TONE_AMPLITUDES), start=1)),
     }
     text = open(LOOP_DECK).read()
     for key, value in values.items():
@@ -333,7 +339,8 @@ def tone_margin(frequencies, gain):
     """Phase margin from the tones; a gain that rises from one tone to the next is no settled loop's.
 
     Between tones an octave apart a straight line in log f misreads the phase by about a degree,
-    so log |L| and the phase are taken through a polynomial in log f that passes every tone.
+    and a cubic through all four tones doubles their scatter, so log |L| and the phase are taken
+    through the least-squares quadratic in log f.
     """
     gain = np.asarray(gain)
     magnitude = np.abs(gain)
@@ -347,10 +354,11 @@ def tone_margin(frequencies, gain):
     phase_margin(frequencies, magnitude, phase)
     index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
     position = np.log(np.asarray(frequencies, dtype=float))
-    degree = len(frequencies) - 1
-    level = np.polyfit(position, np.log(magnitude), degree)
-    angle = np.polyfit(position, np.degrees(np.unwrap(np.radians(phase))), degree)
+    level = np.polyfit(position, np.log(magnitude), 2)
+    angle = np.polyfit(position, np.degrees(np.unwrap(np.radians(phase))), 2)
     low, high = position[index], position[index + 1]
+    if np.polyval(level, low) <= 0 or np.polyval(level, high) >= 0:
+        raise MeasureError("the fitted loop gain does not fall through unity between the tones that bracket it")
     for _ in range(60):
         middle = (low + high) / 2
         if np.polyval(level, middle) > 0:

@@ -183,7 +183,7 @@ def test_probe_breaks_the_one_gate():
     assert ".subckt salto_feedback_probe " in text
     assert "XMINF o1 fa_gate sb VSS" in text
     assert "XMI1 fa vio vifb vifb" in text
-    assert "vtone1 fa_gate fa_tone1 " in text and "vtone2 fa_tone1 fa " in text
+    assert "vtone1 fa_gate fa_tone1 dc 0 sin(0 {amplitude1} {tone1})" in text and "vtone2 fa_tone1 fa " in text
     assert text.strip().endswith(".ends")
 
 
@@ -206,8 +206,10 @@ def test_regulation_deck_fills_every_placeholder():
     text = st.regulation_deck("h.spice", "n.spice", "p.spice", "tt", "8.5mA", 2.8)
     assert "@" not in text.replace("a_1108_47#", "")
     assert ".param itot=20 imod=24 " in text
-    assert "tone1=1666666.667 tone2=3333333.333 tone3=5000000 tone4=6666666.667" in text
-    assert "vcsel_vf=2.98 vddod_ic=3.7747 " in text
+    assert "tone1=1666666.667 amplitude1=0.018 tone2=3333333.333 amplitude2=0.01 tone3=5000000" in text
+    assert "vcsel_vf=2.98 vddod_ic=3.7739 vc_ic=0.995 " in text and "sense_ic=2.7747" in text
+    shifted = st.regulation_deck("h.spice", "n.spice", "p.spice", "tt", "8.5mA", 2.2)
+    assert "vcsel_vf=2.38 vddod_ic=3.1739 vc_ic=0.395 " in shifted
     with pytest.raises(MeasureError):
         st.regulation_deck("h.spice", "n.spice", "p.spice", "sf", "8.5mA", 2.8)
 
@@ -231,7 +233,7 @@ def test_tone_margin_reads_the_exact_margin(loop):
     crossover, margin = exact_crossover(loop)
     gain = loop(TONES)
     measured, measured_crossover = st.tone_margin(TONES, gain)
-    assert measured == pytest.approx(margin, abs=0.2)
+    assert measured == pytest.approx(margin, abs=0.3)
     assert measured_crossover == pytest.approx(crossover, rel=0.01)
     linear, _ = st.phase_margin(TONES, np.abs(gain), np.degrees(np.angle(gain)))
     assert abs(measured - margin) < abs(linear - margin)

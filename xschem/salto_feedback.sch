@@ -221,12 +221,12 @@ C {lab_pin.sym} 1900 -1220 0 0 {name=l151 lab=nb}
 C {lab_pin.sym} 1940 -1190 0 1 {name=l152 lab=VSS}
 C {lab_pin.sym} 1940 -1220 0 1 {name=l153 lab=VSS}
 T {two-stage miller ota, degenerated nmos pair} 1660 -1080 0 0 0.30 0.30 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -1000 0 0 {name=MLD L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -1000 0 0 {name=MLD L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 -1030 0 1 {name=l154 lab=VDDP}
 C {lab_pin.sym} 1680 -1000 0 0 {name=l155 lab=o1d}
 C {lab_pin.sym} 1720 -970 0 1 {name=l156 lab=o1d}
 C {lab_pin.sym} 1720 -1000 0 1 {name=l157 lab=VDDP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 -1000 0 0 {name=MLO L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 -1000 0 0 {name=MLO L=2 W=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1940 -1030 0 1 {name=l158 lab=VDDP}
 C {lab_pin.sym} 1900 -1000 0 0 {name=l159 lab=o1d}
 C {lab_pin.sym} 1940 -970 0 1 {name=l160 lab=o1}
@@ -248,28 +248,30 @@ C {lab_pin.sym} 1810 -730 0 1 {name=l170 lab=sa}
 C {lab_pin.sym} 1810 -670 0 1 {name=l171 lab=sb}
 C {lab_pin.sym} 1790 -700 0 0 {name=l172 lab=VSS}
 T {46k, gm1 near 30 uS} 1855 -720 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -580 0 0 {name=MTA L=2 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {20 uA a side: the first stage's current into cc sets vg's slew} 1745 -600 0 0 0.20 0.20 {}
+T {w = 8 holds o1 where it was at twice the current} 1745 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 -580 0 0 {name=MTA L=2 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1720 -610 0 1 {name=l173 lab=sa}
 C {lab_pin.sym} 1680 -580 0 0 {name=l174 lab=nb}
 C {lab_pin.sym} 1720 -550 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1720 -580 0 1 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 -580 0 0 {name=MTB L=2 W=10 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1920 -580 0 0 {name=MTB L=2 W=10 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1940 -610 0 1 {name=l177 lab=sb}
 C {lab_pin.sym} 1900 -580 0 0 {name=l178 lab=nb}
 C {lab_pin.sym} 1940 -550 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1940 -580 0 1 {name=l180 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -1000 0 0 {name=M2 L=2 W=4 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 -1000 0 0 {name=M2 L=2 W=4 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -1030 0 1 {name=l181 lab=VDDP}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l182 lab=o1}
 C {lab_pin.sym} 2220 -970 0 1 {name=l183 lab=VG}
 C {lab_pin.sym} 2220 -1000 0 1 {name=l184 lab=VDDP}
-T {4x mlo} 2245 -1020 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -580 0 0 {name=MS2 L=2 W=10 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4x mlo, 80 uA} 2245 -1020 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -580 0 0 {name=MS2 L=2 W=10 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 -610 0 1 {name=l185 lab=VG}
 C {lab_pin.sym} 2180 -580 0 0 {name=l186 lab=nb}
 C {lab_pin.sym} 2220 -550 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 2220 -580 0 1 {name=l188 lab=VSS}
-T {40 uA} 2245 -600 0 0 0.20 0.20 {}
+T {80 uA, twice the sink, with the first stage's current} 2245 -600 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 -1100 0 0 {name=MWIND L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2440 -1130 0 1 {name=l254 lab=VDDP}
 C {lab_pin.sym} 2400 -1100 0 0 {name=l255 lab=VG}
@@ -280,12 +282,12 @@ C {sky130_fd_pr/res_high_po.sym} 2400 -900 0 0 {name=RZ W=1.41 L=430.0 model=res
 C {lab_pin.sym} 2400 -930 0 1 {name=l189 lab=o1}
 C {lab_pin.sym} 2400 -870 0 1 {name=l190 lab=cz}
 C {lab_pin.sym} 2380 -900 0 0 {name=l191 lab=VSS}
-T {100k with cc, lhp zero at 1.2 MHz} 2445 -920 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=21.4 MF=1 spiceprefix=X}
+T {1.93 pF; with 100k, lhp zero at 0.83 MHz, a third of the crossover} 2445 -920 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=32.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -770 0 1 {name=l192 lab=cz}
 C {lab_pin.sym} 2400 -710 0 1 {name=l193 lab=VG}
 T {bottom plate on the driven side} 2445 -760 0 0 0.20 0.20 {}
-C {capa.sym} 2600 -740 0 0 {name=CCB m=1 value=0.04p}
+C {capa.sym} 2600 -740 0 0 {name=CCB m=1 value=0.06p}
 C {lab_pin.sym} 2600 -770 0 1 {name=l194 lab=VG}
 C {lab_pin.sym} 2600 -710 0 1 {name=l195 lab=VSS}
 T {bottom-plate estimate, 3%} 2645 -760 0 0 0.20 0.20 {}
