@@ -11,7 +11,7 @@ SALTO regulation loop gain: tones in series with the OTA's fa input, pump loaded
 
 * tones at fa: a few mV each, the return side stays in its small-signal range while the tones
 * stand well above the pump's residue in the clock average
-.param tone_amplitude=6m @TONES@
+.param @TONES@
 
 vvdd VDD 0 {vdd}
 vvddp VDDP 0 {vddp}
