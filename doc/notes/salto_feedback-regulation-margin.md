@@ -5,13 +5,21 @@
 The regulation loop runs from the OTA through VG, the series device, VC, the doubler, VDDOD and
 the divider back to the OTA's fa input. The pump is switched, so the loop is measured in a
 transient run. The stability bench breaks it at the only gate on fa (the OTA's MINF) with four
-3 mV tones in series (1, 2, 4 and 8 MHz), takes the Fourier coefficient of both sides of the
-injection over one whole microsecond, and forms L = -v(fa)/v(fa_gate) at each tone. The
-crossover is interpolated in log |L| against log f and the margin is 180° plus the phase of L
-there, also interpolated. Each run starts settled (VDDOD, VC, VG, the OTA's first stage and the
-sense filter by .ic, salto_ctrl's flops held after release with the clock low), so the fit window
-opens at 0.8 us. A tone set whose |L| rises from one tone to the next is refused, because no
-settled loop of this shape gives one.
+tones in series (5/3, 10/3, 5 and 20/3 MHz, 18, 10, 6 and 6 mV), and forms L = -v(fa)/v(fa_gate)
+at each tone. Each side is first averaged over one clock period, which takes out the pump's
+ripple, and then fitted by least squares with an offset, a slope and the four tones over a
+0.6 µs window that holds whole periods of each. The crossover and the phase there come from the
+least-squares quadratic in log f through the four tones, which reads synthetic loops of this
+shape within 0.25° where straight lines between the tones lose 0.4 to 0.7°. Two consecutive windows are measured, from 0.9 and
+1.5 µs, and the bench refuses the run when the clock-averaged VDDOD or VG moves more than
+0.5 mV/µs between them, when their margins differ by more than 1°, or when |L| rises from one
+tone to the next; otherwise it reports the lesser margin. Each run starts settled (VDDOD, VC,
+VG, the OTA's first stage, the sense filter and the anode by .ic, salto_ctrl's flops held after
+release with the clock low). The bench VCSEL carries 2 mA with the data held at zero, and its
+vf is set 0.18 V above VF so that the anode sits at 2.78 V, where the mean anode lies with data
+at VF 2.8 V. The sections up to "ff_cold at 8.5 mA after the anti-windup clamp" used the
+earlier method: tones at 1, 2, 4 and 8 MHz of 3 mV, one Fourier coefficient over 1 µs from
+0.8 µs, linear interpolation between tones, and the anode 0.2 V below VF.
 
 ## Symptom
 
@@ -198,3 +206,110 @@ floor follower share the load, and the stability bench's tones there are refused
 settled start those levels (benches/stability.py) left the tones as they were, so the refusal
 comes from the handover itself and not from the start. The row stays listed with the other
 corners' figures: 53.8° at tt, 58.0° at ss_cold and 54.1° at ss_hot.
+
+## The nulling zero at a quarter of the crossover
+
+The design review of the drawn core (finding U4) put the margin's shortfall on the nulling
+zero. At 1.24 MHz (RZ 99 kohm, CC 1.28 pF) it gives 65 to 67° of lead at a 2.6 to 2.9 MHz
+crossover, and the pump's transfer delay, hold and output pole take about 12° of that at tt.
+Above the zero the compensation's gain is Gm1·RZ, which CC does not set, so a larger CC lowers
+the zero and leaves the crossover nearly where it was: doubling CC moves the zero to 0.62 MHz and
+the lead at 2.8 MHz from 66° to 77°. The cost is the closed loop's slow pole, which sits near
+the zero, and VG's slew, which the first stage's current into CC sets.
+
+With the bench of the "Measurement" section (line fit, two windows, operating anode) the
+present circuit gave 52.7° at tt and 2.5 mA (2.77 MHz) and 55.1° at ff_cold, and its tones at
+ff_cold are no longer refused at the operating anode: the anode at 2.78 V puts VC at 0.57 V at
+2.5 mA and 0.80 V at 8.5 mA, above the floor's handover (stability bench, schematic,
+2026-12-21; those runs were refused by the drift check, which then read the slope within each
+window, and their margins are read from the same waveforms with a cubic through the tones).
+
+| Attempt (schematic, stability bench, 2026-12-21) | tt | ss_cold | ss_hot | ff_cold | Other effect |
+|---|---|---|---|---|---|
+| 5. CC doubled (MF 2), MTA and MTB doubled (20 µA a side) for the slew, MS2 8 units, CCB 0.08 pF | 67.9° (2.5 mA), 70.7° (8.5 mA) | 68.3 to 77.2°, refused: the start drifted | \|L\| 0.71 at 1.67 MHz, no crossover | 8.5 mA: 67.2 to 68.1°; 2.5 mA refused: the start drifted | M2 carries 80 µA through the same width, o1 falls 0.25 to 0.28 V, and at ss_hot MINF's drain falls below its source, so the first stage loses its gain |
+| 6. as 5, with MLD and MLO 8 µm wide and M2 8 units | 67.9° and 70.3 to 71.6° | 67.8 to 69.2° and 72.9 to 73.3° | 68.8 to 69.4° and 75.5 to 76.0° | 67.4° and 67.9 to 68.6° | o1 back at its earlier level; load step below |
+| 7. as 6, with CC 1.5 times the first cut (1.93 pF) and CCB 0.06 pF | 64.4° and 67.7° | 66.5° and 70.6°, 8.5 mA refused: the start drifted | 64.9° and 71.7° | 63.7° and 64.7° | load step met at every corner (Result) |
+
+Attempt 6's figures are from windows at 0.9 and 1.5 µs; at ff_cold the bench accepted both
+windows (pm_deg 67.36), and at the other corners one load was refused by a check: at tt the
+8.5 mA windows differed by 1.3°, at ss_cold the 2.5 mA windows by 1.5° and VG drifted
+-1.27 mV/µs at 8.5 mA, and at ss_hot VDDOD drifted +0.79 mV/µs at 8.5 mA. The drift is the tail
+of the start, which the lower zero slows: the rail dips 2 to 3 mV in the first 0.1 µs and comes
+back with a time constant of about 0.3 µs (at ss_hot 0.4 µs), close to RZ·CC. The V-to-I loop
+is not touched (89.5° at tt, 89.8° at ff_cold).
+
+The load step shows the cost. From `signoff sim signoff/salto.toml loadstep` with attempt 6
+(schematic, 2026-12-21, VF 2.8 V), read with the post script's own functions where a window
+check refused the run:
+
+| Corner | VDDOD least | recover_us | ring_ratio | Window before the step | End window |
+|---|---|---|---|---|---|
+| tt | 3.00 V | 0.92 | 0.0003 | refused, 5.5 mV (2.6 mV up to 5 ns before the step) | 0.9 mV |
+| ss_cold | 2.69 V | 1.04 | 0.003 | 4.1 mV | 2.2 mV |
+| ss_hot | 2.82 V | 1.29 | 0.003 | refused, 8.2 mV | 2.7 mV |
+| ff_cold | 3.46 V | 1.93 | 0.109 | 4.5 mV | refused, 16.6 mV |
+
+The load-step deck's settled start takes its VC and VG from expressions tuned to the earlier
+loop, and with the zero at 0.62 MHz its tail has not died out 1 µs after the start at tt and
+ss_hot. At ff_cold the OTA winds VG up at the step as the load-step note describes, and the
+slower linear recovery through the doubled CC leaves the rail still moving at the end.
+
+Attempt 7 takes CC halfway back, to 1.5 times the first cut (one 30 by 32.1 µm MIM, 1.93 pF,
+zero at 0.83 MHz), and keeps attempt 6's currents, so the first stage now charges CC 1.33 times
+as fast as in the first cut. The slow pole moves up with the zero, the start's tail dies out
+before the windows, and the load step recovers within its row at every corner. The margin is
+read as the least-squares quadratic through the four tones: on attempt 6's and 7's waveforms
+the cubic through all four gave window-to-window scatter of 0.4 to 0.6° and failed the 1°
+agreement on runs that were settled, while the quadratic gave 0.2 to 0.3°.
+
+## Result
+
+salto_feedback's devices after attempt 7 (schematic; the layout has to follow):
+
+| Device | Before | Now | Reason |
+|---|---|---|---|
+| CC (cap_mim_m3_1) | W 30, L 21.4, MF 1 (1.28 pF) | W 30, L 32.1, MF 1 (1.93 pF) | zero RZ·CC at 0.83 MHz, a third of the crossover |
+| CCB (bottom-plate estimate) | 0.04 pF | 0.06 pF | 3% of CC |
+| MTA, MTB (nfet_g5v0d10v5, L 2, W 10, nf 1) | mult 1 (10 µA) | mult 2 (20 µA) | the first stage's current into CC sets VG's slew |
+| MLD, MLO (pfet_g5v0d10v5, L 2, nf 1, mult 1) | W 4 | W 8 | o1 stays at its level at twice the current, which keeps MINF in saturation at ss_hot |
+| M2 (pfet_g5v0d10v5, L 2, W 4, nf 1) | mult 4 (40 µA) | mult 8 (80 µA) | still 4 times MLO's width, so its current follows the first stage's |
+| MS2 (nfet_g5v0d10v5, L 2, W 10, nf 1) | mult 4 (40 µA) | mult 8 (80 µA) | balances M2, and VG's falling slew doubles with it |
+
+RZ (100 kohm), RDEG (46 kohm), the input pair, MWIND and the V-to-I loop are as before. By
+scaling from the slew measured on the first cut (10.4 V/µs rising at tt with 10 µA into
+1.28 pF), VG now slews at about 14 V/µs; this was not simulated again.
+
+From `signoff sim signoff/salto.toml stability` (schematic, 2026-12-21, VF 2.8 V, anode at
+2.78 V, windows at 0.9 and 1.5 µs; the tt and ss_hot margins are the committed post-processing
+applied to the waveforms of that run, whose own printout used the cubic):
+
+| Corner | 2.5 mA: margin, crossover | 8.5 mA: margin, crossover | V-to-I loop | pm_deg |
+|---|---|---|---|---|
+| tt | 64.4°, 2.82 MHz | 67.7°, 3.53 MHz | 89.5° | 64.4 |
+| ss_cold | 66.5°, 2.61 MHz | 70.6° at 3.03 MHz in both windows, refused: VDDOD drifts +0.74 mV/µs | 94.1° | none, the run fails |
+| ss_hot | 64.9°, 2.09 MHz | 71.7°, 2.14 MHz | 89.7° | 64.9 |
+| ff_cold | 63.7°, 3.92 MHz | 64.7°, 4.99 MHz | 89.8° | 63.7 |
+
+From `signoff sim signoff/salto.toml loadstep --at vf=2.8` (schematic, 2026-12-21), every window
+accepted:
+
+| Corner | recover_us | ring_ratio | vout_shift_mv |
+|---|---|---|---|
+| tt | 0.82 | 0.00007 | -5.5 |
+| ss_cold | 0.96 | 0.0022 | -8.0 |
+| ss_hot | 1.13 | 0.0022 | -9.0 |
+| ff_cold | 1.78 | 0.0029 | -8.0 |
+
+At ss_cold and 8.5 mA the loop itself settles, but the rail and the anode creep up together
+by about 3 mV with a time constant near 0.5 µs after a 3 mV dip in the first 0.1 µs, even
+with every forced level taken from the end of an earlier run. The ITOT mirror's current rises
+with VDDOD, the anode with it, and the sense filter passes that on to the target, so this slow
+mode lies outside the regulation loop and is slowest where the mirror is weakest. The bench
+refuses the run, and ss_cold stays unmeasured at 8.5 mA until the windows open later or the
+deck's start leaves that mode at rest.
+
+The recovery is slower than with the first cut's zero (0.73 us at tt, 1.53 us at ff_cold), and
+ff_cold keeps 0.22 µs to the 2 µs row. The load step at the operating anode (VF 2.98 V) was not
+run again. With the core extracted the margin fell by 7° at tt before (53.8° to 46.7°), of which
+the wiring on fa took about 5°, so these schematic figures alone do not show the extracted row
+met; the short fa route of the design review is the layout's part.
