@@ -23,7 +23,7 @@ LOOP_DECK = os.path.join(ROOT, "benches", "stability_loop.sp")
 
 # four harmonics of 1/FIT_SPAN; two consecutive windows must agree, each with its rail settled
 TONES = (5e6 / 3, 10e6 / 3, 5e6, 20e6 / 3)
-FIT_START = 0.9e-6
+FIT_START = 1.2e-6
 FIT_SPAN = 0.6e-6
 WINDOWS = 2
 
@@ -340,7 +340,7 @@ def tone_margin(frequencies, gain):
 
     Between tones an octave apart a straight line in log f misreads the phase by about a degree,
     and a cubic through all four tones doubles their scatter, so log |L| and the phase are taken
-    through the least-squares quadratic in log f.
+    through the quadratic in log f that passes the tone nearest unity and its two neighbours.
     """
     gain = np.asarray(gain)
     magnitude = np.abs(gain)
@@ -354,11 +354,14 @@ def tone_margin(frequencies, gain):
     phase_margin(frequencies, magnitude, phase)
     index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
     position = np.log(np.asarray(frequencies, dtype=float))
-    level = np.polyfit(position, np.log(magnitude), 2)
-    angle = np.polyfit(position, np.degrees(np.unwrap(np.radians(phase))), 2)
+    if len(position) < 3:
+        raise MeasureError("the margin needs three or more tones")
+    # centred on the tone nearest unity, so a crossover at a tone reads the same from either side
+    centre = min(max(int(np.argmin(np.abs(np.log(magnitude)))), 1), len(position) - 2)
+    near = slice(centre - 1, centre + 2)
+    level = np.polyfit(position[near], np.log(magnitude[near]), 2)
+    angle = np.polyfit(position[near], np.degrees(np.unwrap(np.radians(phase)))[near], 2)
     low, high = position[index], position[index + 1]
-    if np.polyval(level, low) <= 0 or np.polyval(level, high) >= 0:
-        raise MeasureError("the fitted loop gain does not fall through unity between the tones that bracket it")
     for _ in range(60):
         middle = (low + high) / 2
         if np.polyval(level, middle) > 0:

@@ -39,10 +39,11 @@ missing waveform all fail.
 | Run (startup bench, VF 2.8 V, schematic, 2026-12-21) | LOOP_ON rises | mean anode | final VDDOD | target | settle_us | peak_v |
 |---|---|---|---|---|---|---|
 | tt, before the compensation change | 0.38 µs | 2.762 V | 3.7625 V | 3.762 V | 1.43 | 3.776 |
-| tt | | | 3.7612 V | | 1.60 | 3.774 |
-| ss_hot | | | 3.7563 V | | 2.04 | 3.765 |
-| ff_cold | | | 3.7580 V | | 1.52 | 3.782 |
+| tt | not read | not read | 3.7612 V | not read | 1.60 | 3.774 |
+| ss_hot | not read | not read | 3.7563 V | not read | 2.04 | 3.765 |
+| ff_cold | not read | not read | 3.7580 V | not read | 1.52 | 3.782 |
+| ss_cold | 0.46 µs | 2.756 V | 3.7518 V | 3.756 V | 1.96 | 3.763 |
 
-The last three rows are from the circuit with the regulation loop's lower nulling zero
+The last four rows are from the circuit with the regulation loop's lower nulling zero
 (regulation-margin note), after which the settling is 0.1 to 0.2 µs longer; every run passed the
 target and LOOP_ON checks and review_startup_top_plate (least top plate 0 V).

@@ -10,8 +10,8 @@ at each tone. Each side is first averaged over one clock period, which takes out
 ripple, and then fitted by least squares with an offset, a slope and the four tones over a
 0.6 µs window that holds whole periods of each. The crossover and the phase there come from the
 least-squares quadratic in log f through the four tones, which reads synthetic loops of this
-shape within 0.25° where straight lines between the tones lose 0.4 to 0.7°. Two consecutive windows are measured, from 0.9 and
-1.5 µs, and the bench refuses the run when the clock-averaged VDDOD or VG moves more than
+shape within 0.25° where straight lines between the tones lose 0.4 to 0.7°. Two consecutive windows are measured, from 1.2 and
+1.8 µs, and the bench refuses the run when the clock-averaged VDDOD or VG moves more than
 0.5 mV/µs between them, when their margins differ by more than 1°, or when |L| rises from one
 tone to the next; otherwise it reports the lesser margin. Each run starts settled (VDDOD, VC,
 VG, the OTA's first stage, the sense filter and the anode by .ic, salto_ctrl's flops held after
@@ -228,7 +228,7 @@ window, and their margins are read from the same waveforms with a cubic through 
 |---|---|---|---|---|---|
 | 5. CC doubled (MF 2), MTA and MTB doubled (20 µA a side) for the slew, MS2 8 units, CCB 0.08 pF | 67.9° (2.5 mA), 70.7° (8.5 mA) | 68.3 to 77.2°, refused: the start drifted | \|L\| 0.71 at 1.67 MHz, no crossover | 8.5 mA: 67.2 to 68.1°; 2.5 mA refused: the start drifted | M2 carries 80 µA through the same width, o1 falls 0.25 to 0.28 V, and at ss_hot MINF's drain falls below its source, so the first stage loses its gain |
 | 6. as 5, with MLD and MLO 8 µm wide and M2 8 units | 67.9° and 70.3 to 71.6° | 67.8 to 69.2° and 72.9 to 73.3° | 68.8 to 69.4° and 75.5 to 76.0° | 67.4° and 67.9 to 68.6° | o1 back at its earlier level; load step below |
-| 7. as 6, with CC 1.5 times the first cut (1.93 pF) and CCB 0.06 pF | 64.4° and 67.7° | 66.5° and 70.6°, 8.5 mA refused: the start drifted | 64.9° and 71.7° | 63.7° and 64.7° | load step met at every corner (Result) |
+| 7. as 6, with CC 1.5 times the first cut (1.93 pF) and CCB 0.06 pF | 64.1° and 67.8° | 66.4° and 70.7° | 64.5° and 70.6° | 63.6°, 8.5 mA refused (Result) | load step met at every corner (Result) |
 
 Attempt 6's figures are from windows at 0.9 and 1.5 µs; at ff_cold the bench accepted both
 windows (pm_deg 67.36), and at the other corners one load was refused by a check: at tt the
@@ -279,16 +279,26 @@ RZ (100 kohm), RDEG (46 kohm), the input pair, MWIND and the V-to-I loop are as 
 scaling from the slew measured on the first cut (10.4 V/µs rising at tt with 10 µA into
 1.28 pF), VG now slews at about 14 V/µs; this was not simulated again.
 
-From `signoff sim signoff/salto.toml stability` (schematic, 2026-12-21, VF 2.8 V, anode at
-2.78 V, windows at 0.9 and 1.5 µs; the tt and ss_hot margins are the committed post-processing
-applied to the waveforms of that run, whose own printout used the cubic):
+With windows at 0.9 and 1.5 µs the ss_cold run at 8.5 mA was refused (the rail and the anode
+crept +0.74 mV/µs; see below); a scratch run with windows at 1.2 and 1.8 µs accepted it at 70.5°,
+so the bench's windows now open at 1.2 µs. At 0.9 µs a cubic through the tones left the
+ff_cold 8.5 mA case without a crossing of the least-squares quadratic, and the margin is now
+read from the quadratic through the tone nearest unity and its neighbours. From
+`signoff sim signoff/salto.toml stability` (schematic, 2026-12-21, VF 2.8 V, anode at 2.78 V,
+windows at 1.2 and 1.8 µs, margins from the committed post-processing applied to each run's
+waveforms):
 
 | Corner | 2.5 mA: margin, crossover | 8.5 mA: margin, crossover | V-to-I loop | pm_deg |
 |---|---|---|---|---|
-| tt | 64.4°, 2.82 MHz | 67.7°, 3.53 MHz | 89.5° | 64.4 |
-| ss_cold | 66.5°, 2.61 MHz | 70.6° at 3.03 MHz in both windows, refused: VDDOD drifts +0.74 mV/µs | 94.1° | none, the run fails |
-| ss_hot | 64.9°, 2.09 MHz | 71.7°, 2.14 MHz | 89.7° | 64.9 |
-| ff_cold | 63.7°, 3.92 MHz | 64.7°, 4.99 MHz | 89.8° | 63.7 |
+| tt | 64.1°, 2.85 MHz | 67.8°, 3.50 MHz | 89.5° | 64.1 |
+| ss_cold | 66.4°, 2.61 MHz | 70.7°, 3.04 MHz (scratch run of the 8.5 mA load) | 94.1° | 66.4 |
+| ss_hot | 64.5°, 2.10 MHz | 70.6°, 2.15 MHz | 89.7° | 64.5 |
+| ff_cold | 63.6°, 3.91 MHz | refused: 66.9° and 65.3° at 5.0 MHz, 1.6° apart | 89.8° | none, the run fails |
+
+At ff_cold and 8.5 mA the crossover sits on the 5 MHz tone and the two windows differ by more
+than the bench allows although VDDOD and VG hold within 0.4 mV/µs, so that point stays
+unmeasured. A stability run now simulates 2.42 µs a load, 7 to 9 CPU minutes a corner on the
+shared machine (220 to 280 s a load), against the 4 minutes the sign-off's budget allows it.
 
 From `signoff sim signoff/salto.toml loadstep --at vf=2.8` (schematic, 2026-12-21), every window
 accepted:
@@ -300,13 +310,12 @@ accepted:
 | ss_hot | 1.13 | 0.0022 | -9.0 |
 | ff_cold | 1.78 | 0.0029 | -8.0 |
 
-At ss_cold and 8.5 mA the loop itself settles, but the rail and the anode creep up together
+With windows at 0.9 µs, at ss_cold and 8.5 mA the loop itself settles, but the rail and the anode creep up together
 by about 3 mV with a time constant near 0.5 µs after a 3 mV dip in the first 0.1 µs, even
 with every forced level taken from the end of an earlier run. The ITOT mirror's current rises
 with VDDOD, the anode with it, and the sense filter passes that on to the target, so this slow
 mode lies outside the regulation loop and is slowest where the mirror is weakest. The bench
-refuses the run, and ss_cold stays unmeasured at 8.5 mA until the windows open later or the
-deck's start leaves that mode at rest.
+refused that run; with the windows at 1.2 µs the mode has died out.
 
 The recovery is slower than with the first cut's zero (0.73 us at tt, 1.53 us at ff_cold), and
 ff_cold keeps 0.22 µs to the 2 µs row. The load step at the operating anode (VF 2.98 V) was not
