@@ -9,8 +9,8 @@ tones in series (5/3, 10/3, 5 and 20/3 MHz, 18, 10, 6 and 6 mV), and forms L = -
 at each tone. Each side is first averaged over one clock period, which takes out the pump's
 ripple, and then fitted by least squares with an offset, a slope and the four tones over a
 0.6 µs window that holds whole periods of each. The crossover and the phase there come from the
-least-squares quadratic in log f through the four tones, which reads synthetic loops of this
-shape within 0.25° where straight lines between the tones lose 0.4 to 0.7°. Two consecutive windows are measured, from 1.2 and
+quadratic in log f through the tone nearest unity and its two neighbours, which reads synthetic
+loops of this shape within 0.3° where straight lines between the tones lose 0.4 to 0.7°. Two consecutive windows are measured, from 1.2 and
 1.8 µs, and the bench refuses the run when the clock-averaged VDDOD or VG moves more than
 0.5 mV/µs between them, when their margins differ by more than 1°, or when |L| rises from one
 tone to the next; otherwise it reports the lesser margin. Each run starts settled (VDDOD, VC,
@@ -228,7 +228,7 @@ window, and their margins are read from the same waveforms with a cubic through 
 |---|---|---|---|---|---|
 | 5. CC doubled (MF 2), MTA and MTB doubled (20 µA a side) for the slew, MS2 8 units, CCB 0.08 pF | 67.9° (2.5 mA), 70.7° (8.5 mA) | 68.3 to 77.2°, refused: the start drifted | \|L\| 0.71 at 1.67 MHz, no crossover | 8.5 mA: 67.2 to 68.1°; 2.5 mA refused: the start drifted | M2 carries 80 µA through the same width, o1 falls 0.25 to 0.28 V, and at ss_hot MINF's drain falls below its source, so the first stage loses its gain |
 | 6. as 5, with MLD and MLO 8 µm wide and M2 8 units | 67.9° and 70.3 to 71.6° | 67.8 to 69.2° and 72.9 to 73.3° | 68.8 to 69.4° and 75.5 to 76.0° | 67.4° and 67.9 to 68.6° | o1 back at its earlier level; load step below |
-| 7. as 6, with CC 1.5 times the first cut (1.93 pF) and CCB 0.06 pF | 64.1° and 67.8° | 66.4° and 70.7° | 64.5° and 70.6° | 63.6°, 8.5 mA refused (Result) | load step met at every corner (Result) |
+| 7. as 6, with CC 1.5 times the first cut (1.93 pF) and CCB 0.06 pF | 64.1° and 67.8° | 66.6° and 70.7° | 64.5° and 70.6° | 63.6°, 8.5 mA refused (Result) | load step met at every corner (Result) |
 
 Attempt 6's figures are from windows at 0.9 and 1.5 µs; at ff_cold the bench accepted both
 windows (pm_deg 67.36), and at the other corners one load was refused by a check: at tt the
@@ -258,9 +258,9 @@ Attempt 7 takes CC halfway back, to 1.5 times the first cut (one 30 by 32.1 µm 
 zero at 0.83 MHz), and keeps attempt 6's currents, so the first stage now charges CC 1.33 times
 as fast as in the first cut. The slow pole moves up with the zero, the start's tail dies out
 before the windows, and the load step recovers within its row at every corner. The margin is
-read as the least-squares quadratic through the four tones: on attempt 6's and 7's waveforms
-the cubic through all four gave window-to-window scatter of 0.4 to 0.6° and failed the 1°
-agreement on runs that were settled, while the quadratic gave 0.2 to 0.3°.
+read from a quadratic through three tones: on attempt 6's and 7's waveforms the cubic through
+all four gave window-to-window scatter of 0.4 to 0.6° and failed the 1° agreement on runs that
+were settled, while quadratics gave 0.2 to 0.3°.
 
 ## Result
 
@@ -281,9 +281,9 @@ scaling from the slew measured on the first cut (10.4 V/µs rising at tt with 10
 
 With windows at 0.9 and 1.5 µs the ss_cold run at 8.5 mA was refused (the rail and the anode
 crept +0.74 mV/µs; see below); a scratch run with windows at 1.2 and 1.8 µs accepted it at 70.5°,
-so the bench's windows now open at 1.2 µs. At 0.9 µs a cubic through the tones left the
-ff_cold 8.5 mA case without a crossing of the least-squares quadratic, and the margin is now
-read from the quadratic through the tone nearest unity and its neighbours. From
+so the bench's windows now open at 1.2 µs. The least-squares quadratic found no crossing at
+ff_cold and 8.5 mA, where the crossover sits on a tone, so the margin is now read from the
+quadratic through the tone nearest unity and its two neighbours. From
 `signoff sim signoff/salto.toml stability` (schematic, 2026-12-21, VF 2.8 V, anode at 2.78 V,
 windows at 1.2 and 1.8 µs, margins from the committed post-processing applied to each run's
 waveforms):
@@ -291,7 +291,7 @@ waveforms):
 | Corner | 2.5 mA: margin, crossover | 8.5 mA: margin, crossover | V-to-I loop | pm_deg |
 |---|---|---|---|---|
 | tt | 64.1°, 2.85 MHz | 67.8°, 3.50 MHz | 89.5° | 64.1 |
-| ss_cold | 66.4°, 2.61 MHz | 70.7°, 3.04 MHz (scratch run of the 8.5 mA load) | 94.1° | 66.4 |
+| ss_cold | 66.6°, 2.58 MHz | 70.7°, 3.04 MHz (scratch run of the 8.5 mA load) | 94.1° | 66.6 |
 | ss_hot | 64.5°, 2.10 MHz | 70.6°, 2.15 MHz | 89.7° | 64.5 |
 | ff_cold | 63.6°, 3.91 MHz | refused: 66.9° and 65.3° at 5.0 MHz, 1.6° apart | 89.8° | none, the run fails |
 
