@@ -7,7 +7,7 @@ SALTO channel: PRBS7 into the LA, eye at the VCSEL junction
 
 * the channel starts settled with the data at its mean level through the operating point;
 * the window opens at the first pattern period after the lead
-.param tdata=10n lead=1.1u ui={1/bitrate}
+.param tdata=10n lead=0.6u ui={1/bitrate}
 .param twindow={tdata+lead}
 .param tstop={tdata + (ceil(lead*bitrate/127)+2)*127/bitrate + 10n}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
@@ -29,10 +29,13 @@ vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
 * settled start at 8.5 mA, as in the loop deck
-.param vsense={vf - by_corner(0.0175, 0.040, 0.040, 0.010)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+.param vsense={vf - by_corner(0.0185, 0.0253, 0.0261, 0.0153)} iload=8.5m vc_floor=0.6
+.param rout={by_corner(66.1, 53.7, 62.1, 74.4)} vg_drop={by_corner(2.426, 2.553, 2.673, 2.209)}
+.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
 .include benches/levels.inc
 .ic v(xchannel.xcore.xfeedback.fb)={ksense*vsense}
 .ic v(VDDOD)={vddod_level} v(xchannel.xcore.vc)={vc_level} v(xchannel.xcore.vg)={vg_level}
+.ic v(xchannel.xcore.xfeedback.o1)={o1_level} v(xchannel.xcore.xfeedback.cz)={o1_level}
 .ic v(xchannel.xcore.xpump.t1)={vddod_level} v(xchannel.xcore.xpump.t2)={vc_level}
 * the lost-clock detector as it runs, as in the settled start of the loop decks
 .ic v(xchannel.xcore.xpump.dta)=0 v(xchannel.xcore.xpump.dtb)=0 v(xchannel.xcore.xpump.run)={vdd}

@@ -20,7 +20,7 @@ vtiming_tstop timing_tstop 0 {tstop}
 * is lower at the light load. At VDDP 3.6 V the pump drops 0.36 V at this load, so the loop
 * regulates with VC near 0.37 V and VG near 2.18 V (ff_cold, schematic).
 .param vsense={vf - 5m*50 + 2*0.02585*ln(2/5) + 2m*50}
-.param iload=2.5m rout={by_corner(35, 35, 35, 142)} vc_floor=0.25 vg_drop={by_corner(1.75, 1.75, 1.75, 1.42)}
+.param iload=2.5m delta_v=1.0 o1_level={by_corner(1.766, 1.388, 1.469, 2.057)} rout={by_corner(35, 35, 35, 142)} vc_floor=0.25 vg_drop={by_corner(1.75, 1.75, 1.75, 1.42)}
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver

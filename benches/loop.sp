@@ -6,7 +6,7 @@ SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
 
 * 100 MHz square wave into the coupler from 10 ns; the loop starts settled, and the window
 * opens once the 10 ns average of VDDOD has been quiet for 0.2 us
-.param tdata=10n lead=1.1u ui=1n span=0.2u
+.param tdata=10n lead=0.6u ui=1n span=0.2u
 .param twindow={tdata+lead}
 .param tstop={twindow+span}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
@@ -34,10 +34,12 @@ vtiming_tstop timing_tstop 0 {tstop}
 vtiming_vf timing_vf 0 {vf}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* settled start at 8.5 mA. With data the mean anode lies below vf by the diode's average over
-* the two levels and by the ITOT mirror's shortfall, which grows at ss: 17.5 mV at tt, 30 to 42 mV
-* at ss and 10 mV at ff_cold (loop bench, schematic). VDDP stands for the corner here.
-.param vsense={vf - by_corner(0.0175, 0.040, 0.040, 0.010)} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+* settled start at 8.5 mA, with each corner's levels from a 2.2 us loop run at VF 2.8 V
+* (schematic). With data the mean anode lies below vf by the diode's average over the two
+* levels and by the ITOT mirror's shortfall, which grows at ss.
+.param vsense={vf - by_corner(0.0185, 0.0253, 0.0261, 0.0153)} iload=8.5m vc_floor=0.6
+.param rout={by_corner(66.1, 53.7, 62.1, 74.4)} vg_drop={by_corner(2.426, 2.553, 2.673, 2.209)}
+.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver

@@ -7,6 +7,9 @@
 .ic v(xcore.xfeedback.fb)={ksense*vsense}
 .ic v(VDDOD)={vddod_level} v(xcore.vc)={vc_level} v(xcore.vg)={vg_level}
 
+* the OTA's first stage and its Miller capacitor with it, or VG kicks on release
+.ic v(xcore.xfeedback.o1)={o1_level} v(xcore.xfeedback.cz)={o1_level}
+
 * the clock is low at the start, so the first flying cap is transferring and the second charging
 .ic v(xcore.xpump.t1)={vddod_level} v(xcore.xpump.t2)={vc_level}
 

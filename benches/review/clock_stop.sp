@@ -23,7 +23,7 @@ xvcsel OUT 0 salto_vcsel vf={vf}
 .param gate_diff=0
 .include benches/gates.inc
 
-.param vsense={vf} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+.param vsense={vf} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356 delta_v=1.0 o1_level=1.777
 .include benches/settled.inc
 
 .option klu

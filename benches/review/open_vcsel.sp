@@ -20,7 +20,7 @@ cpad OUT 0 0.3p
 .include benches/gates.inc
 
 * settled as with the VCSEL at 5 mA, which is the state the bond wire breaks from
-.param vsense={vf} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356
+.param vsense={vf} iload=8.5m rout=63 vc_floor=0.6 vg_drop=2.356 delta_v=1.0 o1_level=1.777
 .include benches/settled.inc
 
 .option klu
