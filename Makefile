@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/salto_core.gds
 EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice) build/layout/salto_core.extracted.spice
 LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice) build/layout/salto_core.lvs.spice
 
-.PHONY: all netlists ctrl stim layout plots sim blocks test pytest signoff clean $(SIGNOFF_RUNS)
+.PHONY: all netlists ctrl stim layout draw feedback-extracted plots sim blocks test pytest signoff clean $(SIGNOFF_RUNS)
 
 all: netlists ctrl stim layout
 
@@ -49,6 +49,15 @@ $(EXTRACTED) &: $(LAYOUTS) $(LVS_NETLISTS) layout/extract.tcl layout/reduce.py l
 	for cell in $(RAILED); do $(PYTHON) layout/reduce.py build/layout/$$cell.merged.spice build/layout/$${cell}_rc.spice \
 		build/layout/extract_$${cell}_rc/$${cell}_flat.res.ext build/layout/$$cell.extracted.spice build/layout/$$cell.lvs.spice || exit 1; done
 	@for cell in $(DRAWN) salto_core; do grep -q "^.subckt $$cell " build/layout/$$cell.extracted.spice || exit 1; done
+
+# what the planted faults rebuild: the drawn GDS alone for LVS, and the
+# feedback's own extraction for its margin
+draw: $(LAYOUTS)
+
+feedback-extracted: $(LAYOUTS) build/layout/salto_feedback.lvs.spice
+	LAYOUT_OUT=build/layout EXTRACT_CELLS=salto_feedback $(MAGIC) layout/extract.tcl > build/layout/extract_feedback.log 2>&1 || \
+		(tail -20 build/layout/extract_feedback.log; exit 1)
+	@grep -q "^.subckt salto_feedback " build/layout/salto_feedback.extracted.spice
 
 # committed plot of the drawn core, made from the script's own layout
 plots: layout

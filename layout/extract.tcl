@@ -20,6 +20,11 @@ set rails {
     salto_core {VDDP VSS VDDOD vc xpump_T1 xpump_T2 xpump_B1 xpump_B2 VDD VREF vg}
 }
 
+# a planted fault rebuilds only the cells that its check reads
+if {[info exists env(EXTRACT_CELLS)]} {
+    set rails [dict filter $rails script {cell nets} {expr {$cell in $env(EXTRACT_CELLS)}}]
+}
+
 # flat extraction with wiring capacitance from the written GDS, as the
 # sign-off reads it, merged so the benches keep the schematic's device count
 foreach {cell nets} $rails {
