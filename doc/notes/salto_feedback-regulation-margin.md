@@ -122,6 +122,38 @@ first cut and 1.0027 V mean with 18.5 mV sigma now, so 3 sigma is 54 and 56 mV a
 50 mV budget. The change does not move it, and the budget was already exceeded by the first cut
 on this estimate. The mismatch rows of the loop bench were not rerun.
 
+A second scratch deck splits the error by block (schematic, tt, 2026-12-21). It closes the
+feedback cell through the same stand-in, draws the kit's mismatch with seeds 1 to 60, and reads
+the OTA's offset as fa minus fb (times 13/11, the divider's gain to VDDOD) and the V-to-I
+amplifier's as vifb minus VREF (1:1); what is left is the resistors. Each group was then run
+again with its devices at twice W and twice L, which keeps the bias and halves the group's
+sigma, so the variance lost is three quarters of the group's own.
+
+| Source | sigma in ΔV |
+|---|---|
+| OTA loads MLD, MLO (4/2 µm) | 9.8 mV |
+| V-to-I input pair M_VIFB, M_VIREF (2/2 µm) | 9.8 mV |
+| V-to-I loads MVIL1, MVIL2 (2/2 µm) | 9.1 mV |
+| OTA tails MTA, MTB (10/2 µm) | 7.9 mV |
+| OTA input pair MINS, MINF (10/1 µm) | 4.0 mV |
+| R1/R2 and the two dividers | 2.8 mV |
+| V-to-I output stage and bias | 1.3 mV |
+| all together | 20.6 mV (mean 0.9962 V), 3 sigma 62 mV |
+
+This deck gives 62 mV where the first estimate gave 56 mV; the two differ in their seeds and
+stand-in details, and both miss the budget. The input pair is not the problem: RDEG and the split
+tails take the pair's gain down to about 2/RDEG, so the loads' and tails' current mismatch, which
+flows through RDEG, outweighs the pair's own threshold mismatch. In the V-to-I amplifier the
+pair and its mirror are small (4 µm² each) and its offset goes straight into ΔV.
+
+One change was tried in a scratch copy of the cell only: the OTA's loads and tails and the V-to-I
+amplifier's pair and loads at twice W and twice L (MLD, MLO 8/4 µm; MTA, MTB 20/4 µm; M_VIFB,
+M_VIREF 4/4 µm; MVIL1, MVIL2 4/4 µm). The same 60 seeds give 11.75 mV sigma, mean 0.9977 V,
+3 sigma 35.3 mV, within the 50 mV budget; without mismatch ΔV is 0.99956 V against 0.99986 V
+before. The change quadruples the gate capacitance on o1d, o1, sa, sb, vid and vis, so the OTA's
+mirror pole and the V-to-I loop's margin move; the stability and load-step benches were not run
+with it, and the cell's schematic is not changed.
+
 ## Taken back
 
 With the pump of the VREF-based ceiling (120 pF flying capacitors, wider switches) and the
