@@ -98,6 +98,20 @@ ceiling pulls it back to 1.45 V, and VDDOD passes the 4.5 V limit by 33 mV at 0.
 row is missed at ss_cold and met at ff_cold. The junction budget is met at both corners; the
 largest figures fall in the first 25 ns, where the forced settled levels meet the first edges.
 
+### On the pump with the wider level-shifter latch
+
+Run again at ss_cold on the present pump (latch PMOS 6 µm, VDDP decoupling), schematic,
+2026-12-21: the peak is 4.466 V at 0.37 µs, within the limit by 34 mV, and VC peaks at 1.88 V
+before the ceiling holds it at 1.45 V (VDDOD 4.13 V from 2.5 to 3 µs). The largest forward bias is
+0.247 V, VDDOD over w1 at 7 ns. VC climbs at about 1.65 V/µs and peaks 80 ns later and 80 mV
+lower than in the run above. No change was made for this row.
+
+The overshoot itself is the ceiling comparator's slew. By hand: RCB (0.35/150 µm, about 160 kohm
+at ss_cold) gives MCBD, and so the tail MCT, about 10 µA, and cov must lift the 600 µm gate of
+MCEIL, near 1 pF, by about a volt before the ceiling sinks any current, which takes some 90 ns;
+in that time VC rises another 0.15 V and VDDOD follows. A wider tail would take the overshoot off if
+the margin shrinks again; it was not needed here.
+
 ## Start-up bench from rest
 
 The start-up deck (`benches/startup.sp`) has VDD up from its operating point, so the power-on

@@ -35,6 +35,50 @@ At the stop the hold gate falls from VDDOD to VSS within a few nanoseconds. The 
 300 µm MHOLD couples the hold well down by about 0.5 V while VDDOD is still 0.6 V above VDDP at
 ss_cold and VF 2.8 V, where MHWB, gated by VDDP, is barely on.
 
+## On the pump with the wider level-shifter latch
+
+Since the level shifter's latch PMOS went from 2 to 6 µm and the VDDP decoupling was added, the
+same deck gives a larger figure at ss_cold and VF 2.8 V (schematic, 2026-12-21):
+
+| Group | before the wider latch | now |
+|---|---|---|
+| transfer | 0.478 V, T2 over w2 | 0.547 V, T2 over w2 at 1.528 µs |
+| hold | 0.292 V | 0.438 V, VDDOD over wh at 0.520 µs, 15 ns into the stop |
+| driver | 0.282 V | 0.661 V, lsa over w1 at 1.522 µs |
+
+The new largest figure comes from the hand-over at the restart. During the stop T1 is the high
+plate and sits at VDDOD (2.84 V) with B1 at VDDP; T2 sits at VC (1.24 V). The hold releases about
+15 ns after the clock resumes, and at ss_cold the release now lands 0.5 ns before a clock edge.
+While hla has already fallen and hold is still rising, ina is fed from both lsa (low) and T1
+(high) and sits at 1.4 V; it then follows lsa low, B1 falls to 0.18 V and T1 with it to 0.15 V,
+and 0.5 ns later lsa rises again. This runt on B1 drags w1 from 2.83 to 2.33 V through the
+junctions of the 20 µm transfer PMOS (about a fifth of T1's 2.7 V fall), while lsa and ina are
+already back at VDDP, 3.0 V. The first full transfer 6 ns later is the one of the earlier record:
+T2 steps from VC to VC plus VDDP, 0.83 V above VDDOD, and w2 follows it only through MWA2.
+
+## Attempt: hold well tied to VDDP
+
+The hold figure has a clear cause that one part could address. Nothing but junctions sets wh when
+VDDOD is within a threshold of VDDP, so the fall of the hold gate at the stop couples wh down
+by 0.5 V. The schematic's wh carries only the junctions of MHOLD and its two selectors, about
+0.1 pF each side, so one 30 x 30 µm MIM unit (about 2 pF) from wh to VDDP should divide the kick
+by about twenty, and should also pull wh up with the VDDP ramp in the sequence deck.
+
+| Figure (schematic, 2026-12-21) | without | with the 2 pF unit |
+|---|---|---|
+| clock stop, ss_cold, VF 2.8 V: hold group | 0.438 V | 0.021 V |
+| clock stop, ss_cold, VF 2.8 V: transfer / driver groups | 0.547 / 0.661 V | 0.465 / 0.616 V |
+| sequence, tt: VDDP over wh during the ramp | 0.330 V at VDDP 0.98 V | 0.078 V |
+| sequence, tt: VDDOD over wh | 0.177 V at 1.19 µs | 0.414 V at 4.59 µs, in steady running |
+| sequence, tt: wh in steady running (VDDOD 3.76 V) | 3.67 V | 3.36 V |
+
+The capacitor was taken out again. MHWB, gated by VDDP, turns on only once VDDOD is a threshold
+above VDDP, and at tt VDDOD runs 0.46 V above VDDP, so in steady running wh is held by nothing
+but the VDDOD junction; with 2 pF to VDDP it stays near VDDP and VDDOD forward-biases into it by
+0.41 V. The clock-stop deck starts settled and did not show this. A well capacitor of either kind
+needs a selector that holds wh at VDDOD whenever VDDOD is the higher, which the present pair
+does not do within a threshold.
+
 ## Status
 
 Not mended. Raising the transfer wells to VDDP through the hold gate was tried and dropped

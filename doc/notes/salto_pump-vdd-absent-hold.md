@@ -78,3 +78,34 @@ lowered the hold-well figure by 14 mV only and was taken back. The loop deck at 
 still regulates from its settled start with the new parts, run with the well pull-ups at
 4 µm and MNBP still on VDDP (headroom 0.946 to 0.995 V, 5.79 mA
 modulation, 49 mV ripple, 34.1% efficiency, schematic, 2026-12-21).
+
+## Attempt: driver inputs pulled to VSS
+
+On the present pump (level-shifter latch PMOS 6 µm, VDDP decoupling) the sequence deck gives the
+same three ramp figures: ina and inb 0.380 V over their wells at VDDP 1.08 V, lsa 0.342 V over
+w1 at VDDP 1.71 V and VDDP 0.330 V over the hold well at VDDP 0.98 V (tt, VF 2.8 V, schematic,
+2026-12-21).
+
+The largest of them is a floating gate. Below a threshold no device drives ina or inb, and the
+first driver inverter's gate rides up with VDDP through MDA0P's gate capacitance to about
+0.47 VDDP, while the transfer wells stay near 0.1 V, held by the transfer PMOS's junctions to T1
+and VDDOD and by their 0.7 pF. By hand, the coupled current is some 15 fF times 33 V/µs, about
+0.5 µA, so a resistor of about 140 kohm to VSS (RINA and RINB, res_high_po 0.35/150 µm, the unit
+of RCB) should keep each input within 0.1 V of VSS until a selector drives it, and costs about
+12 µA each from VDDP in steady running.
+
+| Figure (sequence, tt, VF 2.8 V, schematic, 2026-12-21) | without | with RINA, RINB |
+|---|---|---|
+| ina, inb over their wells | 0.380 V at VDDP 1.08 V | 0.17 V, in steady running |
+| lsa over w1 | 0.342 V at VDDP 1.71 V | 0.331 V at VDDP 1.04 V |
+| lsb over w2 | 0.329 V at VDDP 1.04 V | 0.661 V at VDDP 2.74 V |
+| VDDP over the hold well | 0.330 V | 0.331 V |
+| LOOP_ON release | 16 edges, 1.517 µs | 16 edges, 1.517 µs |
+| clock stop, ss_cold, VF 2.8 V: largest | 0.661 V, lsa over w1 | 0.443 V, lsa over w1 |
+
+The inputs now stay below 0.06 V through the ramp, but with the inputs held low the drivers come up
+with B2 low, so T2 is low and MWB2 ties w2 to VDDOD, which the 450 pF load keeps at 1.5 V
+while VDDP is already at 2.7 V. MWP2 (8 µm) loses that fight against MWB2 (20 µm), and lsb, at
+VDDP, stands 0.66 V over w2. The resistors were taken out again. The ramp figures need the
+transfer wells to reach VDDP whatever state the plates come up in, which a pull-up that MWB can
+overpower does not give.
