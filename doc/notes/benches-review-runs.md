@@ -75,6 +75,23 @@ it, leaves the top plate and the driver inputs above the transfer well, and at V
 comes within 8 mV of the budget over the hold well 15 ns into the stop (restart note). The
 ss_cold rows stay missed and listed.
 
+### On the pump with the wider level-shifter latch
+
+Since the level shifter's latch PMOS went from 2 to 6 µm and the VDDP decoupling was added, the
+clock-stop figures have moved (schematic, 2026-12-21, VF 2.8 V unless stated):
+
+| Figure | ff_cold | ss_cold | ss_cold, VF 1.6 V |
+|---|---|---|---|
+| peak VDDOD | 3.869 V | 3.814 V | 3.065 V |
+| least top plate | 0.202 V | 0.152 V | 0.122 V |
+| largest forward bias | 0.524 V, VDDP over wh at 1.517 µs | 0.661 V, lsa over w1 at 1.522 µs | 0.515 V, VDDP over wh at 1.519 µs |
+| transfer / hold / driver groups | 0.265 / 0.524 / 0.252 V | 0.547 / 0.438 / 0.661 V | 0.291 / 0.515 / 0.330 V |
+
+At ff_cold the hold well is kicked down at the stop (VDDOD 0.45 V over it at 0.511 µs) and stays
+there, 0.52 V below VDDP, because VDDOD sits within a threshold of VDDP and neither selector
+turns on. At ss_cold the restart's hand-over cuts a runt on B1 (restart note). The sequence
+deck (R9) at tt gives the figures of its table unchanged but for lsa over w1, now 0.342 V.
+
 ## Open VCSEL (R10)
 
 The deck starts settled as the loop deck does at VF 2.8 V with idle data, with only the pad's
@@ -99,6 +116,13 @@ row is missed at ss_cold and met at ff_cold. The junction budget is met at both 
 largest figures fall in the first 25 ns, where the forced settled levels meet the first edges.
 
 ### On the pump with the wider level-shifter latch
+
+At ff_cold the peak is 4.338 V at 0.29 µs, with VC at most 1.39 V and held at 0.87 V (VDDOD
+3.99 V). The largest forward bias is now 1.226 V, VDDOD over w2, at the first instant: the
+operating point that starts the run, with no clock, leaves B1 and B2 at 2.4 and 2.3 V and w2 at
+2.57 V, and the first edges drive VC to -0.39 V and T2 to -0.51 V. After 30 ns the largest is
+0.359 V, VDDOD (4.30 V) over the hold well at 0.29 µs, where VDDOD is 0.7 V above VDDP, less
+than a threshold, so neither hold-well selector is on (restart note).
 
 Run again at ss_cold on the present pump (latch PMOS 6 µm, VDDP decoupling), schematic,
 2026-12-21: the peak is 4.466 V at 0.37 µs, within the limit by 34 mV, and VC peaks at 1.88 V

@@ -82,7 +82,9 @@ does not do within a threshold.
 ## Status
 
 Not mended. Raising the transfer wells to VDDP through the hold gate was tried and dropped
-(see the VDD-absent note: it forward-biased the high top plate at the stop). Lines to try are a
-slower fall of the hold gate, which would take the coupling off the hold well, and a transfer
-well that waits at the higher of VDDOD and VDDP during the stop and the first edges. The rows
-stay missed and listed.
+(see the VDD-absent note: it forward-biased the high top plate at the stop), and so was the hold
+well's capacitor to VDDP above. Lines to try are a slower fall of the hold gate, which would take
+the coupling off the hold well, a hold-well selector that holds wh at VDDOD whenever VDDOD is
+the higher, a hold release timed from a clock edge so that the hand-over cannot cut a runt, and
+a transfer well that waits at the higher of VDDOD and VDDP during the stop and the first edges.
+The rows stay missed and listed.
