@@ -117,15 +117,15 @@ largest figures fall in the first 25 ns, where the forced settled levels meet th
 
 ### On the pump with the wider level-shifter latch
 
-At ff_cold the peak is 4.338 V at 0.29 µs, with VC at most 1.39 V and held at 0.87 V (VDDOD
+On the present pump (latch PMOS 6 µm, VDDP decoupling; schematic, 2026-12-21) the peak at
+ff_cold is 4.338 V at 0.29 µs, with VC at most 1.39 V and held at 0.87 V (VDDOD
 3.99 V). The largest forward bias is now 1.226 V, VDDOD over w2, at the first instant: the
 operating point that starts the run, with no clock, leaves B1 and B2 at 2.4 and 2.3 V and w2 at
 2.57 V, and the first edges drive VC to -0.39 V and T2 to -0.51 V. After 30 ns the largest is
-0.359 V, VDDOD (4.30 V) over the hold well at 0.29 µs, where VDDOD is 0.7 V above VDDP, less
+0.359 V, VDDOD (4.34 V) over the hold well at 0.29 µs, where VDDOD is 0.74 V above VDDP, less
 than a threshold, so neither hold-well selector is on (restart note).
 
-Run again at ss_cold on the present pump (latch PMOS 6 µm, VDDP decoupling), schematic,
-2026-12-21: the peak is 4.466 V at 0.37 µs, within the limit by 34 mV, and VC peaks at 1.88 V
+At ss_cold the peak is 4.466 V at 0.37 µs, within the limit by 34 mV, and VC peaks at 1.88 V
 before the ceiling holds it at 1.45 V (VDDOD 4.13 V from 2.5 to 3 µs). The largest forward bias is
 0.247 V, VDDOD over w1 at 7 ns. VC climbs at about 1.65 V/µs and peaks 80 ns later and 80 mV
 lower than in the run above. No change was made for this row.
