@@ -75,6 +75,23 @@ it, leaves the top plate and the driver inputs above the transfer well, and at V
 comes within 8 mV of the budget over the hold well 15 ns into the stop (restart note). The
 ss_cold rows stay missed and listed.
 
+### On the pump with the wider level-shifter latch
+
+Since the level shifter's latch PMOS went from 2 to 6 µm and the VDDP decoupling was added, the
+clock-stop figures have moved (schematic, 2026-12-21, VF 2.8 V unless stated):
+
+| Figure | ff_cold | ss_cold | ss_cold, VF 1.6 V |
+|---|---|---|---|
+| peak VDDOD | 3.869 V | 3.814 V | 3.065 V |
+| least top plate | 0.202 V | 0.152 V | 0.122 V |
+| largest forward bias | 0.524 V, VDDP over wh at 1.517 µs | 0.661 V, lsa over w1 at 1.522 µs | 0.515 V, VDDP over wh at 1.519 µs |
+| transfer / hold / driver groups | 0.265 / 0.524 / 0.252 V | 0.547 / 0.438 / 0.661 V | 0.291 / 0.515 / 0.330 V |
+
+At ff_cold the hold well is kicked down at the stop (VDDOD 0.45 V over it at 0.511 µs) and stays
+there, 0.52 V below VDDP, because VDDOD sits within a threshold of VDDP and neither selector
+turns on. At ss_cold the restart's hand-over cuts a runt on B1 (restart note). The sequence
+deck (R9) at tt gives the figures of its table unchanged but for lsa over w1, now 0.342 V.
+
 ## Open VCSEL (R10)
 
 The deck starts settled as the loop deck does at VF 2.8 V with idle data, with only the pad's
@@ -97,6 +114,27 @@ the lost-clock pump and not with the present parts. At ss_cold VC climbs to 1.96
 ceiling pulls it back to 1.45 V, and VDDOD passes the 4.5 V limit by 33 mV at 0.29 µs. The peak
 row is missed at ss_cold and met at ff_cold. The junction budget is met at both corners; the
 largest figures fall in the first 25 ns, where the forced settled levels meet the first edges.
+
+### On the pump with the wider level-shifter latch
+
+On the present pump (latch PMOS 6 µm, VDDP decoupling; schematic, 2026-12-21) the peak at
+ff_cold is 4.338 V at 0.29 µs, with VC at most 1.39 V and held at 0.87 V (VDDOD
+3.99 V). The largest forward bias is now 1.226 V, VDDOD over w2, at the first instant: the
+operating point that starts the run, with no clock, leaves B1 and B2 at 2.4 and 2.3 V and w2 at
+2.57 V, and the first edges drive VC to -0.39 V and T2 to -0.51 V. After 30 ns the largest is
+0.359 V, VDDOD (4.34 V) over the hold well at 0.29 µs, where VDDOD is 0.74 V above VDDP, less
+than a threshold, so neither hold-well selector is on (restart note).
+
+At ss_cold the peak is 4.466 V at 0.37 µs, within the limit by 34 mV, and VC peaks at 1.88 V
+before the ceiling holds it at 1.45 V (VDDOD 4.13 V from 2.5 to 3 µs). The largest forward bias is
+0.247 V, VDDOD over w1 at 7 ns. VC climbs at about 1.65 V/µs and peaks 80 ns later and 80 mV
+lower than in the run above. No change was made for this row.
+
+The overshoot itself is the ceiling comparator's slew. By hand: RCB (0.35/150 µm, about 160 kohm
+at ss_cold) gives MCBD, and so the tail MCT, about 10 µA, and cov must lift the 600 µm gate of
+MCEIL, near 1 pF, by about a volt before the ceiling sinks any current, which takes some 90 ns;
+in that time VC rises another 0.15 V and VDDOD follows. A wider tail would take the overshoot off if
+the margin shrinks again; it was not needed here.
 
 ## Start-up bench from rest
 
