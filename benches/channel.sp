@@ -7,7 +7,9 @@ SALTO channel: PRBS7 into the LA, eye at the VCSEL junction
 
 * the channel starts settled with the data at its mean level through the operating point;
 * the window opens at the first pattern period after the lead
-.param tdata=10n lead=0.6u ui={1/bitrate}
+* the review repeats the run with its window 2 us later (later=2u)
+.param later=0
+.param tdata=10n lead={0.6u + later} ui={1/bitrate}
 .param twindow={tdata+lead}
 .param tstop={tdata + (ceil(lead*bitrate/127)+2)*127/bitrate + 10n}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1

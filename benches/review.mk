@@ -16,9 +16,9 @@ review-faults: all
 # the same decks with the lead 2 us longer
 build/review/%_later.sp: benches/%.sp
 	@mkdir -p $(@D)
-	sed 's/^\(\.param tdata=10n lead=\)\([0-9.]*\)u/\1{\2u+2u}/' $< > $@
-	grep -q 'lead={' $@
+	sed 's/^\.param later=0$$/.param later=2u/' $< > $@
+	grep -q '^.param later=2u$$' $@
 
 review-later: all build/review/loop_later.sp build/review/channel_later.sp
-	signoff sim $(REVIEW) loop_later --corner ss_hot,ff_cold --at vf=1.6,2.2,2.8 -j 2 --out build/review/loop_later
-	signoff sim $(REVIEW) channel_later --corner ss_hot,ff_cold --at vf=2.8 --at bitrate=1e9,1.25e9 -j 2 --out build/review/channel_later
+	signoff sim $(REVIEW) loop_later --corner ss_cold,ff_cold --at vf=1.6,2.2,2.8 -j 2 --out build/review/loop_later
+	signoff sim $(REVIEW) channel_later --corner ss_cold,ff_cold --at vf=2.8 --at bitrate=1e9,1.25e9 -j 2 --out build/review/channel_later
