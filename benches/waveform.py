@@ -84,7 +84,10 @@ def clock_average(time, value, period=CLOCK_PERIOD, step=None):
 def check_settled(time, vddod, window_start, span_before=SETTLE_SPAN, limit=SETTLE_LIMIT):
     """Refuse a window whose clock-averaged VDDOD moved by more than limit just before it."""
     centre, average = clock_average(time, vddod)
-    _, before = span(centre, average, window_start - span_before, window_start)
+
+    # the last average ends at the window's start, so an event there (a load step) stays out
+    end = window_start - CLOCK_PERIOD / 2
+    _, before = span(centre, average, end - span_before, end)
     moved = before.max() - before.min()
     if moved > limit:
         raise MeasureError(

@@ -97,6 +97,21 @@ def test_window_refused_when_rail_moves(slope):
         wf.check_settled(time, rail, 0.8e-6)
 
 
+@pytest.mark.parametrize("jump", [+0.05, -0.05])
+def test_window_ignores_a_step_at_its_start(jump):
+    time = np.arange(0, 1e-6, 50e-12)
+    rail = 3.8 + jump * (time >= 0.8e-6)
+    assert wf.check_settled(time, rail, 0.8e-6) < 1e-3
+
+
+@pytest.mark.parametrize("jump", [+0.05, -0.05])
+def test_window_refused_for_a_step_just_before_it(jump):
+    time = np.arange(0, 1e-6, 50e-12)
+    rail = 3.8 + jump * (time >= 0.78e-6)
+    with pytest.raises(wf.MeasureError, match="refused"):
+        wf.check_settled(time, rail, 0.8e-6)
+
+
 def test_window_taken_when_rail_is_flat():
     time = np.arange(0, 1e-6, 50e-12)
     rail = 3.8 + 0.03 * np.sin(2 * np.pi * time / 10e-9)

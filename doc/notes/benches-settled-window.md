@@ -29,3 +29,12 @@ at 3.5 us and the windows are refused, which is listed with the rows.
 The benches have since been changed to start settled instead of waiting with idle data, which
 the settled-start note describes. The sense-filter pre-charge and the window check above are
 kept.
+
+## The check before a load step
+
+The clock average centred on a time covers half a clock period after it, so the last average
+before the load step's window took in the first 5 ns of the step. With a trial compensation the
+load-step window at tt read 5.5 mV where the rail had moved 2.6 mV before the step (stability
+bench runs, schematic, 2026-12-21). The check now ends its span half a period before the
+window, so nothing at or after the window's start counts. Its tests hold a 50 mV step at the
+window's start (accepted) and 20 ns before it (refused), in both signs.
