@@ -30,8 +30,9 @@ vtiming_twindow timing_twindow 0 {twindow}
 vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* settled start at 8.5 mA, as in the loop deck
-.param vsense={vf - by_corner(0.0185, 0.0253, 0.0261, 0.0153)} iload=8.5m vc_floor=0.6
+* settled start at 8.5 mA, as in the loop deck; with PRBS data the mean anode sits 4 to 6 mV
+* higher than with the loop deck's square wave (channel runs, schematic)
+.param vsense={vf - by_corner(0.014, 0.019, 0.023, 0.009)} iload=8.5m vc_floor=0.6
 .param rout={by_corner(66.1, 53.7, 62.1, 74.4)} vg_drop={by_corner(2.426, 2.553, 2.673, 2.209)}
 .param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
 .include benches/levels.inc
