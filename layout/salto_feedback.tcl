@@ -29,7 +29,7 @@ set lower [list \
     {resistor_chain rovb 0.69 63.15 2 VSS ovt} \
     {mim csf 30 26 3 2 fb VSS} \
     {mim css 30 25 1 2 vrs VSS} \
-    {mim ccomp 30 21.4 1 1 cz VG} \
+    {mim ccomp 30 16.05 2 1 cz VG} \
     {mim cvi 15 15 1 1 vcz vio}]
 
 # upper row: transistors, above the tracks and wired down to them. The
@@ -41,12 +41,12 @@ set upper {
     {mos minf_a nfet_g5v0d10v5 5 1 1 o1 fa sb VSS}
     {mos minf_b nfet_g5v0d10v5 5 1 1 o1 fa sb VSS}
     {mos mins_b nfet_g5v0d10v5 5 1 1 o1d fb sa VSS}
-    {mos mta nfet_g5v0d10v5 10 2 1 sa nb VSS VSS}
-    {mos mtb nfet_g5v0d10v5 10 2 1 sb nb VSS VSS}
-    {mos mld pfet_g5v0d10v5 4 2 1 o1d o1d VDDP VDDP}
-    {mos mlo pfet_g5v0d10v5 4 2 1 o1 o1d VDDP VDDP}
-    {mos m2 pfet_g5v0d10v5 4 2 4 VG o1 VDDP VDDP}
-    {mos ms2 nfet_g5v0d10v5 10 2 4 VG nb VSS VSS}
+    {mos mta nfet_g5v0d10v5 10 2 2 sa nb VSS VSS}
+    {mos mtb nfet_g5v0d10v5 10 2 2 sb nb VSS VSS}
+    {mos mld pfet_g5v0d10v5 8 2 1 o1d o1d VDDP VDDP}
+    {mos mlo pfet_g5v0d10v5 8 2 1 o1 o1d VDDP VDDP}
+    {mos m2 pfet_g5v0d10v5 4 2 8 VG o1 VDDP VDDP}
+    {mos ms2 nfet_g5v0d10v5 10 2 8 VG nb VSS VSS}
     {mos mbd pfet_g5v0d10v5 10 2 4 IBOTA IBOTA VDDP VDDP}
     {mos mbn pfet_g5v0d10v5 10 2 2 nb IBOTA VDDP VDDP}
     {mos mbnd nfet_g5v0d10v5 10 2 1 nb nb VSS VSS}

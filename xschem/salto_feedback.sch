@@ -283,10 +283,11 @@ C {lab_pin.sym} 2400 -930 0 1 {name=l189 lab=o1}
 C {lab_pin.sym} 2400 -870 0 1 {name=l190 lab=cz}
 C {lab_pin.sym} 2380 -900 0 0 {name=l191 lab=VSS}
 T {1.93 pF; with 100k, lhp zero at 0.83 MHz, a third of the crossover} 2445 -920 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=32.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -740 0 0 {name=CC model=cap_mim_m3_1 W=30 L=16.05 MF=2 spiceprefix=X}
 C {lab_pin.sym} 2400 -770 0 1 {name=l192 lab=cz}
 C {lab_pin.sym} 2400 -710 0 1 {name=l193 lab=VG}
 T {bottom plate on the driven side} 2445 -760 0 0 0.20 0.20 {}
+T {two units: the kit draws at most 30 um a side} 2445 -700 0 0 0.20 0.20 {}
 C {capa.sym} 2600 -740 0 0 {name=CCB m=1 value=0.06p}
 C {lab_pin.sym} 2600 -770 0 1 {name=l194 lab=VG}
 C {lab_pin.sym} 2600 -710 0 1 {name=l195 lab=VSS}

@@ -106,10 +106,11 @@ pair is split a b b a. The OTA's inputs fa and fb run on either side of the VSS 
 output VG among its own output nodes, so that no wire couples VG back into an input. A substrate
 ring on VSS surrounds salto_feedback, which stands in two rows about one band of tracks: the
 resistors and capacitor arrays below it, the transistors above (compact-feedback note). In
-salto_core the feedback stands beside the pump's edge that holds its ports, mirrored so that its
-ports face them, and short routes on metal4 and metal5 join VG, VDDOD (from the pump's port, as a
-Kelvin line to the divider), VREF and the supplies; salto_core's own ports are labelled in the
-top cell. `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges
+salto_core the feedback stands below the pump, just right of the pump's port straps, with the
+port ends of its tracks facing them. Each route runs level on metal4 from the feedback's track
+to the column under the pump's strap of its net and up that column on metal5: VG, VDDOD (from
+the pump's port, as a Kelvin line to the divider), VREF and the supplies; salto_core's own ports
+are labelled in the top cell (core-routes note). `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges
 parallel fingers and units into instances with m; for salto_pump and salto_core it adds the
 wiring resistance of the pump's high-current nets and of the routes, reduced to one node per
 merged device (rail-resistance note).
