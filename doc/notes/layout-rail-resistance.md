@@ -24,8 +24,9 @@ joins the pieces that one merged instance touches into one node, separately for 
 gate, body, plate or resistor end, named NET__1, NET__2 and so on from left to right; the node at
 the net's label keeps the net's name. All other nodes of Magic's network (about 88,000 resistors
 for the pump) are removed by Kron reduction, one star-mesh step at a time, fewest links first,
-which is exact. Links below a millionth of both ends' conductance are dropped. The pump's
-netlist then holds 3,021 resistors between 174 kept nodes and the eight named ones. Where two instances share one of
+which is exact. Links below a hundredth of both ends' conductance are dropped: a millionth kept
+about 3,600 resistors in the compact pump and a hundredth keeps 741, every rail figure moving by
+under 1.5%, and the loop bench runs faster with the smaller network. Where two instances share one of
 Magic's pieces, their nodes are joined by 0.1 mohm. The capacitors stay on the net's named node,
 as in the capacitance-only extraction.
 
@@ -54,17 +55,18 @@ narrow transistors carry no rail current and are left out; a single via to a log
 otherwise dominate. It also prints how far the two halves differ, by the side of the mirror axis
 (midway between T1's and T2's devices) for the port nets, and T1 against T2, B1 against B2.
 
-Present pump, project's extraction with rail resistance, 2026-12-21:
+Compact pump (compact-pump note), project's extraction with rail resistance, 2026-12-21:
 
 | Net | Worst (ohm) | Halves differ (%) |
 |---|---|---|
-| VDDP | 54.2 | 15.5 |
-| VSS | 91.1 | 0.0 |
-| VDDOD | 27.0 | 0.0 |
-| VC | 31.0 | 2.4 |
-| T1, T2 | 6.12, 6.15 | 0.5 |
-| B1, B2 | 7.42, 7.46 | 0.5 |
+| VDDP | 3.36 | 17.1 |
+| VSS | 25.5 | 0.6 |
+| VDDOD | 2.75 | 54.1 |
+| VC | 3.57 | 42.1 |
+| T1, T2 | 2.50, 2.61 | 4.4 |
+| B1, B2 | 1.50, 1.50 | 0.2 |
 
-The rows pump_rail_* of the core configuration ask for at most 2 ohm each and stand in the
-pending list until the pump is redrawn. VSS's worst device lies near the mirror axis, between the
-halves, which is why both halves give the same figure there.
+The single-row pump before it gave 54.2, 91.1, 27.0 and 31.0 ohm on VDDP, VSS, VDDOD and VC. The
+rows pump_rail_* of the core configuration ask for at most 2 ohm each and stand in the pending
+list. VSS's worst devices are two wide channels of the device row, near x 826 and 1406 um, one
+in each half.

@@ -1,0 +1,55 @@
+# Layout: salto_core's placement and routes
+
+## Placement
+
+salto_pump's ports leave its mirror axis on metal5 at the bottom edge, each rail twice in mirror
+order (compact-pump note). salto_feedback stands below the pump, 4 um under its bottom edge, with
+its left edge 3.5 um right of the pump's last strap, so the port ends of its metal4 tracks face
+the straps across a short gap. The feedback keeps its own orientation: its band of tracks lies
+28 um below its top edge, and a quarter turn would have made salto_core 0.45 mm taller instead
+of 0.19 mm. The routes take the rails' copies right of the axis, nearer the feedback.
+
+Each route runs level on metal4 from the feedback's track to the column under the pump's strap
+of its net, then up that column on metal5 into the strap. The metal4 routes cross under the
+other nets' metal5 columns, so no two routes meet on one layer. VG leaves its strap, between
+VREF and the second VC strap, straight down; CLKP, EN and IFLR end at the pump's edge, and no
+clock or level-shifter net of the pump comes near the route. VDDOD has a line of its own from the
+pump's VDDOD port to the divider's track, so the divider senses the rail where the driver takes
+it.
+
+## Routes
+
+The rails widen on metal4 to bars between the routes above and below them, 0.45 um clear of
+them (the wide-metal4 spacing), and narrow to the track's 0.5 um for the last 0.45 um before
+the feedback's edge. The resistance is a hand figure from the drawn sizes, from the pump's port
+to the feedback's track end, with 0.047 ohm per square on metal4 and 0.029 on metal5 and the via
+arrays neglected.
+
+| Net | Metal4, height by length (um) | Metal5 column, width by length (um) | Resistance (ohm) |
+|---|---|---|---|
+| VDDP | 3.6 by 15.5 | 8.0 by 34.7 | 0.37 |
+| VSS | 6.6 by 5.1 | 8.0 by 39.7 | 0.22 |
+| VDDOD | 20.0 by 25.9 | 8.0 by 74.7 | 0.37 |
+| VG | 0.5 by 46.7 | 1.6 by 45.7 | 5.2 |
+| VREF | 0.5 by 50.7 | 1.6 by 37.7 | 5.4 |
+| VDD | 0.5 by 66.7 | 1.6 by 32.7 | 6.9 |
+
+The pump's supply current, about 30 mA from VDDP at 8.5 mA of load, enters at salto_core's ports,
+which are labelled on the pump's straps, so these routes carry only the feedback's currents. VG
+and VREF drive gates, and VDD only reaches the feedback's port, which no device inside uses.
+
+## Ports
+
+salto_core's ports are labelled on the ports of the cell that each net comes from: on metal5 at
+the pump's straps (VDDP, VDD, VSS, CLKP, EN, VREF, VDDOD, IFLR, with the inner nets vg and vc)
+and on metal4 at the feedback's track ends (LOOP_ON, IBOTA, SENSE).
+
+## Area
+
+salto_core is the bounding box of the pump, 2017 by 427 um, and the feedback hung 187 um below
+it: 2017 by 614 um, RESULT_AREA mm2 (salto_core.area_um2), against 0.6 mm2. The pump alone covers
+0.862 mm2, so the row stays in the pending list.
+
+## Results
+
+RESULT_TABLE
