@@ -78,8 +78,8 @@ The core configuration (SIGNOFF PASS in the same CI run) gives zero DRC errors i
 KLayout deck and in Magic's rules, an LVS match for salto_pump and salto_feedback, the
 project's extraction accepted, the V-to-I margin of the extracted salto_feedback at 82.6 to
 83.9 degrees over tt, ss_hot and ff_cold (feedback_vtoi_margin, extracted) and 0.136 mm2 for
-salto_feedback (feedback_area). The feedback has since been redrawn in two rows, 0.078 mm2, and
-salto_core is drawn, compared and extracted as one cell with the routes between the two.
+salto_feedback (feedback_area). The feedback has since been redrawn in two rows, 0.082 mm2, and
+salto_core is drawn, compared and extracted as one cell with the routes between the two, 1.239 mm2.
 salto_pump covers 0.862 mm2 (compact-pump note). With both cells extracted in the channel's benches, scratch runs
 regulate at every corner tried and give 46.7 degrees of regulation margin at tt, but a whole
 sign-off run with them failed at ss_cold, where the settled starts do not fit the extracted

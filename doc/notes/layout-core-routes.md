@@ -47,7 +47,7 @@ and on metal4 at the feedback's track ends (LOOP_ON, IBOTA, SENSE).
 ## Area
 
 salto_core is the bounding box of the pump, 2017 by 427 um, and the feedback hung 187 um below
-it: 2017 by 614 um, RESULT_AREA mm2 (salto_core.area_um2), against 0.6 mm2. The pump alone covers
+it: 2017 by 614 um, 1.239 mm2 (salto_core.area_um2), against 0.6 mm2. The pump alone covers
 0.862 mm2, so the row stays in the pending list.
 
 ## Results

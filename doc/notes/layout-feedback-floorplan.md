@@ -3,13 +3,13 @@
 salto_feedback is drawn as two rows about one band of metal4 tracks, inside its substrate ring
 on VSS. The lower row holds the tall parts, whose terminals rise to the band: the matched divider
 (R1 and R2 interleaved res_high_po units with a dummy at each end), the other resistor chains and
-the MIM arrays, with CSF in two rows of three and CSS in two rows of one. The upper row holds the
+the MIM arrays, with CSF in two rows of three, CSS in two rows of one and CC as two units side by side. The upper row holds the
 transistors, placed above the band and wired down to it.
 
 | | One row | Two rows |
 |---|---|---|
-| Drawn area, signoff's salto_feedback.area_um2 | 0.136 mm2 | 0.0785 mm2 |
-| Width | 0.99 mm | about 0.43 mm |
+| Drawn area, signoff's salto_feedback.area_um2 | 0.136 mm2 | 0.0824 mm2 |
+| Width | 0.99 mm | 0.45 mm |
 
 ## Track order
 
@@ -28,6 +28,15 @@ MS2, thus moves the row without hand work. The input pair (a b b a) and MI1 stan
 upper row, so fa's track runs from the divider's tap to the pair over about 60 um, where the one
 row needed 270 um.
 
+## Compensation sizes
+
+The layout follows the schematic's compensation: MLD and MLO at W 8, MTA and MTB with two
+fingers, M2 and MS2 with eight. CC is 1.93 pF, 30 by 32.1 um, but the kit's MIM generator draws
+at most 30 um a side, so the schematic and the layout both use two parallel units of 30 by
+16.05 um (MF 2), the same capacitance; CCB, its bottom-plate estimate in the schematic, stays
+0.06 pF. The upper row found its offset again by itself, and the divider, the a b b a pair, the
+ring and fa's short track are as before. The cell grew from 0.0785 to 0.0824 mm2.
+
 ## Planted fault
 
 The V-to-I Miller-capacitor fault now shrinks CVI in the layout script as well as in the
@@ -38,6 +47,5 @@ schematic, so the core configuration, which simulates salto_feedback extracted, 
 
 salto_feedback, salto_pump and salto_core have no DRC error in the kit's KLayout deck or in
 Magic's rules, match in LVS and have their extractions accepted (core configuration, drc, lvs and
-pex, 2026-12-21). salto_core covers 1.86 mm2, almost all of it the present pump. The V-to-I
-margin of the extracted salto_feedback (vtoi bench, feedback_vtoi_margin) is 84.2 degrees at tt,
-84.8 at ss_hot and 84.0 at ff_cold, against 82.6 to 83.9 with the one-row drawing.
+pex, 2026-12-21, with the compensation sizes above and salto_core's placement of the core-routes
+note). salto_core covers 1.239 mm2. VTOI_RESULT
