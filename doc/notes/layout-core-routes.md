@@ -52,4 +52,14 @@ it: 2017 by 614 um, 1.239 mm2 (salto_core.area_um2), against 0.6 mm2. The pump a
 
 ## Results
 
-RESULT_TABLE
+Core configuration, 2026-12-21 (`--only drc,lvs,pex`, then `--only spec,faults`):
+
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck and Magic, salto_pump, salto_feedback, salto_core | zero errors, 1099 s |
+| LVS, the three cells | match |
+| Extraction, the three cells | accepted |
+| feedback_vtoi_margin (extracted salto_feedback) | 82.6 degrees at tt, 83.5 at ss_hot, 82.2 at ff_cold |
+| core_area | 1.239 mm2, against 0.6 mm2 (pending) |
+| pump_rail_* | 1.50 to 25.5 ohm, against 2 ohm (pending, rail-resistance note) |
+FAULT_ROWS

@@ -48,4 +48,7 @@ schematic, so the core configuration, which simulates salto_feedback extracted, 
 salto_feedback, salto_pump and salto_core have no DRC error in the kit's KLayout deck or in
 Magic's rules, match in LVS and have their extractions accepted (core configuration, drc, lvs and
 pex, 2026-12-21, with the compensation sizes above and salto_core's placement of the core-routes
-note). salto_core covers 1.239 mm2. VTOI_RESULT
+note). salto_core covers 1.239 mm2. The V-to-I
+margin of the extracted salto_feedback (vtoi bench, feedback_vtoi_margin) is 82.6 degrees at
+tt, 83.5 at ss_hot and 82.2 at ff_cold, against 84.2, 84.8 and 84.0 before the compensation
+change.
