@@ -246,3 +246,67 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - The loop bench prints the least sense input.
      - loop bench, ss_cold, VF 2.2 V
      - 1.836 V at ss_hot, VF 2.2 V (R11 above)
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as a design review, its netlists, decks, post scripts, stability fit,
+layout script and extraction, with short runs at ss_cold on the capacitance-only extraction.
+The results below name their source (schematic or extracted) and their run, all of
+2026-12-21. Runs marked clean-clone are from the whole ``signoff run`` of the ``.ci/run`` named
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+     - Result
+   * - U1
+     - salto_pump was one row 3503 by 377 um, with its eight high-current nets on one 2 um
+       metal4 track each, 35 to 57 ohm from the ports to the halves, and the extraction was
+       capacitance only.
+     - blocks the extracted rows
+     - The pump is redrawn with two-dimensional MIM arrays over a device row, metal4 lanes
+       with metal5 straps, ports on the mirror axis and VDDP decoupling beside the drivers.
+       The project's extraction carries the resistance of the eight nets, reduced to one node
+       per merged device, and core.toml prints the worst port-to-device resistance of each.
+     - rails bench (pump_rail rows, extracted); loop bench with the extracted pump
+     - RAILS_RESULT
+   * - U2
+     - The start-up check judged the rail against its own last 0.5 us, so a rail left on the
+       floor passed.
+     - hides a failure
+     - The final clock-averaged rail must lie within 2% of the mean anode plus 1.0 V, and
+       LOOP_ON must be high at the end of the run.
+     - startup bench at every corner; tests of the check
+     - STARTUP_RESULT
+   * - U3
+     - The stability fit had no drift term and no settled-window check.
+     - can report a pass that is not real
+     - Each side is fitted with an offset, a slope and the tones over two consecutive 0.6 us
+       windows; a change of the mean VDDOD or VG by more than 0.5 mV/us between them, or
+       margins more than 1 degree apart, refuse the run.
+     - stability bench at every corner; tests with a 57.7 degree loop drifting by up to
+       4 mV/us in both signs
+     - the drifting loop reads within 0.5 degree; STABILITY_RESULT
+   * - U4
+     - The compensation could not reach 60 degrees (53.8 schematic, 46.7 extracted at tt).
+     - blocks stability
+     - CC from 1.28 to 1.93 pF (zero at 0.83 MHz), the first stage's tails and loads and the
+       second stage doubled so VG keeps its slew; the stability deck puts the anode at its
+       operating level (2.78 V) at every corner.
+     - stability and loadstep benches at every corner (schematic)
+     - STABILITY_AND_LOADSTEP
+   * - U5
+     - salto_core placed the two cells without a wire between them.
+     - hides a failure
+     - salto_feedback stands below the pump by its port straps; VG, a Kelvin VDDOD line from
+       the pump's VDDOD port, VREF and the supplies are drawn, and salto_core is compared by
+       LVS and extracted as one cell.
+     - core configuration (DRC, LVS and pex of salto_core)
+     - CORE_RESULT

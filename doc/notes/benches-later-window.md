@@ -71,3 +71,24 @@ at 1.01 us (1.11 us for ss_hot), and the later ones at 3.01 us.
 
 Every pair agrees within the 5 mV, 5 ps and 1% that the design review asks, so the short start
 changes no figure.
+
+## With each corner's own levels
+
+The settled starts now take each corner's levels from a 2.2 us loop run (settled-start note),
+the loop and channel windows open 0.6 us after the data starts (0.8 us below VF 2.5 V), and the
+OTA's compensation is the one of the regulation-margin note. `review-later` was run at ss_cold
+and ff_cold with the windows 2 us later (`later=2u`, schematic, 2026-12-21). The normal windows
+are from `signoff sim signoff/salto.toml loop` of the same day.
+
+| Corner, VF | mod_ma | dv_min_v | dv_max_v | Agreement |
+|---|---|---|---|---|
+| ss_cold, 1.6 V | 5.8910 / 5.8948 | 1.4234 / 1.4236 | 1.4585 / 1.4585 | within 0.2 mV and 0.07% |
+| ss_cold, 2.2 V | 5.8445 / 5.8607 | 0.95147 / 0.95094 | 0.98697 / 0.98586 | within 1.1 mV and 0.28% |
+| ss_cold, 2.8 V | 5.8260 / 5.7700 | 0.95257 / 0.94881 | 0.98682 / 0.98299 | within 3.8 mV and 0.96% |
+| ff_cold, 1.6 V | 5.8659 / 5.8646 | 1.8721 / 1.8727 | 1.9373 / 1.9370 | within 0.6 mV and 0.02% |
+| ff_cold, 2.2 V | 5.8438 / 5.8415 | 1.2804 / 1.2810 | 1.3440 / 1.3452 | within 1.2 mV and 0.04% |
+| ff_cold, 2.8 V | 5.8120 / 5.8112 | 0.94145 / 0.94137 | 1.00519 / 1.00460 | within 0.6 mV and 0.01% |
+
+The loop agrees within the 5 mV and 1% of the design review. ss_cold at VF 2.8 V comes closest
+(3.8 mV and 0.96%): the rail there still falls by about 3 mV over the next microsecond as the
+sense filter follows the ITOT mirror's slow drift.

@@ -78,3 +78,32 @@ as it runs: dta and dtb low, run high, runb and hla low, hold at the rail. The s
 then gave 48.8 degrees at 2.5 mA and 49.4 at 8.5 mA (scratch copies of the stability folder,
 both cells extracted, 2026-12-21), and the loop bench at tt, VF 2.8 V was unchanged within
 1 mV (0.945 to 0.994 V, 5.80 mA).
+
+## Levels per corner
+
+Each corner now starts from its own levels, measured in a 2.2 us loop run at VF 2.8 V with the
+present compensation (schematic, 2026-12-21) and written with `by_corner` in the decks.
+
+| Corner | VC (V) | VG (V) | OTA first stage o1 (V) | rout (ohm) | delta_v (V) | mean anode below VF, loop / channel (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.037 | 0.874 | 1.777 | 66.1 | 0.9937 | 18.5 / 14 |
+| ss_cold | 1.226 | 0.448 | 1.410 | 53.7 | 0.9945 | 25.3 / 19 |
+| ss_hot | 1.297 | 0.327 | 1.507 | 62.1 | 0.9956 | 26.1 / 23 |
+| ff_cold | 0.805 | 1.391 | 2.065 | 74.4 | 0.9872 | 15.3 / 9 |
+
+rout is the pump's drop over 8.5 mA, and delta_v is the rail's settled step above the sensed
+anode, 1.0 V less the loop's static error. A parameter cannot see the temperature, which alone
+tells ss_cold from ss_hot, so each deck's control section first runs 1 ns, reads a thermometer
+(a B source of value temper, tied to nothing else), sets `cold` with alterparam and restarts.
+That costs about 3 s a run.
+
+Two faults showed in the first runs with these levels. The OTA's first stage was free at the
+operating point, so on release VG fell 0.3 to 0.5 V within 10 ns at tt and VDDOD rose 75 mV;
+o1 and the Miller capacitor's node are now set too. At ff_cold the ceiling in the level
+expressions (4.40 V less VDDP) lay 4 mV under VC's need, so the deck forced VG to 0 and VDDOD
+started at 4.16 V; the expression now takes the ceiling's own divider ratio, 4.476 VREF. With
+both, every corner starts within 3 mV of its settled rail, and the windows open 0.6 us after
+the data starts (0.8 us below VF 2.5 V, where the loop runs near the floor's handover and the
+start fits less well: ss_hot at VF 2.2 V moved 8.0 mV before a 0.61 us window). With PRBS data
+the mean anode sits 4 to 6 mV above the loop deck's, so the channel deck has its own anode
+levels; with the loop's, the ss_cold window at 1.25 Gb/s was refused (5.1 mV).
