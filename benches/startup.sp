@@ -4,7 +4,7 @@ SALTO startup: enable from rest with an 8 mA load
 .include benches/pins.inc
 .include benches/tx.inc
 
-.param ten=0.1u en_at_start=0 tstop=3u
+.param ten=0.1u en_at_start=0 tstop=4u
 .param itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
 
 * data idle: no differential at the gates
