@@ -564,25 +564,3 @@ proc guard_ring {x1 y1 x2 y2} {
     riser VSS $x $y 0.3
 }
 
-# one cell: its row, then tracks above it, then the risers between. A
-# compact cell runs the tracks that cross no MIM array low, over its
-# transistors and resistors, and its ports only as far as their risers.
-proc draw_cell {name items ports {ring 0} {compact 0}} {
-    global risers arrays footprints
-    file delete -force $name.mag
-    load $name
-    set risers {}
-    set arrays {}
-    set footprints {}
-    lassign [row $items 0 0 5.0] right top
-    if {$ring} {
-        guard_ring -3.0 -3.0 [expr {$right - 2.0}] [expr {$top + 2.0}]
-        set top [expr {$top + 2.0}]
-    }
-    layout_tracks [expr {$top + 3.0}] $compact
-    draw_risers
-    draw_tracks $ports $compact
-    save $name
-    gds write $name.gds
-}
-
