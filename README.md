@@ -91,29 +91,32 @@ in `doc/design_review.rst`, and the design failures met on the way in `doc/notes
 
 ## Drawn core
 
-`layout/salto_core.tcl` draws salto_pump and salto_feedback with the kit's device generators in
-Magic and places them in salto_core. salto_feedback is one row of devices with one metal4 track
-per net above it, and each device terminal rises on metal3 to its net's track; nets whose track
-crosses no multi-row MIM array run low, just above their devices. salto_pump is one row of
-devices under a band of metal4 lanes, with its MIM arrays in nine rows over the band and their
-plates dropping to the lanes. Its two halves are mirror images about an axis through the clock,
-run logic and series device, each flying capacitor over its own switches and drivers, and its
-ports leave that axis on metal5 at the bottom edge, next to salto_feedback. The rails run on
-14 um metal4 lanes under metal5 straps, about 1 to 1.8 ohm from the ports to each half
-(compact-pump note). The dividers, R1 and R2 are
-one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's input
-pair is split a b b a. The OTA's inputs fa and fb run on either side of the VSS track, and its
-output VG among its own output nodes, so that no wire couples VG back into an input. A substrate
-ring on VSS surrounds salto_feedback, which stands in two rows about one band of tracks: the
-resistors and capacitor arrays below it, the transistors above (compact-feedback note). In
-salto_core the feedback stands below the pump, just right of the pump's port straps, with the
-port ends of its tracks facing them. Each route runs level on metal4 from the feedback's track
-to the column under the pump's strap of its net and up that column on metal5: VG, VDDOD (from
-the pump's port, as a Kelvin line to the divider), VREF and the supplies; salto_core's own ports
-are labelled in the top cell (core-routes note). `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges
-parallel fingers and units into instances with m; for salto_pump and salto_core it adds the
-wiring resistance of the pump's high-current nets and of the routes, reduced to one node per
-merged device (rail-resistance note).
+`layout/salto_core.tcl` draws the core with the kit's device generators in Magic, from the
+shared drawing procedures in `layout/devices.tcl` and one script per cell.
+
+salto_pump is one row of devices under a band of metal4 lanes, with its MIM arrays in nine rows
+over the band and their plates dropping to the lanes. The two halves are mirror images about an
+axis through the clock, run logic, hold latch and series device, each flying capacitor over its
+own switches and drivers, and the ports leave that axis on metal5 at the bottom edge, each rail
+twice in mirror order. The rails run on 14 um metal4 lanes under metal5 straps (compact-pump
+note).
+
+salto_feedback stands in two rows about one band of metal4 tracks, the resistors and capacitor
+arrays below and the transistors above, inside a substrate ring on VSS. The dividers, R1 and R2
+are one array of equal res_high_po units, interleaved, with a dummy at each end, and the OTA's
+input pair is split a b b a. fa and fb run on either side of the VSS track and VG away from both
+(feedback-floorplan note).
+
+In salto_core the feedback stands below the pump, beside the pump's port straps. Each route runs
+level on metal4 from the feedback's track to the column under the pump's strap of its net and
+up that column on metal5: VG, VDDOD (a line of its own from the pump's port to the divider),
+VREF and the supplies. salto_core's ports are labelled in the top cell (core-routes note).
+
+`layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges parallel
+fingers and units into instances with m. For salto_pump and salto_core it adds the wiring
+resistance of the pump's high-current nets and of the routes, reduced by `layout/reduce.py` to
+one node per merged device, and `layout/rails.py` prints the worst port-to-device resistance of
+each rail (rail-resistance note).
 
 ## Running it
 
