@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 CHANNEL_RUNS := build/signoff/salto.sim.channel/spec/channel
 DRAWN := salto_pump salto_feedback
-RAILED := salto_pump salto_core
+RAILED := salto_pump
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/salto_core.gds
 EXTRACTED := $(DRAWN:%=build/layout/%.extracted.spice) build/layout/salto_core.extracted.spice
 LVS_NETLISTS := $(DRAWN:%=build/layout/%.lvs.spice) build/layout/salto_core.lvs.spice

@@ -12,12 +12,13 @@ proc spice_number {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
-# nets whose wiring resistance the benches see: the pump's high-current
-# nets, and in salto_core also the routes between the cells
+# nets whose wiring resistance the rails bench reads: the pump's high-current
+# nets. salto_core keeps capacitance only, since no bench simulates it yet and
+# its resistance extraction would repeat the pump's for several CPU minutes
 set rails {
     salto_feedback {}
     salto_pump {VDDP VSS VDDOD VC T1 T2 B1 B2}
-    salto_core {VDDP VSS VDDOD vc xpump_T1 xpump_T2 xpump_B1 xpump_B2 VDD VREF vg}
+    salto_core {}
 }
 
 # a planted fault rebuilds only the cells that its check reads
