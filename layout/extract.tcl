@@ -118,29 +118,8 @@ foreach {cell nets} $rails {
     extresist simplify off
     extresist threshold 0
     extresist tolerance 1e-6
-    # Magic's extresist crashes when two of its nets are one node, as when a
-    # wiring fault shorts two plates, so a net already joined to an earlier
-    # one is left out and LVS reports the short
-    set joined {}
-    set fh [open ${cell}_flat.ext]
-    while {[gets $fh line] >= 0} {
-        if {[regexp {^equiv "?([^" ]+)"? "?([^" ]+)"?} $line -> a b]} {
-            lappend joined [list $a $b]
-        }
-    }
-    close $fh
-    set included {}
     foreach net $nets {
-        set alias 0
-        foreach pair $joined {
-            lassign $pair a b
-            if {($a eq $net && $b in $included) || ($b eq $net && $a in $included)} {
-                set alias 1
-            }
-        }
-        if {$alias} continue
         extresist include $net
-        lappend included $net
     }
     extresist all
     ext2spice lvs

@@ -62,4 +62,13 @@ Core configuration, 2026-12-21 (`--only drc,lvs,pex`, then `--only spec,faults`)
 | feedback_vtoi_margin (extracted salto_feedback) | 82.6 degrees at tt, 83.5 at ss_hot, 82.2 at ff_cold |
 | core_area | 1.239 mm2, against 0.6 mm2 (pending) |
 | pump_rail_* | 1.50 to 25.5 ohm, against 2 ohm (pending, rail-resistance note) |
-FAULT_ROWS
+| fault pump_half_copied | not caught: the fault's build stops before LVS (below) |
+| fault vtoi_miller_cap | VTOI_FAULT |
+
+## Failures met
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| `make layout` stopped with "no order of columns keeps the routes apart" | the script placed the feedback beside the pump's left edge and looked for the pump's ports there; the compact pump has them at its bottom edge, on the axis | the placement and routes above |
+| fault pump_half_copied: the build ends in a segmentation fault of Magic | with B1 and B2 joined by the fault, Magic warns that ports xpump_B1 and xpump_B2 are shorted while extracting the flattened salto_core for resistance, then crashes; a first attempt that left out of `extresist include` a net that the flat extraction names an alias of an earlier one did not stop the crash and was taken out | open: the fault is not caught until the resistance extraction survives a shorted net |
+| fault vtoi_miller_cap: feedback_vtoi_margin gave no value | the patch drew CVI 1.5 um square in the schematic, but the generator draws at least 2 um, so the sign-off refused the extraction (XCVI area 2.25 against 4) | the patch draws 2 um square in both |

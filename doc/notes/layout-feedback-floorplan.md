@@ -41,7 +41,10 @@ ring and fa's short track are as before. The cell grew from 0.0785 to 0.0824 mm2
 
 The V-to-I Miller-capacitor fault now shrinks CVI in the layout script as well as in the
 schematic, so the core configuration, which simulates salto_feedback extracted, sees it too
-(fault vtoi_miller_cap of the core configuration, judged on feedback_vtoi_margin).
+(fault vtoi_miller_cap of the core configuration, judged on feedback_vtoi_margin). Both take
+2 um square, the generator's least size: with 1.5 um in the schematic and 2 um drawn, the
+sign-off refused the extraction as not this cell (XCVI area 2.25 against 4), and the margin
+gave no value.
 
 ## Result
 
