@@ -63,7 +63,7 @@ Core configuration, 2026-12-21 (`--only drc,lvs,pex`, then `--only spec,faults`)
 | core_area | 1.239 mm2, against 0.6 mm2 (pending) |
 | pump_rail_* | 1.50 to 25.5 ohm, against 2 ohm (pending, rail-resistance note) |
 | fault pump_half_copied | not caught: the fault's build stops before LVS (below) |
-| fault vtoi_miller_cap | VTOI_FAULT |
+| fault vtoi_miller_cap | caught by feedback_vtoi_margin: 26.7 degrees at tt, 27.8 at ss_hot, 26.0 at ff_cold |
 
 ## Failures met
 
