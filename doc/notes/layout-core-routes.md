@@ -12,7 +12,7 @@ of 0.19 mm. The routes take the rails' copies right of the axis, nearer the feed
 Each route runs level on metal4 from the feedback's track to the column under the pump's strap
 of its net, then up that column on metal5 into the strap. The metal4 routes cross under the
 other nets' metal5 columns, so no two routes meet on one layer. VG leaves its strap, between
-VREF and the second VC strap, straight down; CLKP, EN and IFLR end at the pump's edge, and no
+VREF and the second VC strap, straight down and then level to the feedback, 92 um in all; CLKP, EN and IFLR end at the pump's edge, and no
 clock or level-shifter net of the pump comes near the route. VDDOD has a line of its own from the
 pump's VDDOD port to the divider's track, so the divider senses the rail where the driver takes
 it.
