@@ -70,5 +70,5 @@ Core configuration, 2026-12-21 (`--only drc,lvs,pex`, then `--only spec,faults`)
 | Symptom | Cause | Fix |
 |---|---|---|
 | `make layout` stopped with "no order of columns keeps the routes apart" | the script placed the feedback beside the pump's left edge and looked for the pump's ports there; the compact pump has them at its bottom edge, on the axis | the placement and routes above |
-| fault pump_half_copied: the build ends in a segmentation fault of Magic | with B1 and B2 joined by the fault, Magic warns that ports xpump_B1 and xpump_B2 are shorted while extracting the flattened salto_core for resistance, then crashes; a first attempt that left out of `extresist include` a net that the flat extraction names an alias of an earlier one did not stop the crash and was taken out | open: the fault is not caught until the resistance extraction survives a shorted net |
+| fault pump_half_copied: the build ends in a segmentation fault of Magic | with B1 and B2 joined by the fault, Magic warns that ports xpump_B1 and xpump_B2 are shorted while extracting the flattened salto_core for resistance, then crashes; a first attempt that left out of `extresist include` a net that the flat extraction names an alias of an earlier one did not stop the crash and was taken out | the fault's build now only draws the GDS (`make draw`), which is all that LVS reads, and salto_core is extracted with capacitance only |
 | fault vtoi_miller_cap: feedback_vtoi_margin gave no value | the patch drew CVI 1.5 um square in the schematic, but the generator draws at least 2 um, so the sign-off refused the extraction (XCVI area 2.25 against 4) | the patch draws 2 um square in both |

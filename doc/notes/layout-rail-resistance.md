@@ -9,14 +9,13 @@ ohm from the ports to the halves on the 2 um metal4 tracks.
 ## Extraction
 
 `layout/extract.tcl` still extracts each cell with capacitance and merges fingers and units into
-instances with m, so the device count stays near the schematic's. For salto_pump and salto_core it
+instances with m, so the device count stays near the schematic's. For salto_pump it
 then extracts a flattened copy again with Magic's resistance extraction (`extresist`, simplify off,
 threshold 0) on the nets listed in the script, and `layout/reduce.py` joins the two.
 
 | Cell | Nets with resistance |
 |---|---|
 | salto_pump | VDDP, VSS, VDDOD, VC, T1, T2, B1, B2 |
-| salto_core | the same nets of the pump, and VDD, VREF and vg, the routes between the cells |
 
 `reduce.py` matches every finger of the resistance extraction to its merged instance by the merge
 step's own key (drain and source in name order, gate, body, model, w, l). On each listed net it
@@ -30,9 +29,11 @@ under 1.5%, and the loop bench runs faster with the smaller network. Where two i
 Magic's pieces, their nodes are joined by 0.1 mohm. The capacitors stay on the net's named node,
 as in the capacitance-only extraction.
 
-In salto_core, Magic keeps each instance's port label as a node of its own (xpump.VG beside vg);
-`reduce.py` puts such names under the one name the merged netlist knows. salto_core is read
-flattened (`layout/flatten.py`), with each instance's labels renamed INSTANCE_NET and its port
+salto_core is extracted with capacitance only, because no bench simulates it yet and its
+resistance extraction repeated the pump's for several CPU minutes of every build; the routes
+between the cells carry hand figures (core-routes note). When it had resistance too, Magic kept
+each instance's port label as a node of its own (xpump.VG beside vg), and `reduce.py` puts such
+names under the one name the merged netlist knows. salto_core is read flattened (`layout/flatten.py`), with each instance's labels renamed INSTANCE_NET and its port
 labels dropped, so both extractions name the same nets alike and inner nets carry the names that
 the sign-off gives a flattened cell.
 
