@@ -92,3 +92,16 @@ are from `signoff sim signoff/salto.toml loop` of the same day.
 The loop agrees within the 5 mV and 1% of the design review. ss_cold at VF 2.8 V comes closest
 (3.8 mV and 0.96%): the rail there still falls by about 3 mV over the next microsecond as the
 sense filter follows the ITOT mirror's slow drift.
+
+The channel's repeat at ss_cold uses the channel deck's own anode levels in both runs; at
+ff_cold the normal runs took the loop deck's levels, a day's earlier step of the same change.
+
+| Corner, bit rate | mod_ma | dj_ps | eye_pct | Agreement |
+|---|---|---|---|---|
+| ss_cold, 1 Gb/s | 5.9162 / 5.9051 | 19.99 / 19.22 | 98.57 / 98.76 | within 0.8 ps and 0.19% |
+| ss_cold, 1.25 Gb/s | 5.9641 / 5.9853 | 19.70 / 19.51 | 97.29 / 97.30 | within 0.2 ps and 0.36% |
+| ff_cold, 1 Gb/s | 5.7875 / 5.7795 | 8.71 / 9.18 | 96.97 / 97.45 | within 0.5 ps and 0.50% |
+| ff_cold, 1.25 Gb/s | 5.7774 / 5.7867 | 12.40 / 14.38 | 95.85 / 95.45 | within 2.0 ps and 0.41% |
+
+Every pair agrees within the 5 mV, 5 ps and 1% of the design review, so the short start changes
+no figure.
