@@ -20,15 +20,103 @@ set port_straps {VSS 8 VDDP 8 VDDOD 8 VC 8 VDD 1.6 CLKP 1.6 EN 1.6 IFLR 1.6 VREF
     VC 8 VDDOD 8 VDDP 8 VSS 8}
 set port_gap 2.4
 
+# a device carrying the pump's charge: source and drain on tall metal2
+# straps and a wide riser every eighth stripe, the drain's midway between
+# the source's, so each net rises over nearly half the device's width
+proc power_mos {name type w l fingers d g s b x y} {
+    set placed [place $name sky130_fd_pr__$type [dict create w $w l $l nf $fingers] $x $y]
+    set dx [dict get $placed dx]
+    set dy [dict get $placed dy]
+    set def [dict get $placed def]
+    set contacts [cell_rects $def viali]
+    set ring_li [shifted [bounds [cell_rects $def locali]] $dx $dy]
+    set ring [shifted [bounds [cell_rects $def {psubdiffcont nsubdiffcont mvpsubdiffcont mvnsubdiffcont}]] $dx $dy]
+
+    # stripes and gate contacts
+    set centres {}
+    set gates {}
+    set bottom_gates {}
+    foreach r $contacts {
+        lassign [shifted $r $dx $dy] x1 y1 x2 y2
+        if {$x1 <= [lindex $ring 0] + 0.2 || $x2 >= [lindex $ring 2] - 0.2} continue
+        if {$y1 <= [lindex $ring 1] + 0.2 || $y2 >= [lindex $ring 3] - 0.2} continue
+        if {$y2 - $y1 > 0.5 * $w} {
+            lappend centres [expr {($x1 + $x2) / 2.0}]
+        } elseif {$y1 > $dy} {
+            lappend gates [list $x1 $y1 $x2 $y2]
+        } else {
+            lappend bottom_gates [list $x1 $y1 $x2 $y2]
+        }
+    }
+    set centres [lsort -real $centres]
+    set pitch [expr {[lindex $centres 1] - [lindex $centres 0]}]
+    set mid [expr {([lindex $ring 1] + [lindex $ring 3]) / 2.0}]
+    set left [lindex $ring_li 0]
+    set right [lindex $ring_li 2]
+
+    # gate bars on both ends, the top one led out over the ring
+    if {[llength $bottom_gates] > 0} {
+        lassign [bounds $bottom_gates] bx1 by1 bx2 by2
+        paint_box metal1 [expr {$bx1 - 0.06}] [expr {$by1 - 0.2}] [expr {$bx2 + 0.06}] [expr {$by2 + 0.03}]
+    }
+    lassign [bounds $gates] gx1 gy1 gx2 gy2
+    paint_box metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy1 + 0.5}]
+    set hop_y [expr {$gy1 + 0.25}]
+    via via1 [expr {$gx1 + 0.2}] $hop_y
+    set out_x [expr {$left - 1.8}]
+    paint_box metal2 [expr {$out_x - 0.23}] [expr {$hop_y - 0.23}] [expr {$gx1 + 0.4}] [expr {$hop_y + 0.23}]
+    via via2 $out_x $hop_y
+    riser $g $out_x $hop_y 0.3
+
+    # straps above (source) and below (drain) the body hop
+    set reach [expr {min($w / 2.0 - 0.6, 2.0)}]
+    set last [expr {[llength $centres] - 1}]
+    foreach {net first sign offset} [list $s 0 1 0 $d 1 -1 4] {
+        set y1 [expr {$mid + $sign * 0.5}]
+        set y2 [expr {$y1 + $sign * $reach}]
+        lassign [list [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]] y1 y2
+        set xs {}
+        for {set i $first} {$i <= $last} {incr i 2} {
+            set xc [lindex $centres $i]
+            lappend xs $xc
+            paint_box metal1 [expr {$xc - 0.23}] $y1 [expr {$xc + 0.23}] $y2
+            via_area via1 [expr {$xc - 0.23}] $y1 [expr {$xc + 0.23}] $y2
+        }
+        set x1 [expr {[lindex $xs 0] - 0.23}]
+        set x2 [expr {[lindex $xs end] + 0.23}]
+        paint_box metal2 $x1 $y1 $x2 $y2
+
+        # risers on stripes 0, 8, 16 and, for the drain, midway between
+        set width [expr {min(max([width_of $net], 0.46), 4 * $pitch - 0.45)}]
+        for {set k $offset} {$k <= $last} {incr k 8} {
+            set xc [lindex $centres $k]
+            via_area via2 [expr {$xc - $width / 2.0}] $y1 [expr {$xc + $width / 2.0}] $y2
+            riser $net $xc [expr {($y1 + $y2) / 2.0}] $width
+        }
+    }
+
+    # body from the low end of the ring's right side, as in mos
+    set body_x [expr {$right - 0.085}]
+    set body_y [expr {[lindex $ring 1] + 0.4}]
+    set body_out [expr {$body_x + 1.7}]
+    paint_box viali [expr {$body_x - 0.085}] [expr {$body_y - 0.2}] [expr {$body_x + 0.085}] [expr {$body_y + 0.2}]
+    paint_box metal1 [expr {$body_x - 0.115}] [expr {$body_y - 0.26}] [expr {$body_x + 0.115}] [expr {$body_y + 0.26}]
+    via via1 $body_x $body_y
+    paint_box metal2 [expr {$body_x - 0.23}] [expr {$body_y - 0.23}] [expr {$body_out + 0.23}] [expr {$body_y + 0.23}]
+    via via2 $body_out $body_y
+    riser $b $body_out $body_y 0.3
+    return [dict get $placed box]
+}
+
 set half_a {
-    {mos mtn1 nfet_g5v0d10v5 7.5 0.5 56 T1 T2 VC VSS}
-    {mos mtp1 pfet_g5v0d10v5 10 0.5 100 VDDOD T2 T1 w1}
+    {power_mos mtn1 nfet_g5v0d10v5 7.5 0.5 56 T1 T2 VC VSS}
+    {power_mos mtp1 pfet_g5v0d10v5 10 0.5 100 VDDOD T2 T1 w1}
     {mos mwa1 pfet_g5v0d10v5 0.5 1 1 w1 T2 T1 w1}
     {mos mwb1 pfet_g5v0d10v5 20 0.5 1 w1 T1 VDDOD w1}
-    {mos mda3n nfet_g5v0d10v5 7 0.5 80 B1 da3 VSS VSS}
-    {mos mda3p pfet_g5v0d10v5 9 0.5 200 B1 da3 VDDP VDDP}
-    {mos mda2n nfet_g5v0d10v5 10 0.5 10 da3 da2 VSS VSS}
-    {mos mda2p pfet_g5v0d10v5 15 0.5 20 da3 da2 VDDP VDDP}
+    {power_mos mda3n nfet_g5v0d10v5 7 0.5 80 B1 da3 VSS VSS}
+    {power_mos mda3p pfet_g5v0d10v5 9 0.5 200 B1 da3 VDDP VDDP}
+    {power_mos mda2n nfet_g5v0d10v5 10 0.5 10 da3 da2 VSS VSS}
+    {power_mos mda2p pfet_g5v0d10v5 15 0.5 20 da3 da2 VDDP VDDP}
     {mos mda1n nfet_g5v0d10v5 5 0.5 3 da2 da1 VSS VSS}
     {mos mda1p pfet_g5v0d10v5 10 0.5 5 da2 da1 VDDP VDDP}
     {mos mda0n nfet_g5v0d10v5 2 0.5 1 da1 ina VSS VSS}
@@ -47,14 +135,14 @@ set half_a {
 
 # the B half, in reverse order and mirrored
 set half_b {
-    {mos mtn2 nfet_g5v0d10v5 7.5 0.5 56 T2 T1 VC VSS}
-    {mos mtp2 pfet_g5v0d10v5 10 0.5 100 VDDOD T1 T2 w2}
+    {power_mos mtn2 nfet_g5v0d10v5 7.5 0.5 56 T2 T1 VC VSS}
+    {power_mos mtp2 pfet_g5v0d10v5 10 0.5 100 VDDOD T1 T2 w2}
     {mos mwa2 pfet_g5v0d10v5 0.5 1 1 w2 T1 T2 w2}
     {mos mwb2 pfet_g5v0d10v5 20 0.5 1 w2 T2 VDDOD w2}
-    {mos mdb3n nfet_g5v0d10v5 7 0.5 80 B2 db3 VSS VSS}
-    {mos mdb3p pfet_g5v0d10v5 9 0.5 200 B2 db3 VDDP VDDP}
-    {mos mdb2n nfet_g5v0d10v5 10 0.5 10 db3 db2 VSS VSS}
-    {mos mdb2p pfet_g5v0d10v5 15 0.5 20 db3 db2 VDDP VDDP}
+    {power_mos mdb3n nfet_g5v0d10v5 7 0.5 80 B2 db3 VSS VSS}
+    {power_mos mdb3p pfet_g5v0d10v5 9 0.5 200 B2 db3 VDDP VDDP}
+    {power_mos mdb2n nfet_g5v0d10v5 10 0.5 10 db3 db2 VSS VSS}
+    {power_mos mdb2p pfet_g5v0d10v5 15 0.5 20 db3 db2 VDDP VDDP}
     {mos mdb1n nfet_g5v0d10v5 5 0.5 3 db2 db1 VSS VSS}
     {mos mdb1p pfet_g5v0d10v5 10 0.5 5 db2 db1 VDDP VDDP}
     {mos mdb0n nfet_g5v0d10v5 2 0.5 1 db1 inb VSS VSS}
@@ -86,7 +174,7 @@ set centre {
     {mos mckbn nfet_01v8 1 0.15 1 ck ckb VSS VSS}
     {mos menip pfet_01v8 2 0.15 1 enb EN VDD VDD}
     {mos menin nfet_01v8 1 0.15 1 enb EN VSS VSS}
-    {mos mser pfet_g5v0d10v5 5 0.5 40 VC VG vsd vsd}
+    {power_mos mser pfet_g5v0d10v5 5 0.5 40 VC VG vsd vsd}
     {resistors rser 5.73 7.53 {{vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}
                               {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP} {vsd VDDP}}}
     {mos mdtap pfet_01v8 0.42 8 1 dta VSS VDD VDD}
@@ -117,12 +205,12 @@ set floor {
     {mos mvgh pfet_g5v0d10v5 4 0.5 1 VG hold VDDP VDDP}
     {mos mhwa pfet_g5v0d10v5 2 0.5 1 wh VDDOD VDDP wh}
     {mos mhwb pfet_g5v0d10v5 2 0.5 1 wh VDDP VDDOD wh}
-    {mos mhold pfet_g5v0d10v5 5 0.5 60 VDDOD hold VDDP wh}
+    {power_mos mhold pfet_g5v0d10v5 5 0.5 60 VDDOD hold VDDP wh}
     {mos mfl nfet_g5v0d10v5 2 0.5 320 fd flg VC VSS}
-    {mos mfle nfet_g5v0d10v5 5 0.5 16 VDDP VG fd VSS}
+    {power_mos mfle nfet_g5v0d10v5 5 0.5 16 VDDP VG fd VSS}
 }
 set ceiling {
-    {mos mceil nfet_g5v0d10v5 5 0.5 120 VC cov VSS VSS}
+    {power_mos mceil nfet_g5v0d10v5 5 0.5 120 VC cov VSS VSS}
     {mos mcmn nfet_g5v0d10v5 2 2 1 cov cda VSS VSS}
     {mos mcdn nfet_g5v0d10v5 2 2 1 cda cda VSS VSS}
     {mos mcb pfet_g5v0d10v5 4 2 1 cov VREF ctl ctl}
@@ -196,9 +284,12 @@ proc riser_extent {r} {
     return [list [expr {min($y, $top - $half)}] [expr {max($y, $top + $half)}]]
 }
 
-proc riser_clear {x width y1 y2 nearby} {
+# a riser may run down the middle of one of its own net, which it then
+# joins; anywhere else it keeps clear of every other riser
+proc riser_clear {net x width y1 y2 nearby} {
     foreach r $nearby {
-        lassign $r net rx ry rwidth
+        lassign $r other rx ry rwidth
+        if {$other eq $net && abs($x - $rx) < 0.01} continue
         if {abs($x - $rx) >= ($width + $rwidth) / 2.0 + 0.5} continue
         lassign [riser_extent $r] ry1 ry2
         if {$y1 < $ry2 + 0.5 && $y2 > $ry1 - 0.5} {
@@ -215,9 +306,24 @@ proc clear_spot {x1 x2 width net y nearby} {
     set y1 [expr {$top - [dict get $lane_half $net]}]
     set middle [expr {($x1 + $x2) / 2.0}]
     set reach [expr {($x2 - $x1 - $width) / 2.0}]
+
+    # on top of a riser of the same net first, nearest the middle
+    set own {}
+    foreach r $nearby {
+        lassign $r other rx
+        if {$other eq $net && $rx - $width / 2.0 >= $x1 && $rx + $width / 2.0 <= $x2} {
+            lappend own [list [expr {abs($rx - $middle)}] $rx]
+        }
+    }
+    foreach pair [lsort -real -index 0 $own] {
+        set x [lindex $pair 1]
+        if {[riser_clear $net $x $width $y1 $y $nearby]} {
+            return $x
+        }
+    }
     for {set step 0} {$step <= $reach} {set step [expr {$step + 0.5}]} {
         foreach x [list [expr {$middle - $step}] [expr {$middle + $step}]] {
-            if {[riser_clear $x $width $y1 $y $nearby]} {
+            if {[riser_clear $net $x $width $y1 $y $nearby]} {
                 return $x
             }
         }
@@ -505,8 +611,59 @@ proc draw_pump {name ports} {
         }
     }
 
-    # lanes, their metal5 straps clear of the port straps, and labels for
-    # the probed inner nets
+    # far-end feeds: each rail also runs on metal5 over the arrays, from its
+    # port strap out to a drop beyond the transfer switches, where it comes
+    # down onto its own lane; each lane is then fed from both ends. Straps
+    # farther from the axis take lower bands, and lower bands drop nearer
+    # the axis, so no band crosses another's strap or drop.
+    set feed_share {VSS 2 VDDP 2 VDDOD 3 VC 3}
+    set feed_gap 1.6
+    set drop_width 36.0
+    set band_y [expr {$array_y + 1.0}]
+    set share_total [tcl::mathop::+ {*}[dict values $feed_share]]
+    set band_room [expr {$array_top - 1.0 - $band_y - 3 * $feed_gap}]
+    set inner_nets {}
+    foreach net {T1 T2 B1 B2} {
+        lappend inner_nets [lindex [dict get $spans $net] 0]
+    }
+    set drop_x2 [expr {[tcl::mathfunc::min {*}$inner_nets] - 1.0 - $feed_gap}]
+    set feeds {}
+    set cuts {}
+    foreach {net share} $feed_share {
+        set top [expr {$band_y + $band_room * $share / $share_total}]
+        set drop_x1 [expr {$drop_x2 - $drop_width}]
+        foreach side {0 1} sign {-1 1} {
+            lassign [lindex [dict get $straps $net] $side] sx1 sx2
+            set d1 [expr {$side ? 2 * $axis - $drop_x2 : $drop_x1}]
+            set d2 [expr {$side ? 2 * $axis - $drop_x1 : $drop_x2}]
+            set lane_y [track_y $net]
+            set lane [dict get $lane_half $net]
+            lassign [dict get $spans $net] lx1 lx2
+            if {$d1 < $lx1 || $d2 > $lx2} {
+                error "the $net lane does not reach its drop"
+            }
+            paint_box metal5 [expr {min($d1, $sx1)}] $band_y [expr {max($d2, $sx2)}] $top
+            paint_box metal5 $d1 [expr {$lane_y - $lane + 0.8}] $d2 $top
+            via4_area $d1 [expr {$lane_y - $lane + 0.8}] $d2 [expr {$lane_y + $lane - 0.8}]
+            dict set feeds $net $top
+
+            # the drop crosses the lanes above its own
+            dict for {other span} $spans {
+                if {[track_y $other] <= $lane_y} continue
+                lassign $span ox1 ox2
+                if {$ox1 > $d2 || $ox2 < $d1} continue
+                if {$other in {T1 T2 B1 B2}} {
+                    error "the $net drop crosses $other"
+                }
+                dict lappend cuts $other [list [expr {$d1 - 0.8}] [expr {$d2 + 0.8}]]
+            }
+        }
+        set band_y [expr {$top + $feed_gap}]
+        set drop_x2 [expr {$drop_x1 - $feed_gap - 1.6}]
+    }
+
+    # lanes, their metal5 straps clear of the port straps and the drops, and
+    # labels for the probed inner nets
     set bottom_edge -4.0
     set strap_x1 [expr {[lindex [dict get $straps [lindex $port_straps 0]] 0 0] - 2.0}]
     set strap_x2 [expr {[lindex [dict get $straps [lindex $port_straps end-1]] end 1] + 2.0}]
@@ -516,7 +673,16 @@ proc draw_pump {name ports} {
         set half [dict get $lane_half $net]
         paint_box metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {2 * $half >= 8} {
-            foreach {s1 s2} [list $x1 $strap_x1 $strap_x2 $x2] {
+            set gaps [list [list $strap_x1 $strap_x2]]
+            if {[dict exists $cuts $net]} {
+                lappend gaps {*}[dict get $cuts $net]
+            }
+            set pieces [list $x1]
+            foreach gap [lsort -real -index 0 $gaps] {
+                lappend pieces {*}$gap
+            }
+            lappend pieces $x2
+            foreach {s1 s2} $pieces {
                 set s1 [expr {max($s1, $x1) + 0.8}]
                 set s2 [expr {min($s2, $x2) - 0.8}]
                 if {$s2 - $s1 < 6} continue
@@ -538,13 +704,24 @@ proc draw_pump {name ports} {
             lassign $strap x1 x2
             set y [track_y $net]
             set half [dict get $lane_half $net]
-            paint_box metal5 $x1 $bottom_edge $x2 [expr {$y + $half}]
+            set reach [expr {[dict exists $feeds $net] ? [dict get $feeds $net] : $y + $half}]
+            paint_box metal5 $x1 $bottom_edge $x2 $reach
             via4_area $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
             box [snapped $x1]um [snapped $bottom_edge]um [snapped $x2]um [snapped [expr {$bottom_edge + 1}]]um
             label $net FreeSans 0.4um 0 0 0 c metal5
             port make [expr {[lsearch -exact $ports $net] + 1}]
         }
     }
+    # the two VC straps are joined above the narrow lanes by one wide plate
+    # up to VC's band, since the middle ports end in those lanes
+    lassign [dict get $straps VC] left right
+    set y [track_y VC]
+    set half [dict get $lane_half VC]
+    set plate_x1 [lindex $left 0]
+    set plate_x2 [lindex $right 1]
+    paint_box metal5 $plate_x1 [expr {$narrow_top + 1.6}] $plate_x2 [dict get $feeds VC]
+    via4_area $plate_x1 [expr {$y - $half}] $plate_x2 [expr {$y + $half}]
+
     puts "pump axis $axis, band top $band_top, array top $array_top"
     save $name
     gds write $name.gds

@@ -37,35 +37,66 @@ runb, hla, hold, ina, inb, lsa, lsb, w1, w2, wh) reach the extracted cell.
 
 | Net | Lane | Riser from a large device |
 |---|---|---|
-| VDDP, VSS, VDDOD, VC | 14 µm metal4 with a 12.4 µm metal5 strap over it, via4 every 20 µm | 2.9 µm (VDDP, VDDOD), 2.0 µm (VSS, VC) |
+| VDDP, VSS, VDDOD, VC | 14 µm metal4 with a 12.4 µm metal5 strap over it, via4 every 20 µm | 2.7 µm (VDDP, VDDOD), 2.0 µm (VSS, VC) |
 | B1, B2 | 8 µm metal4 with 6.4 µm metal5, one height for both halves | 2.0 µm |
 | T1, T2 | 8 µm metal4 with 6.4 µm metal5, one height each (both reach the other half's gates) | 2.0 µm |
 
-The figures below are worst-case hand figures: sheet resistance 0.047 Ω/sq on metal3 and metal4
-and 0.029 Ω/sq on metal5, the lane taken from the port strap to the device's farthest riser, the
-device's risers in parallel, via arrays neglected. They were computed from the lane heights and
-riser positions that the layout script lays out.
+The devices that carry the pump's charge (mtn, mtp, the last two driver stages, mser, mhold,
+mfle and mceil) are drawn by `power_mos`: source and drain on 2 µm metal2 straps, and a wide
+riser every eighth stripe, the drain's midway between the source's. Each net then rises over
+nearly half of the device's width, against one riser every sixteenth stripe before, and the
+ten-finger second driver stages get two source risers of 2 µm instead of one of 0.3 µm.
 
-| Net | Path | Half A (Ω) | Half B (Ω) |
+Each rail also runs on metal5 over the arrays, where metal5 is free since the MIM units use
+metal3 and metal4 only. From its port strap, a band goes out over the arrays to a 36 µm drop just
+beyond the half's switches (x 273 to 426 µm on the left, mirrored on the right), where it comes
+down onto its own lane, so the lanes are fed from both ends. Straps farther from the axis take
+lower bands and drop nearer the axis, so no band crosses another's strap or drop; a drop cuts the
+metal5 of the rail lanes above its own and of no plate lane. The two VC straps are joined above
+the narrow lanes by one 42 µm plate up to VC's band, which shortens VC's way from the port to its
+lane and its band.
+
+### Extracted figures
+
+Project's extraction with rail resistance, pump alone (ohm from the port, or between devices for
+T and B), 2026-12-21, against the previous layout's figures from the same extraction:
+
+| Net | Path | Previous | Now |
 |---|---|---|---|
-| VDDP | port to mda3p / mdb3p | 0.91 | 0.91 |
-| VDDP | port to mda2p / mdb2p | 0.99 | 0.99 |
-| VDDP | port to the decoupling | 1.45 | 1.45 |
-| VSS | port to mda3n / mdb3n | 1.44 | 1.44 |
-| VSS | port to the load and VC capacitors | 1.53 | 1.52 |
-| VDDOD | port to mtp1 / mtp2 | 1.44 | 1.44 |
-| VDDOD | port to the load capacitor | 1.55 | 1.56 |
-| VC | port to mtn1 / mtn2 | 1.67 | 1.67 |
-| VC | port to the VC capacitor | 0.62 | 0.62 |
-| B1, B2 | last driver stage to the flying capacitor | 1.04 | 1.04 |
-| T1, T2 | flying capacitor to mtn1 / mtn2 | 1.70 | 1.78 |
-| T1, T2 | flying capacitor to mtp1 / mtp2 | 1.04 | 1.07 |
+| VSS | port to mda2n / mdb2n | 25 | 3.18 |
+| VSS | port to mda3n / mdb3n | 1.21 | 0.99 |
+| VDDP | port to mda3p / mdb3p | 0.92 | 0.79 |
+| VDDP | port to mda2p / mdb2p | 2.78 | 2.55 |
+| VDDP | port to mhold | 3.36 | 2.68 |
+| VDDOD | port to mtp1 / mtp2 | 1.27 | 1.13 |
+| VDDOD | port to mhold | 2.75 | 2.66 |
+| VC | port to mtn1 / mtn2 | 2.08 | 1.27 |
+| VC | port to mser | 3.57 | 2.94 |
+| VC | port to mfl | 2.5 | 1.70 |
+| T1, T2 | mtn to the flying capacitor | 1.06 to 1.79 | 1.31, 1.33 |
+| T1, T2 | flying capacitor to mtp | 1.06 to 1.79 | 0.98, 0.99 |
+| T1, T2 | mtn to mtp | 2.5 | 1.67, 1.72 |
+| B1, B2 | flying capacitor to mda3n / mdb3n | 0.59 to 1.5 | 0.71 |
+| B1, B2 | flying capacitor to mda3p / mdb3p | 0.59 to 1.5 | 0.54 |
 
-On the axis, mser reaches VC in 1.21 Ω, and at the right end mceil reaches VC in 1.64 Ω and VSS in
-1.70 Ω. Three paths at the left end lie just over the bound: mfle to VDDP 2.09 Ω, mhold to VDDOD
-2.09 Ω and mfl to VC 2.19 Ω to its farthest finger (about 1.9 Ω to its middle). The floor carries
-current only while it holds VC, and the hold switch only while EN is low. Gate and body risers of
-small devices are 0.3 µm wide and carry no supply current.
+`layout/rails.py` gives VDDP 2.68, VSS 3.18, VDDOD 2.66, VC 2.94, T1 1.67, T2 1.72, B1 and B2 1.11
+ohm, so the rows pump_rail_vddp, _vss, _vddod and _vc still fail their 2 ohm; the halves of
+VDDOD and VC differ by 57 % because mhold, mfl and mser stand on one side of the axis only.
+
+The charge path (VC port, mtn, T, B, mda3n, VSS) sums to about 4.3 ohm and the transfer path
+(VDDP, mda3p, B, T, mtp, VDDOD) to about 3.4 ohm, against about 5.8 and 4.3 before. Two parts of
+these set a floor that wider metal does not lower:
+
+- Magic's resistance extraction gives each diffusion contact 585 ohm on p diffusion and 185 ohm
+  on n diffusion, so a device's source or drain reaches its metal through a fixed resistance:
+  about 0.4 ohm for mtp (50 stripes of 28 contacts), 0.3 ohm for mtn, 0.23 ohm for mda3n and mda3p,
+  2.1 ohm for mser and about 1.2 ohm for mda2n and mda2p. The second driver stages and mser lie
+  over 2 ohm mostly for this reason.
+- Each port enters through its 8 µm metal5 strap, about 0.3 ohm from the bottom edge to its lane;
+  the VC capacitor, right above the port, lies 0.65 ohm from it.
+
+The figures of the four rails to their far devices are set by the lanes along x (0.8 ohm for VC
+from the axis to mtn) as much as by the risers; the far-end feeds took 0.1 to 0.5 ohm off them.
 
 ## Area
 
