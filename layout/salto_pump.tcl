@@ -611,59 +611,8 @@ proc draw_pump {name ports} {
         }
     }
 
-    # far-end feeds: each rail also runs on metal5 over the arrays, from its
-    # port strap out to a drop beyond the transfer switches, where it comes
-    # down onto its own lane; each lane is then fed from both ends. Straps
-    # farther from the axis take lower bands, and lower bands drop nearer
-    # the axis, so no band crosses another's strap or drop.
-    set feed_share {VSS 2 VDDP 2 VDDOD 3 VC 3}
-    set feed_gap 1.6
-    set drop_width 36.0
-    set band_y [expr {$array_y + 1.0}]
-    set share_total [tcl::mathop::+ {*}[dict values $feed_share]]
-    set band_room [expr {$array_top - 1.0 - $band_y - 3 * $feed_gap}]
-    set inner_nets {}
-    foreach net {T1 T2 B1 B2} {
-        lappend inner_nets [lindex [dict get $spans $net] 0]
-    }
-    set drop_x2 [expr {[tcl::mathfunc::min {*}$inner_nets] - 1.0 - $feed_gap}]
-    set feeds {}
-    set cuts {}
-    foreach {net share} $feed_share {
-        set top [expr {$band_y + $band_room * $share / $share_total}]
-        set drop_x1 [expr {$drop_x2 - $drop_width}]
-        foreach side {0 1} sign {-1 1} {
-            lassign [lindex [dict get $straps $net] $side] sx1 sx2
-            set d1 [expr {$side ? 2 * $axis - $drop_x2 : $drop_x1}]
-            set d2 [expr {$side ? 2 * $axis - $drop_x1 : $drop_x2}]
-            set lane_y [track_y $net]
-            set lane [dict get $lane_half $net]
-            lassign [dict get $spans $net] lx1 lx2
-            if {$d1 < $lx1 || $d2 > $lx2} {
-                error "the $net lane does not reach its drop"
-            }
-            paint_box metal5 [expr {min($d1, $sx1)}] $band_y [expr {max($d2, $sx2)}] $top
-            paint_box metal5 $d1 [expr {$lane_y - $lane + 0.8}] $d2 $top
-            via4_area $d1 [expr {$lane_y - $lane + 0.8}] $d2 [expr {$lane_y + $lane - 0.8}]
-            dict set feeds $net $top
-
-            # the drop crosses the lanes above its own
-            dict for {other span} $spans {
-                if {[track_y $other] <= $lane_y} continue
-                lassign $span ox1 ox2
-                if {$ox1 > $d2 || $ox2 < $d1} continue
-                if {$other in {T1 T2 B1 B2}} {
-                    error "the $net drop crosses $other"
-                }
-                dict lappend cuts $other [list [expr {$d1 - 0.8}] [expr {$d2 + 0.8}]]
-            }
-        }
-        set band_y [expr {$top + $feed_gap}]
-        set drop_x2 [expr {$drop_x1 - $feed_gap - 1.6}]
-    }
-
-    # lanes, their metal5 straps clear of the port straps and the drops, and
-    # labels for the probed inner nets
+    # lanes, their metal5 straps clear of the port straps, and labels for
+    # the probed inner nets
     set bottom_edge -4.0
     set strap_x1 [expr {[lindex [dict get $straps [lindex $port_straps 0]] 0 0] - 2.0}]
     set strap_x2 [expr {[lindex [dict get $straps [lindex $port_straps end-1]] end 1] + 2.0}]
@@ -673,16 +622,7 @@ proc draw_pump {name ports} {
         set half [dict get $lane_half $net]
         paint_box metal4 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
         if {2 * $half >= 8} {
-            set gaps [list [list $strap_x1 $strap_x2]]
-            if {[dict exists $cuts $net]} {
-                lappend gaps {*}[dict get $cuts $net]
-            }
-            set pieces [list $x1]
-            foreach gap [lsort -real -index 0 $gaps] {
-                lappend pieces {*}$gap
-            }
-            lappend pieces $x2
-            foreach {s1 s2} $pieces {
+            foreach {s1 s2} [list $x1 $strap_x1 $strap_x2 $x2] {
                 set s1 [expr {max($s1, $x1) + 0.8}]
                 set s2 [expr {min($s2, $x2) - 0.8}]
                 if {$s2 - $s1 < 6} continue
@@ -704,8 +644,7 @@ proc draw_pump {name ports} {
             lassign $strap x1 x2
             set y [track_y $net]
             set half [dict get $lane_half $net]
-            set reach [expr {[dict exists $feeds $net] ? [dict get $feeds $net] : $y + $half}]
-            paint_box metal5 $x1 $bottom_edge $x2 $reach
+            paint_box metal5 $x1 $bottom_edge $x2 [expr {$y + $half}]
             via4_area $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
             box [snapped $x1]um [snapped $bottom_edge]um [snapped $x2]um [snapped [expr {$bottom_edge + 1}]]um
             label $net FreeSans 0.4um 0 0 0 c metal5
@@ -713,13 +652,13 @@ proc draw_pump {name ports} {
         }
     }
     # the two VC straps are joined above the narrow lanes by one wide plate
-    # up to VC's band, since the middle ports end in those lanes
+    # over the band, since the middle ports end in those lanes
     lassign [dict get $straps VC] left right
     set y [track_y VC]
     set half [dict get $lane_half VC]
     set plate_x1 [lindex $left 0]
     set plate_x2 [lindex $right 1]
-    paint_box metal5 $plate_x1 [expr {$narrow_top + 1.6}] $plate_x2 [dict get $feeds VC]
+    paint_box metal5 $plate_x1 [expr {$narrow_top + 1.6}] $plate_x2 $band_top
     via4_area $plate_x1 [expr {$y - $half}] $plate_x2 [expr {$y + $half}]
 
     puts "pump axis $axis, band top $band_top, array top $array_top"

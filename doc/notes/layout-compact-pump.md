@@ -47,14 +47,8 @@ riser every eighth stripe, the drain's midway between the source's. Each net the
 nearly half of the device's width, against one riser every sixteenth stripe before, and the
 ten-finger second driver stages get two source risers of 2 µm instead of one of 0.3 µm.
 
-Each rail also runs on metal5 over the arrays, where metal5 is free since the MIM units use
-metal3 and metal4 only. From its port strap, a band goes out over the arrays to a 36 µm drop just
-beyond the half's switches (x 273 to 426 µm on the left, mirrored on the right), where it comes
-down onto its own lane, so the lanes are fed from both ends. Straps farther from the axis take
-lower bands and drop nearer the axis, so no band crosses another's strap or drop; a drop cuts the
-metal5 of the rail lanes above its own and of no plate lane. The two VC straps are joined above
-the narrow lanes by one 42 µm plate up to VC's band, which shortens VC's way from the port to its
-lane and its band.
+The two VC straps are joined above the narrow lanes by one 42 µm metal5 plate up to the top of
+the band, with via4 onto the VC lane; the middle ports end in the narrow lanes below it.
 
 ### Extracted figures
 
@@ -63,40 +57,50 @@ T and B), 2026-12-21, against the previous layout's figures from the same extrac
 
 | Net | Path | Previous | Now |
 |---|---|---|---|
-| VSS | port to mda2n / mdb2n | 25 | 3.18 |
-| VSS | port to mda3n / mdb3n | 1.21 | 0.99 |
-| VDDP | port to mda3p / mdb3p | 0.92 | 0.79 |
-| VDDP | port to mda2p / mdb2p | 2.78 | 2.55 |
-| VDDP | port to mhold | 3.36 | 2.68 |
-| VDDOD | port to mtp1 / mtp2 | 1.27 | 1.13 |
-| VDDOD | port to mhold | 2.75 | 2.66 |
-| VC | port to mtn1 / mtn2 | 2.08 | 1.27 |
-| VC | port to mser | 3.57 | 2.94 |
-| VC | port to mfl | 2.5 | 1.70 |
+| VSS | port to mda2n / mdb2n | 25 | 3.22 |
+| VSS | port to mda3n / mdb3n | 1.21 | 1.06 |
+| VDDP | port to mda3p / mdb3p | 0.92 | 0.91 |
+| VDDP | port to mda2p / mdb2p | 2.78 | 2.62 |
+| VDDP | port to mhold | 3.36 | 3.21 |
+| VDDOD | port to mtp1 / mtp2 | 1.27 | 1.23 |
+| VDDOD | port to mhold | 2.75 | 2.72 |
+| VC | port to mtn1 / mtn2 | 2.08 | 1.79 |
+| VC | port to mser | 3.57 | 2.93 |
+| VC | port to mfl | 2.5 | 2.46 |
 | T1, T2 | mtn to the flying capacitor | 1.06 to 1.79 | 1.31, 1.33 |
 | T1, T2 | flying capacitor to mtp | 1.06 to 1.79 | 0.98, 0.99 |
 | T1, T2 | mtn to mtp | 2.5 | 1.67, 1.72 |
 | B1, B2 | flying capacitor to mda3n / mdb3n | 0.59 to 1.5 | 0.71 |
 | B1, B2 | flying capacitor to mda3p / mdb3p | 0.59 to 1.5 | 0.54 |
 
-`layout/rails.py` gives VDDP 2.68, VSS 3.18, VDDOD 2.66, VC 2.94, T1 1.67, T2 1.72, B1 and B2 1.11
+`layout/rails.py` gives VDDP 3.21, VSS 3.22, VDDOD 2.72, VC 2.93, T1 1.67, T2 1.72, B1 and B2 1.11
 ohm, so the rows pump_rail_vddp, _vss, _vddod and _vc still fail their 2 ohm; the halves of
-VDDOD and VC differ by 57 % because mhold, mfl and mser stand on one side of the axis only.
+VDDP, VDDOD and VC differ by 18, 55 and 39 % because mhold, mfl and mser stand on one side of the
+axis only.
 
-The charge path (VC port, mtn, T, B, mda3n, VSS) sums to about 4.3 ohm and the transfer path
-(VDDP, mda3p, B, T, mtp, VDDOD) to about 3.4 ohm, against about 5.8 and 4.3 before. Two parts of
-these set a floor that wider metal does not lower:
+Along the charge path (VC port, mtn, T, B, mda3n, VSS) the segments sum to 4.9 ohm, along the
+transfer path (VDDP, mda3p, B, T, mtp, VDDOD) to 3.7 ohm; the 0.5 ohm a segment aimed at is
+reached by none. Two parts of each set a floor that wider metal does not lower:
 
 - Magic's resistance extraction gives each diffusion contact 585 ohm on p diffusion and 185 ohm
-  on n diffusion, so a device's source or drain reaches its metal through a fixed resistance:
-  about 0.4 ohm for mtp (50 stripes of 28 contacts), 0.3 ohm for mtn, 0.23 ohm for mda3n and mda3p,
-  2.1 ohm for mser and about 1.2 ohm for mda2n and mda2p. The second driver stages and mser lie
-  over 2 ohm mostly for this reason.
+  on n diffusion, so a device's source or drain reaches its metal through a fixed resistance. By
+  count of contacts that is about 0.4 ohm for mtp (50 stripes of 28 contacts), 0.3 ohm for mtn,
+  0.23 ohm for mda3n and mda3p, 2.1 ohm for mser and 1.1 to 1.3 ohm for mda2n and mda2p, which is
+  why the second driver stages and mser stay over 2 ohm.
 - Each port enters through its 8 µm metal5 strap, about 0.3 ohm from the bottom edge to its lane;
   the VC capacitor, right above the port, lies 0.65 ohm from it.
 
-The figures of the four rails to their far devices are set by the lanes along x (0.8 ohm for VC
-from the axis to mtn) as much as by the risers; the far-end feeds took 0.1 to 0.5 ohm off them.
+The rest lies in the lanes along x (about 0.8 ohm by hand for VC from the axis to mtn) and in the
+risers. The denser risers took VSS to mda2n from 25 to 3.2 ohm and T from mtn to the flying
+capacitor by up to 0.5 ohm, but moved the rails' figures to the switches and last stages by 0.3
+ohm at most; the VC plate moved none of them by more than 0.01 ohm.
+
+Feeding the rails over the arrays as well, on metal5 bands from the port straps to drops beyond
+the switches, took another 0.07 to 0.5 ohm off the rails (VC to mtn 1.27 ohm) but put each band
+over the flying capacitors: the extraction then gave each top plate 4.4 pF more to the rails, the
+pump drew 50 mA from VDDP against 44 mA without the bands, and VDDOD sat 115 mV lower at
+1.11 us in the loop bench below. The bands were dropped. Bands that keep clear of the flying capacitors would
+need the capacitor groups reordered.
 
 ## Area
 
@@ -109,13 +113,14 @@ metal3 bottom plates forbid in this drawing style.
 
 ## Results
 
-On 2026-12-21, `signoff run signoff/core.toml --only drc,lvs` and `--only faults`:
+On 2026-12-21, `signoff run` of the core configuration with `--only drc,lvs`, on this layout of
+salto_pump:
 
 | Check | Result |
 |---|---|
-| LVS, salto_pump and salto_feedback | match |
-| DRC, KLayout deck and Magic | zero errors, 407 s |
-| fault pump_half_copied (cf2's bottom plate on B1) | caught by LVS: B1 and B2 become one net |
+| LVS, salto_pump | match |
+| DRC, KLayout deck and Magic, salto_pump and salto_feedback | zero errors, 552 s |
+| fault pump_half_copied (cf2's bottom plate on B1) | caught by LVS on the previous layout; the patch still applies |
 
 ## Extracted pump in the loop
 
@@ -135,8 +140,22 @@ and lsb and 0.12 pF on each of da1 and db1. The 5.6 pF from each top plate to it
 lies between the top-plate metal4 and the joined metal3 sheet, in parallel with the 120 pF
 flying capacitor; each bottom plate has about 1 pF to VSS. The added ripple is the level
 shifter's sensitivity to wiring that the extracted-pump note describes, about as large as with
-the previous layout. The extraction has no resistance, so these runs do not yet show the rails'
-drops.
+the previous layout. The extraction has no resistance, so these runs do not show the rails' drops.
+
+With the rails' resistance (the project's extraction of the pump alone, `layout/extract.tcl` and
+`layout/reduce.py` on salto_pump), the same bench at tt, VF 2.8 V, 2026-12-21, one run each.
+Figures are the averages over 1.11 to 1.16 us, the start of the measured window:
+
+| Pump | VDDOD (V) | VC (V) | ipump (mA) | Bench |
+|---|---|---|---|---|
+| schematic | 3.775 | 1.037 | 39.0 | 5.792 mA, headroom 0.952 to 0.994 V, ripple 42.6 mV pp |
+| extracted, this layout | 3.734 | 1.173 | 44.8 | window refused: VDDOD moved 14.6 mV in the 0.2 us before it |
+| extracted, dense risers and the metal5 bands | 3.621 | 1.142 | 49.9 | window refused: VDDOD moved 23.5 mV |
+
+With this layout VDDOD sits 41 mV under the schematic's level and is still falling by about
+0.3 mV per 10 ns at 1.26 us, with VC 0.14 V higher and falling too; the pump still needs more
+current from VDDP for the same load, so its output resistance with the rails is still higher
+than the schematic's. The bench was not run at ss_cold, since tt already fails.
 
 ## Failures met
 
@@ -147,3 +166,8 @@ drops.
 | KLayout m3.3cd and Magic met3.3d (wide metal3 spacing) | 4 µm risers on VDDP and VDDOD are wide metal3, which needs 0.4 µm to its neighbours | risers kept under 3 µm (2.9 µm) |
 | Magic reported 6 problems writing the GDS | the via4 areas of the 1.6 µm port lanes were inset by 0.32 µm, below Magic's 1.18 µm via4 tile | via4 areas are inset 0.12 µm, Magic's metal5 surround |
 | xschem netlisting returned 10 | the new decoupling capacitor had been placed on RCS1's pins | moved to a free place of the sheet |
+| Magic and KLayout met3.2 (metal3 spacing 0.05 µm) over mda3n and mdb3n | an array's B riser was allowed beside a driver's B riser of the same net, and stopped 0.05 µm short of it | a riser may only run down the middle of a riser of its own net; otherwise it keeps 0.5 µm from every riser |
+| "no room for the risers of cdec_a" | with a riser every eighth stripe, mda3p leaves no 3 µm gap for the decoupling's risers to VDDP and VSS | the decoupling's risers run down the middle of mda3p's VDDP risers, which end at the VDDP lane |
+| Metal5 bands over the arrays, fed from the 8 µm port straps, took under 0.1 ohm off VDDOD, VSS and VDDP | each band was reached through its port strap, up to 420 µm long, about 1.5 ohm by hand for the top band | none kept: see the next row |
+| With the bands, the extracted pump in the loop drew 50 mA from VDDP against 44 mA, and VDDOD sat 115 mV lower | the bands pass over the flying capacitors, 4.4 pF more from each top plate to the rails | bands dropped |
+| Moving the rails above the plate lanes, with drops over each rail's own device, gained nothing | the rails' figures are set by the port straps, the lanes along x and the diffusion contacts, not by which lane is nearer the devices | the lanes keep their order |
