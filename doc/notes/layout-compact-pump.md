@@ -87,7 +87,7 @@ reached by none. Two parts of each set a floor that wider metal does not lower:
   count of contacts that is about 0.4 ohm for mtp (50 stripes of 28 contacts), 0.3 ohm for mtn,
   0.23 ohm for mda3n and mda3p, 2.1 ohm for mser and 1.1 to 1.3 ohm for mda2n and mda2p, which is
   why the second driver stages and mser stay over 2 ohm.
-- Each port enters through its 8 µm metal5 strap, about 0.3 ohm from the bottom edge to its lane;
+- Each port enters through its 8 µm metal5 strap, about 0.3 ohm by hand from the bottom edge to its lane;
   the VC capacitor, right above the port, lies 0.65 ohm from it.
 
 The rest lies in the lanes along x (about 0.8 ohm by hand for VC from the axis to mtn) and in the
@@ -97,10 +97,10 @@ ohm at most; the VC plate moved none of them by more than 0.01 ohm.
 
 Feeding the rails over the arrays as well, on metal5 bands from the port straps to drops beyond
 the switches, took another 0.07 to 0.5 ohm off the rails (VC to mtn 1.27 ohm) but put each band
-over the flying capacitors: the extraction then gave each top plate 4.4 pF more to the rails, the
-pump drew 50 mA from VDDP against 44 mA without the bands, and VDDOD sat 115 mV lower at
-1.11 us in the loop bench below. The bands were dropped. Bands that keep clear of the flying capacitors would
-need the capacitor groups reordered.
+over the flying capacitors: the extraction then gave each top plate 4.4 pF more to the rails,
+the loop bench below read 50 mA on its ipump probe against 44.8 mA without the bands, and VDDOD
+sat 115 mV lower at 1.11 us. The bands were dropped. Bands that keep clear of the flying
+capacitors would need the capacitor groups reordered.
 
 ## Area
 
@@ -169,5 +169,5 @@ than the schematic's. The bench was not run at ss_cold, since tt already fails.
 | Magic and KLayout met3.2 (metal3 spacing 0.05 µm) over mda3n and mdb3n | an array's B riser was allowed beside a driver's B riser of the same net, and stopped 0.05 µm short of it | a riser may only run down the middle of a riser of its own net; otherwise it keeps 0.5 µm from every riser |
 | "no room for the risers of cdec_a" | with a riser every eighth stripe, mda3p leaves no 3 µm gap for the decoupling's risers to VDDP and VSS | the decoupling's risers run down the middle of mda3p's VDDP risers, which end at the VDDP lane |
 | Metal5 bands over the arrays, fed from the 8 µm port straps, took under 0.1 ohm off VDDOD, VSS and VDDP | each band was reached through its port strap, up to 420 µm long, about 1.5 ohm by hand for the top band | none kept: see the next row |
-| With the bands, the extracted pump in the loop drew 50 mA from VDDP against 44 mA, and VDDOD sat 115 mV lower | the bands pass over the flying capacitors, 4.4 pF more from each top plate to the rails | bands dropped |
+| With the bands, the loop bench's ipump probe read 50 mA against 44.8 mA, and VDDOD sat 115 mV lower | the bands pass over the flying capacitors, 4.4 pF more from each top plate to the rails | bands dropped |
 | Moving the rails above the plate lanes, with drops over each rail's own device, gained nothing | the rails' figures are set by the port straps, the lanes along x and the diffusion contacts, not by which lane is nearer the devices | the lanes keep their order |
