@@ -37,35 +37,70 @@ runb, hla, hold, ina, inb, lsa, lsb, w1, w2, wh) reach the extracted cell.
 
 | Net | Lane | Riser from a large device |
 |---|---|---|
-| VDDP, VSS, VDDOD, VC | 14 µm metal4 with a 12.4 µm metal5 strap over it, via4 every 20 µm | 2.9 µm (VDDP, VDDOD), 2.0 µm (VSS, VC) |
+| VDDP, VSS, VDDOD, VC | 14 µm metal4 with a 12.4 µm metal5 strap over it, via4 every 20 µm | 2.7 µm (VDDP, VDDOD), 2.0 µm (VSS, VC) |
 | B1, B2 | 8 µm metal4 with 6.4 µm metal5, one height for both halves | 2.0 µm |
 | T1, T2 | 8 µm metal4 with 6.4 µm metal5, one height each (both reach the other half's gates) | 2.0 µm |
 
-The figures below are worst-case hand figures: sheet resistance 0.047 Ω/sq on metal3 and metal4
-and 0.029 Ω/sq on metal5, the lane taken from the port strap to the device's farthest riser, the
-device's risers in parallel, via arrays neglected. They were computed from the lane heights and
-riser positions that the layout script lays out.
+The devices that carry the pump's charge (mtn, mtp, the last two driver stages, mser, mhold,
+mfle and mceil) are drawn by `power_mos`: source and drain on 2 µm metal2 straps, and a wide
+riser every eighth stripe, the drain's midway between the source's. Each net then rises over
+nearly half of the device's width, against one riser every sixteenth stripe before, and the
+ten-finger second driver stages get two source risers of 2 µm instead of one of 0.3 µm.
 
-| Net | Path | Half A (Ω) | Half B (Ω) |
+The two VC straps are joined above the narrow lanes by one 42 µm metal5 plate up to the top of
+the band, with via4 onto the VC lane; the middle ports end in the narrow lanes below it.
+
+### Extracted figures
+
+Project's extraction with rail resistance, pump alone (ohm from the port, or between devices for
+T and B), 2026-12-21, against the previous layout's figures from the same extraction:
+
+| Net | Path | Previous | Now |
 |---|---|---|---|
-| VDDP | port to mda3p / mdb3p | 0.91 | 0.91 |
-| VDDP | port to mda2p / mdb2p | 0.99 | 0.99 |
-| VDDP | port to the decoupling | 1.45 | 1.45 |
-| VSS | port to mda3n / mdb3n | 1.44 | 1.44 |
-| VSS | port to the load and VC capacitors | 1.53 | 1.52 |
-| VDDOD | port to mtp1 / mtp2 | 1.44 | 1.44 |
-| VDDOD | port to the load capacitor | 1.55 | 1.56 |
-| VC | port to mtn1 / mtn2 | 1.67 | 1.67 |
-| VC | port to the VC capacitor | 0.62 | 0.62 |
-| B1, B2 | last driver stage to the flying capacitor | 1.04 | 1.04 |
-| T1, T2 | flying capacitor to mtn1 / mtn2 | 1.70 | 1.78 |
-| T1, T2 | flying capacitor to mtp1 / mtp2 | 1.04 | 1.07 |
+| VSS | port to mda2n / mdb2n | 25 | 3.22 |
+| VSS | port to mda3n / mdb3n | 1.21 | 1.06 |
+| VDDP | port to mda3p / mdb3p | 0.92 | 0.91 |
+| VDDP | port to mda2p / mdb2p | 2.78 | 2.62 |
+| VDDP | port to mhold | 3.36 | 3.21 |
+| VDDOD | port to mtp1 / mtp2 | 1.27 | 1.23 |
+| VDDOD | port to mhold | 2.75 | 2.72 |
+| VC | port to mtn1 / mtn2 | 2.08 | 1.79 |
+| VC | port to mser | 3.57 | 2.93 |
+| VC | port to mfl | 2.5 | 2.46 |
+| T1, T2 | mtn to the flying capacitor | 1.06 to 1.79 | 1.31, 1.33 |
+| T1, T2 | flying capacitor to mtp | 1.06 to 1.79 | 0.98, 0.99 |
+| T1, T2 | mtn to mtp | 2.5 | 1.67, 1.72 |
+| B1, B2 | flying capacitor to mda3n / mdb3n | 0.59 to 1.5 | 0.71 |
+| B1, B2 | flying capacitor to mda3p / mdb3p | 0.59 to 1.5 | 0.54 |
 
-On the axis, mser reaches VC in 1.21 Ω, and at the right end mceil reaches VC in 1.64 Ω and VSS in
-1.70 Ω. Three paths at the left end lie just over the bound: mfle to VDDP 2.09 Ω, mhold to VDDOD
-2.09 Ω and mfl to VC 2.19 Ω to its farthest finger (about 1.9 Ω to its middle). The floor carries
-current only while it holds VC, and the hold switch only while EN is low. Gate and body risers of
-small devices are 0.3 µm wide and carry no supply current.
+`layout/rails.py` gives VDDP 3.21, VSS 3.22, VDDOD 2.72, VC 2.93, T1 1.67, T2 1.72, B1 and B2 1.11
+ohm, so the rows pump_rail_vddp, _vss, _vddod and _vc still fail their 2 ohm; the halves of
+VDDP, VDDOD and VC differ by 18, 55 and 39 % because mhold, mfl and mser stand on one side of the
+axis only.
+
+Along the charge path (VC port, mtn, T, B, mda3n, VSS) the segments sum to 4.9 ohm, along the
+transfer path (VDDP, mda3p, B, T, mtp, VDDOD) to 3.7 ohm; the 0.5 ohm a segment aimed at is
+reached by none. Two parts of each set a floor that wider metal does not lower:
+
+- Magic's resistance extraction gives each diffusion contact 585 ohm on p diffusion and 185 ohm
+  on n diffusion, so a device's source or drain reaches its metal through a fixed resistance. By
+  count of contacts that is about 0.4 ohm for mtp (50 stripes of 28 contacts), 0.3 ohm for mtn,
+  0.23 ohm for mda3n and mda3p, 2.1 ohm for mser and 1.1 to 1.3 ohm for mda2n and mda2p, which is
+  why the second driver stages and mser stay over 2 ohm.
+- Each port enters through its 8 µm metal5 strap, about 0.3 ohm by hand from the bottom edge to its lane;
+  the VC capacitor, right above the port, lies 0.65 ohm from it.
+
+The rest lies in the lanes along x (about 0.8 ohm by hand for VC from the axis to mtn) and in the
+risers. The denser risers took VSS to mda2n from 25 to 3.2 ohm and T from mtn to the flying
+capacitor by up to 0.5 ohm, but moved the rails' figures to the switches and last stages by 0.3
+ohm at most; the VC plate moved none of them by more than 0.01 ohm.
+
+Feeding the rails over the arrays as well, on metal5 bands from the port straps to drops beyond
+the switches, took another 0.07 to 0.5 ohm off the rails (VC to mtn 1.27 ohm) but put each band
+over the flying capacitors: the extraction then gave each top plate 4.4 pF more to the rails,
+the loop bench below read 50 mA on its ipump probe against 44.8 mA without the bands, and VDDOD
+sat 115 mV lower at 1.11 us. The bands were dropped. Bands that keep clear of the flying
+capacitors would need the capacitor groups reordered.
 
 ## Area
 
@@ -78,13 +113,14 @@ metal3 bottom plates forbid in this drawing style.
 
 ## Results
 
-On 2026-12-21, `signoff run signoff/core.toml --only drc,lvs` and `--only faults`:
+On 2026-12-21, `signoff run` of the core configuration with `--only drc,lvs`, on this layout of
+salto_pump:
 
 | Check | Result |
 |---|---|
-| LVS, salto_pump and salto_feedback | match |
-| DRC, KLayout deck and Magic | zero errors, 407 s |
-| fault pump_half_copied (cf2's bottom plate on B1) | caught by LVS: B1 and B2 become one net |
+| LVS, salto_pump | match |
+| DRC, KLayout deck and Magic, salto_pump and salto_feedback | zero errors, 552 s |
+| fault pump_half_copied (cf2's bottom plate on B1) | caught by LVS on the previous layout; the patch still applies |
 
 ## Extracted pump in the loop
 
@@ -104,8 +140,22 @@ and lsb and 0.12 pF on each of da1 and db1. The 5.6 pF from each top plate to it
 lies between the top-plate metal4 and the joined metal3 sheet, in parallel with the 120 pF
 flying capacitor; each bottom plate has about 1 pF to VSS. The added ripple is the level
 shifter's sensitivity to wiring that the extracted-pump note describes, about as large as with
-the previous layout. The extraction has no resistance, so these runs do not yet show the rails'
-drops.
+the previous layout. The extraction has no resistance, so these runs do not show the rails' drops.
+
+With the rails' resistance (the project's extraction of the pump alone, `layout/extract.tcl` and
+`layout/reduce.py` on salto_pump), the same bench at tt, VF 2.8 V, 2026-12-21, one run each.
+Figures are the averages over 1.11 to 1.16 us, the start of the measured window:
+
+| Pump | VDDOD (V) | VC (V) | ipump (mA) | Bench |
+|---|---|---|---|---|
+| schematic | 3.775 | 1.037 | 39.0 | 5.792 mA, headroom 0.952 to 0.994 V, ripple 42.6 mV pp |
+| extracted, this layout | 3.734 | 1.173 | 44.8 | window refused: VDDOD moved 14.6 mV in the 0.2 us before it |
+| extracted, dense risers and the metal5 bands | 3.621 | 1.142 | 49.9 | window refused: VDDOD moved 23.5 mV |
+
+With this layout VDDOD sits 41 mV under the schematic's level and is still falling by about
+0.3 mV per 10 ns at 1.26 us, with VC 0.14 V higher and falling too; the pump still needs more
+current from VDDP for the same load, so its output resistance with the rails is still higher
+than the schematic's. The bench was not run at ss_cold, since tt already fails.
 
 ## Failures met
 
@@ -116,3 +166,8 @@ drops.
 | KLayout m3.3cd and Magic met3.3d (wide metal3 spacing) | 4 µm risers on VDDP and VDDOD are wide metal3, which needs 0.4 µm to its neighbours | risers kept under 3 µm (2.9 µm) |
 | Magic reported 6 problems writing the GDS | the via4 areas of the 1.6 µm port lanes were inset by 0.32 µm, below Magic's 1.18 µm via4 tile | via4 areas are inset 0.12 µm, Magic's metal5 surround |
 | xschem netlisting returned 10 | the new decoupling capacitor had been placed on RCS1's pins | moved to a free place of the sheet |
+| Magic and KLayout met3.2 (metal3 spacing 0.05 µm) over mda3n and mdb3n | an array's B riser was allowed beside a driver's B riser of the same net, and stopped 0.05 µm short of it | a riser may only run down the middle of a riser of its own net; otherwise it keeps 0.5 µm from every riser |
+| "no room for the risers of cdec_a" | with a riser every eighth stripe, mda3p leaves no 3 µm gap for the decoupling's risers to VDDP and VSS | the decoupling's risers run down the middle of mda3p's VDDP risers, which end at the VDDP lane |
+| Metal5 bands over the arrays, fed from the 8 µm port straps, took under 0.1 ohm off VDDOD, VSS and VDDP | each band was reached through its port strap, up to 420 µm long, about 1.5 ohm by hand for the top band | none kept: see the next row |
+| With the bands, the loop bench's ipump probe read 50 mA against 44.8 mA, and VDDOD sat 115 mV lower | the bands pass over the flying capacitors, 4.4 pF more from each top plate to the rails | bands dropped |
+| Moving the rails above the plate lanes, with drops over each rail's own device, gained nothing | the rails' figures are set by the port straps, the lanes along x and the diffusion contacts, not by which lane is nearer the devices | the lanes keep their order |
