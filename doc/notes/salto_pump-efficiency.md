@@ -29,3 +29,12 @@ The level shifter's latch PMOS went from 2 to 6 µm so that its rising edge keep
 drawn wiring (extracted-pump note), which also shortens the skew between the bottom plates. The
 loop bench at tt and VF 2.8 V then gives 35.7% (schematic, reltol 5e-4, 2026-12-21), 41.7% at
 ss_cold and 41.2% at ss_hot. The row stays short of 45% at tt.
+
+## The compact pump
+
+With the compact pump and its VDDP decoupling, the loop bench at tt and VF 2.8 V gives 35.5% on
+the schematic (loop bench, 2026-12-21) and 32.8% with salto_pump extracted with capacitance only
+(scratch copy of the channel's configuration, 2026-12-21). The 2.7 points are the wiring's
+capacitance on the level shifter, the driver chain and the plates. With the rails' resistance
+in the extraction the loop window was refused, because the pump no longer regulates at its
+target (rail-resistance note), so no figure exists for that netlist yet.
