@@ -7,9 +7,11 @@ SALTO loop: coupler, driver, core, bias and ctrl, rail against VF
 * 100 MHz square wave into the coupler from 10 ns; the loop starts settled, and the window
 * opens once the 10 ns average of VDDOD has been quiet for 0.2 us. Below VF 2.5 V the loop
 * runs near the VC floor's handover, where the start's levels fit less well, so it opens later.
-* the review repeats the run with its window 2 us later (later=2u)
+* the review repeats the run with its window 2 us later (later=2u). With the kit's mismatch the
+* static error moves the settled rail up to 50 mV from the start's level, so sampled runs open
+* their window 0.5 us later.
 .param later=0
-.param tdata=10n lead={(vf < 2.5 ? 0.8u : 0.6u) + later} ui=1n span=0.2u
+.param tdata=10n lead={(vf < 2.5 ? 0.8u : 0.6u) + (MC_MM_SWITCH > 0 ? 0.5u : 0) + later} ui=1n span=0.2u
 .param twindow={tdata+lead}
 .param tstop={twindow+span}
 .param ten=1n en_at_start=1 itot_a=20 itot_b=20 imod_a=24 imod_b=24 tcode=1
