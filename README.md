@@ -38,56 +38,59 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 ## Results
 
 The figures below are from the whole `signoff run signoff/salto.toml` of the clean-clone
-`.ci/run` of 2026-12-21 on commit 8adcd59, at reltol 5e-4 with device bypass (the simulator's
-settings for every run of the channel's configuration). The channel's benches simulate every
-block from its schematic, salto_pump and salto_feedback included. The drawn core is judged in
-its own configuration, `signoff run signoff/core.toml`, which simulates salto_feedback
-extracted. The typical corner is tt, 27 C, VDD 1.8 V, VDDP 3.3 V, and the worst value is over
-the four corners. `signoff/pending` holds every row that is not met yet, with its reason.
+`.ci/run` of 2026-12-21 on commit 4023ba7, at reltol 5e-4 with device bypass (the simulator's
+settings for every run of the channel's configuration). That run failed only on the mismatch
+rows, where two of the eight sampled loop runs opened their window before the sampled rail had
+settled; the mismatch figures are from `signoff sim signoff/salto.toml loop --samples 8` on
+commit 5bdb71a, which opens those windows later. The channel's benches simulate every block
+from its schematic, salto_pump and salto_feedback included (core_extracted_benches in the
+pending list). The drawn core is judged in its own configuration, `signoff run
+signoff/core.toml`, which simulates salto_feedback extracted. The typical corner is tt, 27 C,
+VDD 1.8 V, VDDP 3.3 V, and the worst value is over the four corners. `signoff/pending` holds
+every row that is not met yet, with its reason.
 
 | Row | Limit | tt | Worst | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | schematic | met |
 | function (mA) | at least 5.4 | 5.80 | 5.78 (ff_cold) | channel | schematic | met |
-| eye_dj (ps, 1 Gb/s) | at most 100 | 4.7 | 19.9 (ss_cold) | channel | schematic | met |
-| eye_height (% of modulation) | at least 70 | 98.4 | 97.0 (ff_cold) | channel | schematic | met |
-| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.6 | | channel | schematic | met |
-| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 10.4 ps, 96.7% | 20.3 ps (ss_cold), 95.9% (ff_cold) | channel | schematic | met |
-| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.85 / 5.81 / 5.79 | 5.73 (ss_hot, 2.2 V) | loop | schematic | met |
+| eye_dj (ps, 1 Gb/s) | at most 100 | 3.4 | 20.8 (ss_cold) | channel | schematic | met |
+| eye_height (% of modulation) | at least 70 | 98.3 | 97.0 (ff_cold) | channel | schematic | met |
+| power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.9 | | channel | schematic | met |
+| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 9.2 ps, 96.9% | 20.0 ps (ss_cold), 95.8% (ff_cold) | channel | schematic | met |
+| modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.85 / 5.80 / 5.79 | 5.73 (ss_hot, 2.2 V) | loop | schematic | met |
 | headroom_min (V) | at least 0.85 | 1.66 / 1.07 / 0.952 | 0.942 (ff_cold, 2.8 V) | loop | schematic | met |
 | headroom_max (V, VF 2.8 V) | at most 1.15 | 0.995 | 1.005 (ff_cold) | loop | schematic | met |
 | modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least | | loop | schematic | met |
-| headroom_min_mismatch (V) | at least 0.85 | 0.928 least | | loop | schematic | met |
-| headroom_max_mismatch (V) | at most 1.15 | 1.009 most | | loop | schematic | met |
-| startup_settle (us) | at most 5 | 1.43 | 1.87 (ss_hot) | startup | schematic | met |
+| headroom_min_mismatch (V) | at least 0.85 | 0.912 least | | loop | schematic | met |
+| headroom_max_mismatch (V) | at most 1.15 | 1.040 most | | loop | schematic | met |
+| startup_settle (us) | at most 5 | 1.61 | 2.04 (ss_hot) | startup | schematic | met |
 | startup_peak (V) | at most 4.5 | 3.78 | 3.78 (ff_cold) | startup | schematic | met |
-| loadstep_recover (us) | at most 2 | 0.73 | 1.53 (ff_cold) | loadstep | schematic | met |
-| loadstep_ringing | at most 0.2 | 0.0002 | 0.007 (ff_cold) | loadstep | schematic | met |
-| stability (deg) | at least 60 | 53.8 | 53.8 (tt), ff_cold refused | stability | schematic | pending: four attempts recorded |
-| efficiency (%, stretch) | at least 45 | 35.6 | | loop | schematic | missed, gates nothing |
+| loadstep_recover (us) | at most 2 | 0.82 | 1.78 (ff_cold) | loadstep | schematic | met |
+| loadstep_ringing | at most 0.2 | 0.0003 | 0.002 (ss_hot) | loadstep | schematic | met |
+| stability (deg) | at least 60 | 64.1 | 63.6 (ff_cold) | stability | schematic | met |
+| efficiency (%, stretch) | at least 45 | 35.5 | | loop | schematic | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | | pending: not built |
 
-The project's own rows from the same runs: review_vtoi_margin 89.5 degrees least (tt),
-review_ripple 43.1 mV pp at tt and 63.0 at ff_cold, review_top_plate 0.273 V least (ss_hot,
-VF 1.6 V), review_tail 0.495 V least (ss_cold), review_sense_input 1.836 V least (ss_hot,
-VF 2.2 V), review_startup_top_plate 0.000 V least (no top plate below zero, with the start-up
-deck starting from a supply ramp), review_loadstep_anode -9.0 to -5.5 mV, and the load step at
-the operating anode level 0.74 us at tt and 0.88 us at ss_cold, all met.
+The rows that name the extracted core (modulation, headroom and start-up) are met on the
+schematic core only. The project's own rows from the same run: review_vtoi_margin 89.5 degrees
+least (tt), review_ripple 42.9 mV pp at tt and 63.2 at ff_cold, review_top_plate 0.274 V least
+(ss_hot, VF 1.6 V), review_tail 0.494 V least (ss_cold), review_sense_input 1.837 V least
+(ss_hot, VF 2.2 V), review_startup_top_plate 0.000 V least, review_loadstep_anode -9.0 to
+-5.5 mV, and the load step at the operating anode level 0.80 us at tt and 0.95 us at ss_cold,
+all met.
 
-The core configuration (SIGNOFF PASS in the same CI run) gives zero DRC errors in the kit's
-KLayout deck and in Magic's rules, an LVS match for salto_pump and salto_feedback, the
-project's extraction accepted, the V-to-I margin of the extracted salto_feedback at 82.6 to
-83.9 degrees over tt, ss_hot and ff_cold (feedback_vtoi_margin, extracted) and 0.136 mm2 for
-salto_feedback (feedback_area). The feedback has since been redrawn in two rows, 0.082 mm2, and
-salto_core is drawn, compared and extracted as one cell with the routes between the two, 1.239 mm2.
-salto_pump covers 0.862 mm2 (compact-pump note). With both cells extracted in the channel's benches, scratch runs
-regulate at every corner tried and give 46.7 degrees of regulation margin at tt, but a whole
-sign-off run with them failed at ss_cold, where the settled starts do not fit the extracted
-pump, so the channel's benches keep the schematic core (core_extracted_benches in the pending
-list, extracted-pump note). The layout is `doc/plots/core_layout.png`, made by `make plots`
-from the script's GDS. The eye at the VCSEL junction in `doc/plots/eye_tt_1g.png` is from the
-first cut's channel run at tt (schematic, 2026-12-20). The design review and its results are
-in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
+The core configuration in the same CI run ended SIGNOFF OPEN: zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match and the project's extraction accepted for
+salto_pump, salto_feedback and salto_core, both planted layout and circuit faults caught, and
+the V-to-I margin of the extracted salto_feedback met (feedback_vtoi_margin). Four rail rows
+miss their 2 ohm (extracted): 3.25 ohm on VDDP, 3.24 on VSS, 2.72 on VDDOD and 2.93 on VC, with
+T1, T2, B1 and B2 met. salto_core covers 1.239 mm2 against 0.6 mm2 (salto_pump 0.862 mm2,
+salto_feedback 0.082 mm2). With the rails' resistance in the extraction the pump does not
+regulate at its target (rail-resistance note), so the channel's benches keep the schematic
+core. The layout is `doc/plots/core_layout.png`, made by `make plots` from the script's GDS. The
+eye at the VCSEL junction in `doc/plots/eye_tt_1g.png` is from the first cut's channel run at tt
+(schematic, 2026-12-20). The design review and its results are in `doc/design_review.rst`, and
+the design failures met on the way in `doc/notes/`.
 
 ## Drawn core
 
