@@ -276,7 +276,10 @@ in the README.
        The project's extraction carries the resistance of the eight nets, reduced to one node
        per merged device, and core.toml prints the worst port-to-device resistance of each.
      - rails bench (pump_rail rows, extracted); loop bench with the extracted pump
-     - RAILS_RESULT
+     - extracted: 3.25 ohm on VDDP, 3.24 on VSS, 2.72 on VDDOD and 2.93 on VC against 2 ohm,
+       T1, T2, B1 and B2 met (clean-clone run); with that resistance the loop bench at tt was
+       refused, the pump's output resistance near 93 ohm against 66, and the channel keeps the
+       schematic core (pending rows pump_rail and core_extracted_benches)
    * - U2
      - The start-up check judged the rail against its own last 0.5 us, so a rail left on the
        floor passed.
@@ -284,7 +287,8 @@ in the README.
      - The final clock-averaged rail must lie within 2% of the mean anode plus 1.0 V, and
        LOOP_ON must be high at the end of the run.
      - startup bench at every corner; tests of the check
-     - STARTUP_RESULT
+     - met at every corner on the schematic, 1.61 us at tt and 2.04 us at ss_hot, every final
+       level within 2% of its target with LOOP_ON high (clean-clone run)
    * - U3
      - The stability fit had no drift term and no settled-window check.
      - can report a pass that is not real
@@ -293,7 +297,8 @@ in the README.
        margins more than 1 degree apart, refuse the run.
      - stability bench at every corner; tests with a 57.7 degree loop drifting by up to
        4 mV/us in both signs
-     - the drifting loop reads within 0.5 degree; STABILITY_RESULT
+     - the drifting loop reads within 0.5 degree; every corner's windows accepted (clean-clone
+       run)
    * - U4
      - The compensation could not reach 60 degrees (53.8 schematic, 46.7 extracted at tt).
      - blocks stability
@@ -301,7 +306,9 @@ in the README.
        second stage doubled so VG keeps its slew; the stability deck puts the anode at its
        operating level (2.78 V) at every corner.
      - stability and loadstep benches at every corner (schematic)
-     - STABILITY_AND_LOADSTEP
+     - stability 64.1 degrees at tt and 63.6 least (ff_cold, 2.5 mA), load step 1.78 us worst
+       (ff_cold) with ringing at most 0.002, met on the schematic (clean-clone run); with the core
+       extracted not measured
    * - U5
      - salto_core placed the two cells without a wire between them.
      - hides a failure
@@ -309,4 +316,6 @@ in the README.
        the pump's VDDOD port, VREF and the supplies are drawn, and salto_core is compared by
        LVS and extracted as one cell.
      - core configuration (DRC, LVS and pex of salto_core)
-     - CORE_RESULT
+     - DRC clean, LVS matched and extraction accepted for salto_core (clean-clone run); the
+       routes carry 0.22 to 0.37 ohm on the supplies and VDDOD (hand figures, core-routes note);
+       salto_core covers 1.239 mm2 against 0.6 mm2 (pending row core_area)
