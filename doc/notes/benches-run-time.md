@@ -155,3 +155,31 @@ signoff/salto.toml SIGNOFF OPEN. Minutes from deck to last output file:
 
 The start-up runs grew from 3.5 to 6.1 minutes at the longest, because the deck now ramps the
 supplies from zero, and the whole run stays under the 150 CPU minutes and the 25-minute aim.
+
+## With the redrawn core
+
+The clean-clone `.ci/run` of 2026-12-21 on commit 4023ba7 (compact pump and feedback,
+salto_core drawn and extracted as one cell, the pump's rail resistance, the two-window stability
+fit, corner levels with windows at 0.6 us) took 38.4 minutes of wall time and 230 CPU minutes of
+user time on the 8-core machine. That is over the 150 CPU minutes and the 25-minute aim. The run
+failed on two sampled loop runs only (README). Minutes from deck to last output file, eight runs
+at a time:
+
+| Bench or check | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| channel | 8 | 40.4 | 6.3 |
+| loop | 20 | 51.7 | 3.2 |
+| startup | 4 | 42.1 | 11.3 |
+| loadstep | 6 | 46.1 | 9.5 |
+| stability | 4 | 38.0 | 9.8 |
+| core: drc, lvs, pex, spec, faults | | 32.7 (1410, 148, 136, 133 and 134 s) | 23.5 (drc) |
+| build (`make all`, with the layout and its extractions) | | about 6 | |
+
+The per-run minutes are wall time with eight runs and KLayout's DRC sharing the machine, so they
+stand well above the earlier tables' even where a run's simulated time fell (the loop's by a
+third). Three things grew. KLayout's DRC now checks salto_pump, salto_feedback and salto_core,
+which holds both again, on one thread for 23.5 minutes, and the pump's GDS is 65 MB of via
+cuts. The stability bench simulates 2.42 us a load for its two windows. The build draws the
+core and extracts the pump's rails for about 5 CPU minutes, and each planted fault rebuilds
+only what its check reads (`make draw`, `make feedback-extracted`). The budget row stays in the
+pending list (ci_budget).
