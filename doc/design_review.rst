@@ -254,7 +254,7 @@ The drawn core was read as a design review, its netlists, decks, post scripts, s
 layout script and extraction, with short runs at ss_cold on the capacitance-only extraction.
 The results below name their source (schematic or extracted) and their run, all of
 2026-12-21. Runs marked clean-clone are from the whole ``signoff run`` of the ``.ci/run`` named
-in the README.
+in the README (commit 5bdb71a).
 
 .. list-table::
    :header-rows: 1

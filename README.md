@@ -38,11 +38,9 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 ## Results
 
 The figures below are from the whole `signoff run signoff/salto.toml` of the clean-clone
-`.ci/run` of 2026-12-21 on commit 4023ba7, at reltol 5e-4 with device bypass (the simulator's
-settings for every run of the channel's configuration). That run failed only on the mismatch
-rows, where two of the eight sampled loop runs opened their window before the sampled rail had
-settled; the mismatch figures are from `signoff sim signoff/salto.toml loop --samples 8` on
-commit 5bdb71a, which opens those windows later. The channel's benches simulate every block
+`.ci/run` of 2026-12-21 on commit 5bdb71a, which exited 0 with both configurations SIGNOFF OPEN,
+at reltol 5e-4 with device bypass (the simulator's settings for every run of the channel's
+configuration). The channel's benches simulate every block
 from its schematic, salto_pump and salto_feedback included (core_extracted_benches in the
 pending list). The drawn core is judged in its own configuration, `signoff run
 signoff/core.toml`, which simulates salto_feedback extracted. The typical corner is tt, 27 C,

@@ -183,3 +183,8 @@ cuts. The stability bench simulates 2.42 us a load for its two windows. The buil
 core and extracts the pump's rails for about 5 CPU minutes, and each planted fault rebuilds
 only what its check reads (`make draw`, `make feedback-extracted`). The budget row stays in the
 pending list (ci_budget).
+
+The next clean-clone `.ci/run`, on commit 5bdb71a with the sampled loop runs' windows 0.5 us
+later, exited 0 (both configurations SIGNOFF OPEN, every open item listed) in 31.3 minutes of
+wall time and 180 CPU minutes of user time, with the same figures. It still exceeds the 150 CPU
+minutes and the 25-minute aim.
