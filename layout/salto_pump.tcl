@@ -127,9 +127,9 @@ set half_a {
     {mos msap pfet_g5v0d10v5 2 0.5 1 ina hla lsa w1}
     {mos mxan nfet_g5v0d10v5 2 0.5 1 db1 da1 VSS VSS}
     {mos mxap pfet_g5v0d10v5 6 0.5 1 db1 da1 VDDP VDDP}
-    {mos mlsan nfet_g5v0d10v5 8 0.5 1 lsa ck VSS VSS}
-    {mos mlka nfet_g5v0d10v5 2 0.5 1 lsa lsb VSS VSS}
-    {mos mlsap pfet_g5v0d10v5 6 0.5 1 lsa lsb VDDP VDDP}
+    {mos mlsan nfet_g5v0d10v5 8 0.5 3 lsa ck VSS VSS}
+    {mos mlka nfet_g5v0d10v5 4 0.5 1 lsa lsb VSS VSS}
+    {mos mlsap pfet_g5v0d10v5 9 0.5 1 lsa lsb VDDP VDDP}
     {mos mwp1 pfet_g5v0d10v5 8 0.5 1 w1 novddb VDDP w1}
 }
 
@@ -153,9 +153,9 @@ set half_b {
     {mos msbp pfet_g5v0d10v5 2 0.5 1 inb hla lsb w2}
     {mos mxbn nfet_g5v0d10v5 2 0.5 1 da1 db1 VSS VSS}
     {mos mxbp pfet_g5v0d10v5 6 0.5 1 da1 db1 VDDP VDDP}
-    {mos mlsbn nfet_g5v0d10v5 8 0.5 1 lsb ckb VSS VSS}
-    {mos mlkb nfet_g5v0d10v5 2 0.5 1 lsb lsa VSS VSS}
-    {mos mlsbp pfet_g5v0d10v5 6 0.5 1 lsb lsa VDDP VDDP}
+    {mos mlsbn nfet_g5v0d10v5 8 0.5 3 lsb ckb VSS VSS}
+    {mos mlkb nfet_g5v0d10v5 4 0.5 1 lsb lsa VSS VSS}
+    {mos mlsbp pfet_g5v0d10v5 9 0.5 1 lsb lsa VDDP VDDP}
     {mos mwp2 pfet_g5v0d10v5 8 0.5 1 w2 novddb VDDP w2}
 }
 
@@ -168,10 +168,14 @@ set centre {
     {mos mhlbp pfet_g5v0d10v5 1 0.5 1 hold hla VDDOD VDDOD}
     {mos mhlan nfet_g5v0d10v5 4 0.5 1 hla run VSS VSS}
     {mos mhlbn nfet_g5v0d10v5 4 0.5 1 hold runb VSS VSS}
-    {mos mckap pfet_01v8 2 0.15 1 ckb CLKP VDD VDD}
-    {mos mckan nfet_01v8 1 0.15 1 ckb CLKP VSS VSS}
-    {mos mckbp pfet_01v8 2 0.15 1 ck ckb VDD VDD}
-    {mos mckbn nfet_01v8 1 0.15 1 ck ckb VSS VSS}
+    {mos mckap pfet_01v8 2 0.15 1 ckn CLKP VDD VDD}
+    {mos mckan nfet_01v8 1 0.15 1 ckn CLKP VSS VSS}
+    {mos mckbp pfet_01v8 2 0.15 1 ck ckn VDD VDD}
+    {mos mckbn nfet_01v8 1 0.15 1 ck ckn VSS VSS}
+    {mos mcktp pfet_01v8 2 0.15 1 ckd VSS CLKP VDD}
+    {mos mcktn nfet_01v8 1 0.15 1 ckd VDD CLKP VSS}
+    {mos mckcp pfet_01v8 2 0.15 1 ckb ckd VDD VDD}
+    {mos mckcn nfet_01v8 1 0.15 1 ckb ckd VSS VSS}
     {mos menip pfet_01v8 2 0.15 1 enb EN VDD VDD}
     {mos menin nfet_01v8 1 0.15 1 enb EN VSS VSS}
     {power_mos mser pfet_g5v0d10v5 5 0.5 40 VC VG vsd vsd}

@@ -18,40 +18,41 @@ T {clock input, level shift to vddp} -40 -1480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MCKAP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -20 -1400 0 0 {name=l11 lab=CLKP}
-C {lab_pin.sym} 20 -1370 0 1 {name=l12 lab=ckb}
+C {lab_pin.sym} 20 -1370 0 1 {name=l12 lab=ckn}
 C {lab_pin.sym} 20 -1400 0 1 {name=l13 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1280 0 0 {name=MCKAN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -1310 0 1 {name=l14 lab=ckb}
+C {lab_pin.sym} 20 -1310 0 1 {name=l14 lab=ckn}
 C {lab_pin.sym} -20 -1280 0 0 {name=l15 lab=CLKP}
 C {lab_pin.sym} 20 -1250 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 20 -1280 0 1 {name=l17 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -1400 0 0 {name=MCKBP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -1430 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 200 -1400 0 0 {name=l19 lab=ckb}
+C {lab_pin.sym} 200 -1400 0 0 {name=l19 lab=ckn}
 C {lab_pin.sym} 240 -1370 0 1 {name=l20 lab=ck}
 C {lab_pin.sym} 240 -1400 0 1 {name=l21 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -1280 0 0 {name=MCKBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -1310 0 1 {name=l22 lab=ck}
-C {lab_pin.sym} 200 -1280 0 0 {name=l23 lab=ckb}
+C {lab_pin.sym} 200 -1280 0 0 {name=l23 lab=ckn}
 C {lab_pin.sym} 240 -1250 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 240 -1280 0 1 {name=l25 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -1400 0 0 {name=MLSAP L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -1400 0 0 {name=MLSAP L=0.5 W=9 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 500 -1430 0 1 {name=l26 lab=VDDP}
 C {lab_pin.sym} 460 -1400 0 0 {name=l27 lab=lsb}
 C {lab_pin.sym} 500 -1370 0 1 {name=l28 lab=lsa}
 C {lab_pin.sym} 500 -1400 0 1 {name=l29 lab=VDDP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -1400 0 0 {name=MLSBP L=0.5 W=6 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -1400 0 0 {name=MLSBP L=0.5 W=9 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -1430 0 1 {name=l30 lab=VDDP}
 C {lab_pin.sym} 680 -1400 0 0 {name=l31 lab=lsa}
 C {lab_pin.sym} 720 -1370 0 1 {name=l32 lab=lsb}
 C {lab_pin.sym} 720 -1400 0 1 {name=l33 lab=VDDP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 -1280 0 0 {name=MLSAN L=0.5 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 -1280 0 0 {name=MLSAN L=0.5 W=8 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 500 -1310 0 1 {name=l34 lab=lsa}
 C {lab_pin.sym} 460 -1280 0 0 {name=l35 lab=ck}
 C {lab_pin.sym} 500 -1250 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 500 -1280 0 1 {name=l37 lab=VSS}
-T {latch pmos 6 um for a fast rising edge into the drawn wiring} 525 -1300 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -1280 0 0 {name=MLSBN L=0.5 W=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {latch pmos 9 um for a fast rising edge into the drawn wiring;
+pull-downs 24 um, so they win against it at vdd 1.71 and vddp 3.6 v} 525 -1300 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -1280 0 0 {name=MLSBN L=0.5 W=8 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 -1310 0 1 {name=l38 lab=lsb}
 C {lab_pin.sym} 680 -1280 0 0 {name=l39 lab=ckb}
 C {lab_pin.sym} 720 -1250 0 1 {name=l40 lab=VSS}
@@ -544,12 +545,12 @@ C {lab_pin.sym} 3180 800 0 0 {name=l5030 lab=novdd}
 C {lab_pin.sym} 3220 830 0 1 {name=l5031 lab=VSS}
 C {lab_pin.sym} 3220 800 0 1 {name=l5032 lab=VSS}
 T {gate drive of the well pull-ups from the hold well, so they stay off while a well is above vddp} 3245 660 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -1280 0 0 {name=MLKA L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -1280 0 0 {name=MLKA L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 900 -1310 0 1 {name=l5033 lab=lsa}
 C {lab_pin.sym} 860 -1280 0 0 {name=l5034 lab=lsb}
 C {lab_pin.sym} 900 -1250 0 1 {name=l5035 lab=VSS}
 C {lab_pin.sym} 900 -1280 0 1 {name=l5036 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -1280 0 0 {name=MLKB L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -1280 0 0 {name=MLKB L=0.5 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1080 -1310 0 1 {name=l5037 lab=lsb}
 C {lab_pin.sym} 1040 -1280 0 0 {name=l5038 lab=lsa}
 C {lab_pin.sym} 1080 -1250 0 1 {name=l5039 lab=VSS}
@@ -558,3 +559,25 @@ T {keepers: the low side stays held while its clock nmos turns off} 840 -1380 0 
 T {clears novdd once vdd is up} 2245 780 0 0 0.20 0.20 {}
 T {8 um keeps pace with a 0.1 us vddp ramp; wider slows the wells at the first edges} 1245 700 0 0 0.20 0.20 {}
 T {2 um, a quarter of the clock pull-downs} 905 -1230 0 0 0.20 0.20 {}
+T {ckb through a pass gate and an inverter, ck through two inverters, so both
+clock nmos of the level shifter switch at the same instant} -40 -1780 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1560 0 0 {name=MCKTN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1590 0 1 {name=l5101 lab=ckd}
+C {lab_pin.sym} -20 -1560 0 0 {name=l5102 lab=VDD}
+C {lab_pin.sym} 20 -1530 0 1 {name=l5103 lab=CLKP}
+C {lab_pin.sym} 20 -1560 0 1 {name=l5104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1680 0 0 {name=MCKTP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1710 0 1 {name=l5105 lab=CLKP}
+C {lab_pin.sym} -20 -1680 0 0 {name=l5106 lab=VSS}
+C {lab_pin.sym} 20 -1650 0 1 {name=l5107 lab=ckd}
+C {lab_pin.sym} 20 -1680 0 1 {name=l5108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -1680 0 0 {name=MCKCP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -1710 0 1 {name=l5109 lab=VDD}
+C {lab_pin.sym} 200 -1680 0 0 {name=l5110 lab=ckd}
+C {lab_pin.sym} 240 -1650 0 1 {name=l5111 lab=ckb}
+C {lab_pin.sym} 240 -1680 0 1 {name=l5112 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -1560 0 0 {name=MCKCN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -1590 0 1 {name=l5113 lab=ckb}
+C {lab_pin.sym} 200 -1560 0 0 {name=l5114 lab=ckd}
+C {lab_pin.sym} 240 -1530 0 1 {name=l5115 lab=VSS}
+C {lab_pin.sym} 240 -1560 0 1 {name=l5116 lab=VSS}

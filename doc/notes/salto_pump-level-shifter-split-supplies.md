@@ -1,0 +1,72 @@
+# salto_pump: clock level shifter stuck with VDD low and VDDP high
+
+## Symptom
+
+With VDD at 1.71 V and VDDP at 3.6 V the clock level shifter never flipped. B1 and B2 stood
+still, VDDOD sank to VDDP less the drop of the hold device, and the channel could not drive the
+VCSEL. The pump bench of the crossing configuration (`pump_block`: EN raised 50 ns after an
+operating point with EN low, VG held at 0 V through 1 kohm, 430 ohm load, 200 ns) counts no
+bottom-plate edge at tt_1v71_3v6, tt_cold_1v71_3v6, ss_cold_1v71_3v6, ss_hot_1v71_3v6,
+ff_cold_1v71_3v6 and fast_rchigh, with VDDOD 1.37 to 1.44 V under VDDP (schematic, 2026-12-22).
+At tt_1v71_3v6 lsa rested at 2.25 V and lsb at 0 V. Every corner with VDD 1.89 V, or with VDDP
+3.0 V, switched.
+
+The sign-off corners pair the low ends of both supplies and the high ends of both, so no
+sign-off run had a low core supply with a high pump supply. The crossing fast_rchigh has that
+pairing, but its core bench starts settled and had last been run before the latch PMOS were
+widened from 2 to 6 µm and the keepers added.
+
+## Cause
+
+The pull-downs MLSAN and MLSBN (8/0.5 µm) have their gates on the 1.71 V clock, about 1 V of
+overdrive on a 5 V NMOS, against a latch PMOS (6/0.5 µm) with the whole of VDDP on its gate.
+The high side has to come down past the trip point of the other side's PMOS and keeper before
+the latch regenerates, and the 8 µm device could not get it there: the low node's keeper held
+it at 0 V and the fought node stopped at 2.25 to 2.54 V. A lower VDD weakens the pull-down and
+a higher VDDP strengthens the PMOS, so the margin was gone at that end of the ranges, most of
+all cold.
+
+## Fix
+
+| Device | Before | Now | Why |
+|---|---|---|---|
+| MLSAN, MLSBN | 8/0.5 µm | 3 × 8/0.5 µm | win against the latch with margin |
+| MLSAP, MLSBP | 6/0.5 µm | 9/0.5 µm | rising edge shortens the time both outputs are low |
+| MLKA, MLKB | 2/0.5 µm | 4/0.5 µm | hold the low side against the pull-downs' larger gate charge |
+| ck, ckb | ckb from CLKP through one inverter, ck from ckb | ck through two inverters, ckb through a pass gate (MCKTN, MCKTP) and an inverter (MCKCP, MCKCN) | both pull-downs switch at the same instant |
+
+The wider pull-downs alone switch everywhere, but they load ck three times as much, and since ck
+was made from ckb the level shifter then flipped 180 ps later after a CLKP rise than after a
+fall. The two half-cycles were 4.82 and 5.18 ns long, and the ripple rose by 1 to 2 mV. With
+matched phases the half-cycles are within 9 ps of 5 ns at every corner run, against 19 to 48 ps
+before. The latch PMOS then went to 9 µm, because the ripple followed the time in which both
+outputs of the level shifter are low. A 12 µm PMOS with 32 µm of pull-down moved the ripple by
+less than 1.5 mV either way, so the smaller pair was kept.
+
+Three times the pull-down width is twice the 12 µm that already switches within the ranges. At
+VDD 1.55 V, VDDP 3.8 V and -40 C, outside the ranges, 12 µm stood still on slow and on fast
+transistors and 16 µm switched.
+
+## Result
+
+Settled core bench at 8.5 mA (a scratch copy of the crossing core bench with the bottom-plate
+and level-shifter edges measured, schematic, 2026-12-22):
+
+| Corner, VF | Ripple before (mV pp) | Ripple now (mV pp) | Half-cycle before (ps) | Half-cycle now (ps) | Bottom-plate skew now (ps) |
+|---|---|---|---|---|---|
+| tt, 2.8 V | 41.46 | 41.33 | 4970 | 4997 | -4 |
+| tt, 1.6 V | 43.13 | 42.90 | 4970 | 4997 | -2 |
+| ff_cold, 2.8 V | 61.40 | 61.68 | 4981 | 5000 | -4 |
+| ff_cold, 1.6 V | 64.49 | 63.31 | 4985 | 5001 | -2 |
+| ss_cold, 2.8 V | 33.92 | 33.93 | 4972 | 5000 | 2 |
+| ss_cold, 1.6 V | 35.00 | 35.03 | 4974 | 4999 | 5 |
+| ss_hot, 2.8 V | 27.91 | 27.68 | 4952 | 4994 | -4 |
+| ss_hot, 1.6 V | 29.71 | 29.35 | 4957 | 4991 | 1 |
+| tt_1v71_3v6, 2.8 V | stuck | 46.52 | stuck | 5000 | -4 |
+
+The bottom-plate skew was -5 to 3 ps before. The delay from the falling to the rising output of
+the level shifter fell from 215 to 163 ps at tt and from 289 to 215 ps at ss_hot, and the
+VDDP current is unchanged within 0.1 mA. In the pump bench every one of the 28 crossing corners
+now counts ten edges of each bottom plate in the last 100 ns, and the lowest excursion of lsa
+or lsb below VSS is 0.18 V (tt_hot_1v89_3v0 and ff_hot_1v89_3v0), the same as the old level
+shifter's worst on the corners where it ran.
