@@ -319,3 +319,9 @@ in the README (commit 5bdb71a).
      - DRC clean, LVS matched and extraction accepted for salto_core (clean-clone run); the
        routes carry 0.22 to 0.37 ohm on the supplies and VDDOD (hand figures, core-routes note);
        salto_core covers 1.239 mm2 against 0.6 mm2 (pending row core_area)
+   * - U6
+     - At VDD 1.71 V and VDDP 3.6 V the clock level shifter stuck.
+     - blocks the pump
+     - Pull-downs tripled, latch PMOS 9 um, keepers 4 um, matched ck and ckb paths.
+     - pump_block, 28 crossings
+     - ten edges everywhere (schematic)
