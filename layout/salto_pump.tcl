@@ -225,7 +225,7 @@ set ceiling {
     {resistor_chain rcs3 0.69 42.4 1 VSS csum}
     {resistor_chain rcs2 0.69 105 1 csum VC}
     {resistor_chain rcs1 0.69 105 1 csum VDDP}
-    {resistor_chain rcb 0.35 150 1 VSS pb}
+    {resistor_chain rcb 0.35 75 1 VSS pb}
 }
 
 # capacitor groups of one half, from the axis outwards: name, top, bottom,

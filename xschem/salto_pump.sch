@@ -405,11 +405,11 @@ C {lab_pin.sym} 2920 -1030 0 1 {name=l1083 lab=csum}
 C {lab_pin.sym} 2920 -970 0 1 {name=l1084 lab=VSS}
 C {lab_pin.sym} 2900 -1000 0 0 {name=l1085 lab=VSS}
 T {csum is the sum over 4.4} 2965 -1020 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 -620 0 0 {name=RCB W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 -620 0 0 {name=RCB W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -650 0 1 {name=l1086 lab=pb}
 C {lab_pin.sym} 2600 -590 0 1 {name=l1087 lab=VSS}
 C {lab_pin.sym} 2580 -620 0 0 {name=l1088 lab=VSS}
-T {10 uA from vddp} 2645 -640 0 0 0.20 0.20 {}
+T {20 uA from vddp, so cov lifts mceil before vc overshoots} 2645 -640 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2760 -780 0 0 {name=MCBD L=2 W=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2780 -810 0 1 {name=l1089 lab=VDDP}
 C {lab_pin.sym} 2740 -780 0 0 {name=l1090 lab=pb}

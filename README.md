@@ -81,8 +81,8 @@ The core configuration in the same CI run ended SIGNOFF OPEN: zero DRC errors in
 KLayout deck and in Magic's rules, an LVS match and the project's extraction accepted for
 salto_pump, salto_feedback and salto_core, both planted layout and circuit faults caught, and
 the V-to-I margin of the extracted salto_feedback met (feedback_vtoi_margin). Four rail rows
-miss their 2 ohm (extracted): 3.25 ohm on VDDP, 3.24 on VSS, 2.72 on VDDOD and 2.93 on VC, with
-T1, T2, B1 and B2 met. salto_core covers 1.239 mm2 against 0.6 mm2 (salto_pump 0.862 mm2,
+miss their 2 ohm (extracted): 3.29 ohm on VDDP, 3.25 on VSS, 2.74 on VDDOD and 2.89 on VC, with
+T1, T2, B1 and B2 met. salto_core covers 1.259 mm2 against 0.6 mm2 (salto_pump 0.876 mm2,
 salto_feedback 0.082 mm2). With the rails' resistance in the extraction the pump does not
 regulate at its target (rail-resistance note), so the channel's benches keep the schematic
 core. The layout is `doc/plots/core_layout.png`, made by `make plots` from the script's GDS. The

@@ -70,3 +70,25 @@ VDDP current is unchanged within 0.1 mA. In the pump bench every one of the 28 c
 now counts ten edges of each bottom plate in the last 100 ns, and the lowest excursion of lsa
 or lsb below VSS is 0.18 V (tt_hot_1v89_3v0 and ff_hot_1v89_3v0), the same as the old level
 shifter's worst on the corners where it ran.
+
+## Open VCSEL
+
+With the new level shifter the open-VCSEL review deck at ss_cold and VF 2.8 V peaked at
+4.504 V, past the 4.5 V limit of the SALTO architecture, where the pump before it gave 4.466 V.
+The overshoot is the VC ceiling comparator's slew (review-runs note): its tail carried 10 µA,
+and cov has to lift the gate of MCEIL by about a volt before the ceiling sinks current. RCB,
+which sets that tail, went from 0.35/150 to 0.35/75 µm, so the tail carries about 20 µA. The
+peak is then 4.460 V at ss_cold and 4.289 V at ff_cold (review deck, schematic, 2026-12-22);
+with RCB at 0.35/100 µm it was 4.490 V at ss_cold. The ceiling's threshold is set by the csum
+divider against VREF and did not move: the crossing core bench still regulates at every corner
+(crossing note).
+
+## Layout
+
+The pull-downs are drawn as three 8 µm fingers each beside their latch PMOS and keepers in each
+half, and the pass gate and the ckb inverter stand with the clock inverters on the axis. The
+device row grew by 31.5 µm, so salto_pump is now 2049 by 427 µm (0.876 mm2) and salto_core 2049
+by 614 µm (1.259 mm2). The rails' figures moved by at most 0.04 ohm (VDDP 3.29, VSS 3.25, VDDOD
+2.74, VC 2.89 ohm; rails bench, project's extraction). LVS matches and both DRC decks are clean
+for salto_pump, salto_feedback and salto_core (`signoff run signoff/core.toml --only
+lvs,pex,drc`, 2026-12-22).
