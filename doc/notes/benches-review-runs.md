@@ -92,6 +92,21 @@ there, 0.52 V below VDDP, because VDDOD sits within a threshold of VDDP and neit
 turns on. At ss_cold the restart's hand-over cuts a runt on B1 (restart note). The sequence
 deck (R9) at tt gives the figures of its table unchanged but for lsa over w1, now 0.342 V.
 
+### On the pump with the mended level shifter
+
+With the pull-downs tripled, the latch PMOS at 9 µm, the keepers at 4 µm, matched clock phases
+and the ceiling comparator's doubled tail (split-supplies note; schematic, 2026-12-22):
+
+| Figure | ff_cold | ss_cold | ff_cold, VF 1.6 V | ss_cold, VF 1.6 V |
+|---|---|---|---|---|
+| peak VDDOD | 3.800 V | 3.898 V | 3.665 V | 3.065 V |
+| least top plate | 0.222 V | 0.267 V | 0.236 V | 0.127 V |
+| transfer / hold / driver groups | 0.297 / 0.524 / 0.223 V | 0.451 / 0.438 / 0.263 V | 0.311 / 0.513 / 0.229 V | 0.287 / 0.516 / 0.331 V |
+
+The level shifter's outputs no longer set the largest figure at ss_cold and VF 2.8 V, where lsa
+passed w1 by 0.661 V before. The hold well's 0.51 to 0.52 V remains the largest at three of the
+four runs.
+
 ## Open VCSEL (R10)
 
 The deck starts settled as the loop deck does at VF 2.8 V with idle data, with only the pad's
@@ -135,6 +150,13 @@ at ss_cold) gives MCBD, and so the tail MCT, about 10 µA, and cov must lift the
 MCEIL, near 1 pF, by about a volt before the ceiling sinks any current, which takes some 90 ns;
 in that time VC rises another 0.15 V and VDDOD follows. A wider tail would take the overshoot off if
 the margin shrinks again; it was not needed here.
+
+### On the pump with the mended level shifter
+
+The new level shifter first raised the peak at ss_cold to 4.504 V. With the ceiling comparator's
+tail doubled (split-supplies note) the peak is 4.460 V at ss_cold and 4.289 V at ff_cold, and
+the largest forward bias is 0.233 V at ss_cold and, at ff_cold, 1.227 V at the first instant as
+before, then 0.349 V of VDDOD over the hold well (schematic, 2026-12-22).
 
 ## Start-up bench from rest
 

@@ -36,8 +36,9 @@ all cold.
 | ck, ckb | ckb from CLKP through one inverter, ck from ckb | ck through two inverters, ckb through a pass gate (MCKTN, MCKTP) and an inverter (MCKCP, MCKCN) | both pull-downs switch at the same instant |
 
 The wider pull-downs alone switch everywhere, but they load ck three times as much, and since ck
-was made from ckb the level shifter then flipped 180 ps later after a CLKP rise than after a
-fall. The two half-cycles were 4.82 and 5.18 ns long, and the ripple rose by 1 to 2 mV. With
+was made from ckb the level shifter then flipped 140 to 180 ps later after a CLKP rise than
+after a fall. The two half-cycles were about 4.85 and 5.15 ns long, and the ripple rose by 1 to
+2 mV. With
 matched phases the half-cycles are within 9 ps of 5 ns at every corner run, against 19 to 48 ps
 before. The latch PMOS then went to 9 µm, because the ripple followed the time in which both
 outputs of the level shifter are low. A 12 µm PMOS with 32 µm of pull-down moved the ripple by
@@ -50,26 +51,27 @@ transistors and 16 µm switched.
 ## Result
 
 Settled core bench at 8.5 mA (a scratch copy of the crossing core bench with the bottom-plate
-and level-shifter edges measured, schematic, 2026-12-22):
+and level-shifter edges measured, schematic, 2026-12-22, the pump as drawn now):
 
 | Corner, VF | Ripple before (mV pp) | Ripple now (mV pp) | Half-cycle before (ps) | Half-cycle now (ps) | Bottom-plate skew now (ps) |
 |---|---|---|---|---|---|
-| tt, 2.8 V | 41.46 | 41.33 | 4970 | 4997 | -4 |
-| tt, 1.6 V | 43.13 | 42.90 | 4970 | 4997 | -2 |
-| ff_cold, 2.8 V | 61.40 | 61.68 | 4981 | 5000 | -4 |
-| ff_cold, 1.6 V | 64.49 | 63.31 | 4985 | 5001 | -2 |
-| ss_cold, 2.8 V | 33.92 | 33.93 | 4972 | 5000 | 2 |
-| ss_cold, 1.6 V | 35.00 | 35.03 | 4974 | 4999 | 5 |
-| ss_hot, 2.8 V | 27.91 | 27.68 | 4952 | 4994 | -4 |
-| ss_hot, 1.6 V | 29.71 | 29.35 | 4957 | 4991 | 1 |
-| tt_1v71_3v6, 2.8 V | stuck | 46.52 | stuck | 5000 | -4 |
+| tt, 2.8 V | 41.46 | 41.28 | 4970 | 4998 | -3 |
+| tt, 1.6 V | 43.13 | 43.57 | 4970 | 4998 | -2 |
+| ff_cold, 2.8 V | 61.40 | 60.79 | 4981 | 4998 | -3 |
+| ff_cold, 1.6 V | 64.49 | 63.34 | 4985 | 4998 | -4 |
+| ss_cold, 2.8 V | 33.92 | 33.42 | 4972 | 5000 | 0 |
+| ss_cold, 1.6 V | 35.00 | 34.72 | 4974 | 4996 | 4 |
+| ss_hot, 2.8 V | 27.91 | 27.77 | 4952 | 4995 | -4 |
+| ss_hot, 1.6 V | 29.71 | 29.27 | 4957 | 4994 | 2 |
+| tt_1v71_3v6, 2.8 V | stuck | 46.53 | stuck | 4998 | -4 |
 
-The bottom-plate skew was -5 to 3 ps before. The delay from the falling to the rising output of
-the level shifter fell from 215 to 163 ps at tt and from 289 to 215 ps at ss_hot, and the
-VDDP current is unchanged within 0.1 mA. In the pump bench every one of the 28 crossing corners
-now counts ten edges of each bottom plate in the last 100 ns, and the lowest excursion of lsa
-or lsb below VSS is 0.18 V (tt_hot_1v89_3v0 and ff_hot_1v89_3v0), the same as the old level
-shifter's worst on the corners where it ran.
+The ripple is lower than before everywhere but at tt and VF 1.6 V, where the rail rests on the
+VC floor and the ripple is 0.44 mV higher. The bottom-plate skew was -5 to 3 ps before. The
+delay from the falling to the rising output of the level shifter fell from 215 to 163 ps at tt
+and from 289 to 215 ps at ss_hot, and the VDDP current is unchanged within 0.1 mA. In the pump
+bench every one of the 28 crossing corners now counts ten edges of each bottom plate in the last
+100 ns, and the lowest excursion of lsa or lsb below VSS is 0.18 V (tt_hot_1v89_3v0), the same
+as the old level shifter's worst on the corners where it ran.
 
 ## Open VCSEL
 
