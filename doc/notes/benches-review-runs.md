@@ -92,6 +92,11 @@ there, 0.52 V below VDDP, because VDDOD sits within a threshold of VDDP and neit
 turns on. At ss_cold the restart's hand-over cuts a runt on B1 (restart note). The sequence
 deck (R9) at tt gives the figures of its table unchanged but for lsa over w1, now 0.342 V.
 
+On the pump with the mended level shifter (split-supplies note; schematic, 2026-12-22) the
+sequence deck gives 0.380 V for a driver input over its well at VDDP 1.1 V and 0.330 V for the
+hold well, as before, and lsb passes w2 by 0.366 V at VDDP 1.8 V while the level shifter
+resolves; lsa stays within 0.288 V of w1. LOOP_ON rises on the 16th CLKP edge, at 1.517 µs.
+
 ### On the pump with the mended level shifter
 
 With the pull-downs tripled, the latch PMOS at 9 µm, the keepers at 4 µm, matched clock phases
