@@ -30,11 +30,12 @@ vtiming_twindow timing_twindow 0 {twindow}
 vtiming_vdd timing_vdd 0 {vdd}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* settled start at 8.5 mA, as in the loop deck; with PRBS data the mean anode sits 4 to 6 mV
-* higher than with the loop deck's square wave (channel runs, schematic)
-.param vsense={vf - by_corner(0.014, 0.019, 0.023, 0.009)} iload=8.5m vc_floor=0.6
-.param rout={by_corner(66.1, 53.7, 62.1, 74.4)} vg_drop={by_corner(2.426, 2.553, 2.673, 2.209)}
-.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
+* settled start, with each corner's levels from a 2.6 us channel run at VF 2.8 V and 1 Gb/s
+* (schematic). With PRBS data the mean anode sits 3 to 10 mV higher, and the pump drops 8 to
+* 43 mV less, than with the loop deck's square wave.
+.param vsense={vf - by_corner(0.015, 0.015, 0.023, 0.0095)} iload=8.5m vc_floor=0.6
+.param rout={by_corner(64.0, 53.2, 61.5, 69.8)} vg_drop={by_corner(2.431, 2.593, 2.680, 2.208)}
+.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.776, 1.4105, 1.5065, 2.066)}
 .include benches/levels.inc
 .ic v(xchannel.xcore.xfeedback.fb)={ksense*vsense}
 .ic v(VDDOD)={vddod_level} v(xchannel.xcore.vc)={vc_level} v(xchannel.xcore.vg)={vg_level}

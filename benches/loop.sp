@@ -39,11 +39,11 @@ vtiming_tstop timing_tstop 0 {tstop}
 vtiming_vf timing_vf 0 {vf}
 vtiming_vddp timing_vddp 0 {vddp}
 
-* settled start at 8.5 mA, with each corner's levels from a 2.2 us loop run at VF 2.8 V
+* settled start at 8.5 mA, with each corner's levels from a 3.2 us loop run at VF 2.8 V
 * (schematic). With data the mean anode lies below vf by the diode's average over the two
 * levels and by the ITOT mirror's shortfall, which grows at ss.
 .param vsense={vf - by_corner(0.0185, 0.0253, 0.0261, 0.0153)} iload=8.5m vc_floor=0.6
-.param rout={by_corner(66.1, 53.7, 62.1, 74.4)} vg_drop={by_corner(2.426, 2.553, 2.673, 2.209)}
+.param rout={by_corner(66.5, 54.6, 62.4, 74.9)} vg_drop={by_corner(2.425, 2.560, 2.673, 2.208)}
 .param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
 .include benches/settled.inc
 

@@ -64,10 +64,15 @@ xcore VDDP VDD 0 clkp EN loop_on VREF ibota OUT VDDOD iflr salto_core
 + v(xctrl.xcount_1.a_1108_47#)={vdd} v(xctrl.xcount_1.a_1283_21#)=0
 + v(xctrl.xcount_2.a_1108_47#)={vdd} v(xctrl.xcount_2.a_1283_21#)=0
 + v(xctrl.xcount_3.a_1108_47#)={vdd} v(xctrl.xcount_3.a_1283_21#)=0
+* the logic's outputs and the OTA's soft-start node with them: without these the operating point
+* left LOOP_ON at 0.95 V and the soft start discharged, and the run began with a 0.8 V kick
+.ic v(loop_on)={vdd} v(clkp)=0 v(xcore.xfeedback.lox)=0 v(xcore.xfeedback.vrs)=1.0
 
 vtiming_tstart timing_tstart 0 {tstart}
 
-.option klu
+* device bypass lets VG wander by a millivolt in 0.6 us at 8.5 mA, past the windows' drift
+* limit, where without it VG holds within 0.1 mV (ss_cold, schematic, 2026-12-22)
+.option klu bypass=0
 .tran 0.1n {tstop} 0 1n
 
 .control

@@ -58,3 +58,13 @@ The clean-clone run that first took the core extracted in every bench failed for
 (extracted-pump note), and the channel's configuration went back to the schematic core. It
 keeps device bypass. Of the comparisons above, the first loop run used the schematic core and
 the others the extracted one.
+
+## Stability deck
+
+Bypass is off again in the stability deck. There it let VG wander: at ss_cold and 8.5 mA the
+clock-averaged VG went 0.4435, 0.4446 V in consecutive 0.6 us windows of one run and 0.4439,
+0.4431 V in another, against the windows' limit of 0.5 mV/us, and the tt and ss_hot runs were
+refused at +0.63 and +0.61 mV/us. The same deck without bypass held VG at 0.44666 V in both
+windows, and VDDOD within 0.01 mV (scratch copies of the sign-off's run folder, schematic,
+2026-12-22). A tighter reltol of 2e-4 with bypass kept the wander (0.4422, 0.4413 V). The
+run takes about 1.3 times as long (119 s against 90 s at 8.5 mA).

@@ -107,3 +107,30 @@ the data starts (0.8 us below VF 2.5 V, where the loop runs near the floor's han
 start fits less well: ss_hot at VF 2.2 V moved 8.0 mV before a 0.61 us window). With PRBS data
 the mean anode sits 4 to 6 mV above the loop deck's, so the channel deck has its own anode
 levels; with the loop's, the ss_cold window at 1.25 Gb/s was refused (5.1 mV).
+
+## Levels on the mended level shifter
+
+With the mended clock level shifter of salto_pump the clean-clone run refused three windows:
+the channel at ff_cold, 1 Gb/s (VDDOD moved 9.4 mV in the 0.2 us before the window), the
+channel at ss_cold, 1.25 Gb/s (5.5 mV), and the stability deck at ss_cold (VG drifting 0.75
+mV/us). The levels were measured again, in a 3.2 us loop run and a 2.6 us channel run at each
+corner at VF 2.8 V (schematic, 2026-12-22), and the channel deck now has its own:
+
+| Corner | loop: rout (ohm), VG drop (V) | channel: rout (ohm), VG drop (V), anode below VF (mV), o1 (V) |
+|---|---|---|
+| tt | 66.5, 2.425 | 64.0, 2.431, 15, 1.776 |
+| ss_cold | 54.6, 2.560 | 53.2, 2.593, 15, 1.4105 |
+| ss_hot | 62.4, 2.673 | 61.5, 2.680, 23, 1.5065 |
+| ff_cold | 74.9, 2.208 | 69.8, 2.208, 9.5, 2.066 |
+
+With data the pump drops 8 to 43 mV less than with the loop deck's square wave. In those runs
+every channel start passes the 5 mV check at 0.61 and 0.81 us.
+
+## Stability deck
+
+The stability deck's operating point settled with LOOP_ON at 0.95 V and clkp at 0.87 V, so
+the OTA's soft-start node was discharged (24 mV) and the run began with VC at -0.47 V and VDDOD
+0.8 V low (ff_cold, 2.5 mA, scratch copy, 2026-12-22). The first fit window opened on the tail
+of that: VDDOD drifted -0.95 mV/us and the window was refused. The loop decks' start did not
+show it. The deck now sets LOOP_ON, clkp, lox and the soft-start node too, and the same run's
+clock-averaged VDDOD then holds within 0.8 mV from its first 0.6 us on.
