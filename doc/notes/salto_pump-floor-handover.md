@@ -50,6 +50,11 @@ The replica gate shows the mechanism: at ss_hot it cut the floor once MSER carri
 half the load, and VC fell from 0.58 to 0.08 V within 0.1 us. A gate with a fixed threshold
 cannot follow a load that the ITOT code moves from 2.5 to 8.5 mA.
 
+Even where the replica gate kept the hand-over clean (ff_cold, VF 2.8 V), the rail rested 24
+mV under its target for about 1.5 us while VG came back from VDDP, after an 85 mV rise at the
+code change, so the ring ratio was 0.29: a clean hand-over also needs VG to return faster than
+the OTA's small-error slew.
+
 None was kept; the pump is as before. The load-step rows at ff_cold stay open (pending list).
 What remains to try: a floor whose supply is limited to a copy of the expected load less MSER's
 replica current (IFLR already follows the ITOT code), so that floor and MSER always carry the
