@@ -188,3 +188,24 @@ The next clean-clone `.ci/run`, on commit 5bdb71a with the sampled loop runs' wi
 later, exited 0 (both configurations SIGNOFF OPEN, every open item listed) in 31.3 minutes of
 wall time and 180 CPU minutes of user time, with the same figures. It still exceeds the 150 CPU
 minutes and the 25-minute aim.
+
+The clean-clone `.ci/run` of 2026-12-22 on commit d50ef01 (the mended clock level shifter,
+the stability deck without device bypass) exited 0 in 20 minutes of wall time on the same
+machine. Its CPU time was not read from the system. The table below sums each run's duration,
+from its run folder's first to its last file; every ngspice run takes one thread, and the
+stability runs' sum agrees with ngspice's own elapsed times within 0.1 minute (15.7 against
+15.6). The core checks' times are the report's, with Magic's DRC (241 s) and KLayout's (576 s)
+counted apart because they run side by side.
+
+| Bench or check | Runs | Minutes in all |
+|---|---|---|
+| channel | 8 | 15.6 |
+| loop | 20 | 19.2 |
+| startup | 4 | 11.0 |
+| loadstep | 6 | 12.7 |
+| stability | 4 | 15.7 |
+| core: drc, lvs, pex, spec, faults | | 19.9 |
+| build (`make all`, timed in a working copy the same day) | | 3.3 |
+
+About 98 minutes in all, under the 150. These are durations and not user time, so the budget
+row stays in the pending list until a run reads the CPU time itself.
