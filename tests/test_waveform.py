@@ -285,6 +285,21 @@ def test_loadstep_post_on_a_known_step(tmp_path):
     assert peak_time > 0
 
 
+
+@pytest.mark.parametrize("shift, dominant", [(0.01, 0.07676), (-0.01, 0.038)])
+def test_loadstep_settled_takes_the_later_of_the_two_levels(tmp_path, shift, dominant):
+    tau, step = 0.3e-6, 1.0e-6
+    time = np.arange(0, 4e-6 + 1e-10, 0.5e-9)
+    after = np.clip(time - step, 0, None)
+    rail = np.where(time > step, 3.8 * (1 + shift) - 0.2 * np.exp(-after / tau), 3.8)
+    write_run(tmp_path, ["vddod", "vout"], [time, rail, 2.8 + 0 * time], {"tstep": step, "tstop": 4e-6})
+    result = run_post("post_loadstep.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settled_us"] == pytest.approx(tau * math.log(0.2 / dominant) * 1e6, rel=0.03)
+    assert values["settled_us"] >= values["recover_us"]
+
+
 def loop_run(folder, sense_dip=0.0, names=None):
     timing = {"tdata": 0.0, "ui": UI, "twindow": 0.6e-6, "tstop": 0.9e-6, "vf": 2.8, "vddp": 3.3}
     time = np.arange(0.3e-6, 0.9e-6 + 1e-12, 20e-12)
