@@ -43,8 +43,13 @@ vtiming_vddp timing_vddp 0 {vddp}
 * (schematic). With data the mean anode lies below vf by the diode's average over the two
 * levels and by the ITOT mirror's shortfall, which grows at ss.
 .param vsense={vf - by_corner(0.0185, 0.0253, 0.0261, 0.0153)} iload=8.5m vc_floor=0.6
-.param rout={by_corner(66.5, 54.6, 62.4, 74.9)} vg_drop={by_corner(2.425, 2.560, 2.673, 2.208)}
-.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9872)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
+.param rout={by_corner(66.5, 54.6, 62.4, 74.9)}
+
+* at VF 2.2 V the ss corners' target lies just over the VC floor, where VG stands higher than at
+* VF 2.8 V (3.5 us loop runs, schematic); elsewhere below VF 2.5 V the floor holds the rail and
+* vg_drop is not used
+.param vg_drop={by_corner(2.425, vf < 2.5 ? 2.35 : 2.560, vf < 2.5 ? 2.255 : 2.673, 2.208)}
+.param delta_v={by_corner(0.9937, 0.9945, 0.9956, 0.9772)} o1_level={by_corner(1.777, 1.410, 1.507, 2.065)}
 .include benches/settled.inc
 
 * KLU runs this deck a fifth faster; the channel deck keeps the default solver

@@ -75,7 +75,8 @@ vvref vref 0 1.0
 vloop_on loop_on 0 {{vdd}}
 ibota ibota 0 20u
 cvg vg 0 5p
-xdut vddp vdd 0 vddod sense vref ibota loop_on vg {cell}_probe
+* the floor idle: its threshold source holds FLI at VDDP
+xdut vddp vdd 0 vddod sense vref ibota loop_on vg vddp {cell}_probe
 .control
 set num_threads=1
 ac dec 40 1k 10g

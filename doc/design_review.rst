@@ -179,8 +179,8 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - At ff_cold the clock-averaged VDDOD wandered 6 to 10 mV pp, so every ff_cold window was
        refused.
      - blocks seven rows at ff_cold
-     - The floor follower conducts only while VG holds the series device off; an 80 fF MIM
-       filters the pump ripple at fa. The wander left was the simulator's: at reltol 1e-3 the
+     - An 80 fF MIM filters the pump ripple at fa, and the floor's current reaches the OTA
+       only past a threshold (U7). The wander left was the simulator's: at reltol 1e-3 the
        clock-averaged rail takes a random walk that tighter tolerances remove, so the channel's
        configuration runs at reltol 5e-4 (wander note), with device bypass, which moves no
        figure by more than 1.8 ps or 0.1% (bypass note).
@@ -326,3 +326,9 @@ in the README (commit 349d7fb).
      - Pull-downs tripled, latch PMOS 9 um, keepers 4 um, matched ck and ckb paths.
      - pump_block, 28 crossings
      - ten edges everywhere (schematic)
+   * - U7
+     - Load step: the floor's VG-gated feed cut out before the series device took the load.
+     - blocks loadstep_recover
+     - Floor ungated; its current past IFLR/4 drives CC; gate filtered.
+     - loadstep bench, VF 2.75 to 2.8 V
+     - 0.16 us at ff_cold (refused before)

@@ -53,7 +53,7 @@ lassign $feedback lx1 ly1 lx2 ly2
 
 # the rails come twice from the pump; port_boxes keeps the copy right of the
 # axis, the one nearer the feedback
-set routed {VDDOD VG VSS VREF VDDP VDD}
+set routed {VDDOD VG FLI VSS VREF VDDP VDD}
 set rails {VDDOD VSS VDDP}
 set strap_right 0.0
 foreach net $routed {
@@ -129,7 +129,7 @@ foreach net $routed {
 # the pump's straps, metal4 at the feedback's track ends. VDDOD's label is
 # where the driver's rail leaves the pump and the divider's line starts.
 set core_ports {VDDP VDD VSS CLKP EN LOOP_ON VREF IBOTA SENSE VDDOD IFLR}
-set inner {vg VG vc VC}
+set inner {vg VG vc VC fli FLI}
 foreach net [concat $core_ports [dict keys $inner]] {
     set name [expr {[dict exists $inner $net] ? [dict get $inner $net] : $net}]
     if {[dict exists $pump_ports $name]} {

@@ -1,7 +1,7 @@
 # the OTA's inputs lie either side of VSS between quiet nets, and VG runs
 # among the OTA's own nodes, six tracks from fb; VDDP and VDD stand apart
 # for salto_core's routes
-set tracks {VDDP IBOTA VDD LOOP_ON VDDOD SENSE sb sa VG cz vio vo1 ovt vrs fb VSS fa VREF vifb o1
+set tracks {VDDP IBOTA VDD LOOP_ON VDDOD SENSE sb sa VG cz FLI vio vo1 ovt vrs fb VSS fa VREF vifb o1
     ra1 rb1 rab1 rab2 rab3 rab4 rab5 rab6 rab7 rab8 rab9 rab10
     rbb1 rbb2 rbb3 rbb4 rbb5 rbb6 rbb7 rbb8 rbb9 rbb10 rv vcz
     lox vis vid nb o1d ovg lon ovs ovd}
@@ -51,6 +51,8 @@ set upper {
     {mos mbn pfet_g5v0d10v5 10 2 2 nb IBOTA VDDP VDDP}
     {mos mbnd nfet_g5v0d10v5 10 2 1 nb nb VSS VSS}
     {mos mwind nfet_g5v0d10v5 2 1 1 VDDP VG o1 VSS}
+    {mos mfsd pfet_g5v0d10v5 2 1 1 FLI FLI VDDP VDDP}
+    {mos mfsm pfet_g5v0d10v5 2 1 8 cz FLI VDDP VDDP}
     {mos mvit pfet_g5v0d10v5 10 2 2 vis IBOTA VDDP VDDP}
     {mos m_vifb pfet_g5v0d10v5 2 2 1 vid vifb vis VDDP}
     {mos m_viref pfet_g5v0d10v5 2 2 1 vo1 vrs vis VDDP}
@@ -185,4 +187,4 @@ proc draw_two_rows {name lower upper ports start} {
 }
 
 set wide {}
-draw_two_rows salto_feedback $lower $upper {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG} 60.0
+draw_two_rows salto_feedback $lower $upper {VDDP VDD VSS VDDOD SENSE VREF IBOTA LOOP_ON VG FLI} 60.0

@@ -10,13 +10,13 @@ set wide {VDDP 2.9 VSS 2.0 VDDOD 2.9 VC 2.0 T1 2.0 T2 2.0 B1 2.0 B2 2.0}
 # rails sized for at most 2 ohm from the ports and drivers to each half,
 # with a metal5 strap over every lane of 8 um or more
 set lane_width {VDDP 14 VSS 14 VDDOD 14 VC 14 T1 8 T2 8 B1 8 B2 8
-    VDD 1.6 CLKP 1.6 EN 1.6 VG 1.6 IFLR 1.6 VREF 1.6}
+    VDD 1.6 CLKP 1.6 EN 1.6 VG 1.6 IFLR 1.6 VREF 1.6 FLI 1.6}
 set lane_order {VDDP VC VDDOD VSS B1 B2 T1 T2}
 set lane_spacing 0.7
 
 # ports on the axis, left to right, each rail twice in mirror order so the
 # halves see equal drops; VG sits next to VC, away from the clock
-set port_straps {VSS 8 VDDP 8 VDDOD 8 VC 8 VDD 1.6 CLKP 1.6 EN 1.6 IFLR 1.6 VREF 1.6 VG 1.6
+set port_straps {VSS 8 VDDP 8 VDDOD 8 VC 8 VDD 1.6 CLKP 1.6 EN 1.6 IFLR 1.6 FLI 1.6 VREF 1.6 VG 1.6
     VC 8 VDDOD 8 VDDP 8 VSS 8}
 set port_gap 2.4
 
@@ -197,10 +197,12 @@ set centre {
 # the right end; their tall resistors stand at the outer ends, clear of the
 # arrays
 set floor {
-    {resistor_chain rfl 1.41 40.4 1 VSS fls}
+    {resistor_chain rfl 1.41 32.0 1 VSS fls}
+    {resistor_chain rflg 0.35 110 1 flg flgf}
     {mos mflr nfet_g5v0d10v5 2 0.5 1 flg flg fls VSS}
     {mos mfld pfet_g5v0d10v5 10 1 1 IFLR IFLR VDDP VDDP}
     {mos mflm pfet_g5v0d10v5 10 1 1 flg IFLR VDDP VDDP}
+    {mos mfst pfet_g5v0d10v5 2.5 1 1 FLI IFLR VDDP VDDP}
     {mos mnvp pfet_g5v0d10v5 0.42 1 1 novdd VDD VDDP VDDP}
     {mos mnvn nfet_g5v0d10v5 1 0.5 1 novdd VDD VSS VSS}
     {mos mnbp pfet_g5v0d10v5 1 0.5 1 novddb novdd wh wh}
@@ -210,8 +212,8 @@ set floor {
     {mos mhwa pfet_g5v0d10v5 2 0.5 1 wh VDDOD VDDP wh}
     {mos mhwb pfet_g5v0d10v5 2 0.5 1 wh VDDP VDDOD wh}
     {power_mos mhold pfet_g5v0d10v5 5 0.5 60 VDDOD hold VDDP wh}
-    {mos mfl nfet_g5v0d10v5 2 0.5 320 fd flg VC VSS}
-    {power_mos mfle nfet_g5v0d10v5 5 0.5 16 VDDP VG fd VSS}
+    {mos mfl nfet_g5v0d10v5 2 0.5 320 VDDP flgf VC VSS}
+    {mos mfls nfet_g5v0d10v5 2 0.5 1 FLI flgf VC VSS}
 }
 set ceiling {
     {power_mos mceil nfet_g5v0d10v5 5 0.5 120 VC cov VSS VSS}
@@ -670,4 +672,4 @@ proc draw_pump {name ports} {
     gds write $name.gds
 }
 
-draw_pump salto_pump {VDDP VDD VSS CLKP EN VG VC VDDOD IFLR VREF}
+draw_pump salto_pump {VDDP VDD VSS CLKP EN VG VC VDDOD IFLR VREF FLI}

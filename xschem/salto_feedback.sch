@@ -13,6 +13,7 @@ C {ipin.sym} -400 -1200 0 0 {name=p6 lab=VREF}
 C {iopin.sym} -400 -1160 0 0 {name=p7 lab=IBOTA}
 C {ipin.sym} -400 -1120 0 0 {name=p8 lab=LOOP_ON}
 C {opin.sym} -400 -1080 0 0 {name=p9 lab=VG}
+C {iopin.sym} -400 -1040 0 0 {name=p10 lab=FLI}
 T {matched dividers, k = 11/13; vddod tap sinks i1} -40 -1480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -1400 0 0 {name=RA1 W=1.41 L=85.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1430 0 1 {name=l10 lab=VDDOD}
@@ -277,7 +278,19 @@ C {lab_pin.sym} 2440 -1130 0 1 {name=l254 lab=VDDP}
 C {lab_pin.sym} 2400 -1100 0 0 {name=l255 lab=VG}
 C {lab_pin.sym} 2440 -1070 0 1 {name=l256 lab=o1}
 C {lab_pin.sym} 2440 -1100 0 1 {name=l257 lab=VSS}
-T {keeps o1 from winding up; l = 1 so vg still reaches vddp for the floor} 2465 -1120 0 0 0.20 0.20 {}
+T {keeps o1 from winding up; l = 1 so vg still turns the series device off} 2465 -1120 0 0 0.20 0.20 {}
+T {floor current past its threshold, from salto_pump} 2060 -1480 0 0 0.30 0.30 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -1400 0 0 {name=MFSD L=1 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2120 -1430 0 1 {name=l2001 lab=VDDP}
+C {lab_pin.sym} 2080 -1400 0 0 {name=l2002 lab=FLI}
+C {lab_pin.sym} 2120 -1370 0 1 {name=l2003 lab=FLI}
+C {lab_pin.sym} 2120 -1400 0 1 {name=l2004 lab=VDDP}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -1400 0 0 {name=MFSM L=1 W=2 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2320 -1430 0 1 {name=l2005 lab=VDDP}
+C {lab_pin.sym} 2280 -1400 0 0 {name=l2006 lab=FLI}
+C {lab_pin.sym} 2320 -1370 0 1 {name=l2007 lab=cz}
+C {lab_pin.sym} 2320 -1400 0 1 {name=l2008 lab=VDDP}
+T {8 units into cz, past rz, so vg integrates it: a floor carrying the load turns the series device on} 2345 -1420 0 0 0.20 0.20 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 -900 0 0 {name=RZ W=1.41 L=430.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -930 0 1 {name=l189 lab=o1}
 C {lab_pin.sym} 2400 -870 0 1 {name=l190 lab=cz}

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -1160 0 0 {name=p7 lab=VC}
 C {iopin.sym} -400 -1120 0 0 {name=p8 lab=VDDOD}
 C {iopin.sym} -400 -1080 0 0 {name=p9 lab=IFLR}
 C {ipin.sym} -400 -1040 0 0 {name=p10 lab=VREF}
+C {iopin.sym} -400 -1000 0 0 {name=p11 lab=FLI}
 T {clock input, level shift to vddp} -40 -1480 0 0 0.30 0.30 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1400 0 0 {name=MCKAP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1430 0 1 {name=l10 lab=VDD}
@@ -240,14 +241,14 @@ C {lab_pin.sym} 2000 -420 0 0 {name=l166 lab=flg}
 C {lab_pin.sym} 2040 -390 0 1 {name=l167 lab=fls}
 C {lab_pin.sym} 2040 -420 0 1 {name=l168 lab=VSS}
 T {replica unit} 2065 -440 0 0 0.20 0.20 {}
-C {sky130_fd_pr/res_high_po.sym} 2020 -260 0 0 {name=RFL W=1.41 L=40.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 -260 0 0 {name=RFL W=1.41 L=32.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -290 0 1 {name=l169 lab=fls}
 C {lab_pin.sym} 2020 -230 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 2000 -260 0 0 {name=l171 lab=VSS}
-T {9.6k, 0.48 V at 50 uA} 2065 -280 0 0 0.20 0.20 {}
+T {7.6k, 0.38 V at 50 uA: the floor shares the load with the series device, so its follower runs lighter} 2065 -280 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 -420 0 0 {name=MFL L=0.5 W=2 nf=1 mult=320 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2320 -450 0 1 {name=l172 lab=fd}
-C {lab_pin.sym} 2280 -420 0 0 {name=l173 lab=flg}
+C {lab_pin.sym} 2320 -450 0 1 {name=l172 lab=VDDP}
+C {lab_pin.sym} 2280 -420 0 0 {name=l173 lab=flgf}
 C {lab_pin.sym} 2320 -390 0 1 {name=l174 lab=VC}
 C {lab_pin.sym} 2320 -420 0 1 {name=l175 lab=VSS}
 T {320 units, half the replica density adds about 0.1 V} 2345 -440 0 0 0.20 0.20 {}
@@ -447,12 +448,23 @@ C {lab_pin.sym} 3480 -620 0 0 {name=l1114 lab=cov}
 C {lab_pin.sym} 3520 -590 0 1 {name=l1115 lab=VSS}
 C {lab_pin.sym} 3520 -620 0 1 {name=l1116 lab=VSS}
 T {sinks the series device at full drive} 3545 -640 0 0 0.20 0.20 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 -160 0 0 {name=MFLE L=0.5 W=10 nf=2 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2320 -190 0 1 {name=l2001 lab=VDDP}
-C {lab_pin.sym} 2280 -160 0 0 {name=l2002 lab=VG}
-C {lab_pin.sym} 2320 -130 0 1 {name=l2003 lab=fd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 -160 0 0 {name=MFLS L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2320 -190 0 1 {name=l2001 lab=FLI}
+C {lab_pin.sym} 2280 -160 0 0 {name=l2002 lab=flgf}
+C {lab_pin.sym} 2320 -130 0 1 {name=l2003 lab=VC}
 C {lab_pin.sym} 2320 -160 0 1 {name=l2004 lab=VSS}
-T {floor fed only while vg holds the series device off, so it stays out of regulation} 2345 -180 0 0 0.20 0.20 {}
+T {one unit of mfl: 1/320 of the floor's current} 2345 -180 0 0 0.20 0.20 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 20 0 0 {name=RFLG W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -10 0 1 {name=l2011 lab=flgf}
+C {lab_pin.sym} 2020 50 0 1 {name=l2012 lab=flg}
+C {lab_pin.sym} 2000 20 0 0 {name=l2013 lab=VSS}
+T {100k into mfl's gate: the floor rises over about 0.15 us at a code change instead of kicking vc up} 2065 0 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 20 0 0 {name=MFST L=1 W=2.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2320 -10 0 1 {name=l2007 lab=VDDP}
+C {lab_pin.sym} 2280 20 0 0 {name=l2008 lab=IFLR}
+C {lab_pin.sym} 2320 50 0 1 {name=l2009 lab=FLI}
+C {lab_pin.sym} 2320 20 0 1 {name=l2010 lab=VDDP}
+T {iflr/4: only a floor carrying more than about half the load reaches the ota} 2345 0 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -860 0 0 {name=CCF model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2920 -890 0 1 {name=l2005 lab=csum}
 C {lab_pin.sym} 2920 -830 0 1 {name=l2006 lab=VSS}

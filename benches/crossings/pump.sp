@@ -17,7 +17,10 @@ vref vrefin 0 1.0
 rref vrefin vref 1k
 iflr iflr 0 50u
 
-xpump VDDP VDD 0 clkp en vg vc VDDOD iflr vref salto_pump
+xpump VDDP VDD 0 clkp en vg vc VDDOD iflr vref fli salto_pump
+
+* the floor-current output into the OTA's diode, as in salto_feedback
+xfsd fli fli VDDP VDDP sky130_fd_pr__pfet_g5v0d10v5 L=1 W=2
 
 * load of about 8.5 mA at the boosted rail
 rload VDDOD 0 430

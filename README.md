@@ -14,8 +14,8 @@ without boosting, VDDOD rests just above the pump supply VDDP.
             (3 CML stages) (MIM, divider)     ^   |
  IREF --> salto_bias --> tails, DACs, OTA     | VDDOD   | SENSE (RC, 500 kHz)
                                               |         v
- CLK, EN --> salto_ctrl --> CLKP, LOOP_ON --> salto_pump <-- VG <-- salto_feedback
-                                              (doubler)            (OTA, dividers, I1)
+ CLK, EN --> salto_ctrl --> CLKP, LOOP_ON --> salto_pump <-- VG <--- salto_feedback
+                                              (doubler)  --- FLI --> (OTA, dividers, I1)
 ```
 
 ## Pins
@@ -112,7 +112,7 @@ input pair is split a b b a. fa and fb run on either side of the VSS track and V
 
 In salto_core the feedback stands below the pump, beside the pump's port straps. Each route runs
 level on metal4 from the feedback's track to the column under the pump's strap of its net and
-up that column on metal5: VG, VDDOD (a line of its own from the pump's port to the divider),
+up that column on metal5: VG, FLI, VDDOD (a line of its own from the pump's port to the divider),
 VREF and the supplies. salto_core's ports are labelled in the top cell (core-routes note).
 
 `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges parallel

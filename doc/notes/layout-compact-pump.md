@@ -7,9 +7,9 @@ the band. The two halves are mirror images about a vertical axis. From the axis 
 half of the row holds its level shifter and cross-coupled inverters, its bottom-plate driver
 chain (da0 to da3) and its transfer and charging switches (mtn, mtp and their well selectors).
 The clock inverters, the lost-clock detector, the run logic, the hold latch, mser and rser stand
-on the axis between the halves. The floor (mfl, mfle and their bias) and the hold switch with
-its well selector stand at the left end, the ceiling comparator and mceil at the right end; the
-tall resistors (rfl, rcs1 to rcs3, rcb) are the outermost items, clear of the arrays.
+on the axis between the halves. The floor (mfl, its replica mfls, the threshold source mfst, rflg and their bias) and the hold
+switch with its well selector stand at the left end, the ceiling comparator and mceil at the right end; the
+tall resistors (rfl, rflg, rcs1 to rcs3, rcb) are the outermost items, clear of the arrays.
 
 Over the band, each half carries nine rows of 30 × 30 µm units. From the axis outwards: the VC
 capacitor (22 units), an inner part of the load capacitor, the VDDP decoupling (9 units), the
@@ -26,7 +26,7 @@ salto_core. The four rails come twice, in mirror order, so both halves are fed a
 | Strap, left to right | Width (µm) | Label |
 |---|---|---|
 | VSS, VDDP, VDDOD, VC | 8 each | port, on metal5 |
-| VDD, CLKP, EN, IFLR, VREF, VG | 1.6 each | port, on metal5 |
+| VDD, CLKP, EN, IFLR, FLI, VREF, VG | 1.6 each | port, on metal5 |
 | VC, VDDOD, VDDP, VSS | 8 each | port, on metal5 |
 
 VG stands between VREF and the second VC strap, away from CLKP. Every other net keeps its name as a

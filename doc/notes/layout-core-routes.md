@@ -12,8 +12,10 @@ of 0.19 mm. The routes take the rails' copies right of the axis, nearer the feed
 Each route runs level on metal4 from the feedback's track to the column under the pump's strap
 of its net, then up that column on metal5 into the strap. The metal4 routes cross under the
 other nets' metal5 columns, so no two routes meet on one layer. VG leaves its strap, between
-VREF and the second VC strap, straight down and then level to the feedback, 92 um in all; CLKP, EN and IFLR end at the pump's edge, and no
-clock or level-shifter net of the pump comes near the route. VDDOD has a line of its own from the
+VREF and the second VC strap, straight down and then level to the feedback, 95 um in all. FLI,
+the floor's current past its threshold, leaves its strap between IFLR and VREF the same way, 87
+um in all. CLKP, EN and IFLR end at the pump's edge, and no clock or level-shifter net of the
+pump comes near either route. VDDOD has a line of its own from the
 pump's VDDOD port to the divider's track, so the divider senses the rail where the driver takes
 it.
 
@@ -27,21 +29,23 @@ arrays neglected.
 
 | Net | Metal4, height by length (um) | Metal5 column, width by length (um) | Resistance (ohm) |
 |---|---|---|---|
-| VDDP | 3.6 by 15.5 | 8.0 by 34.7 | 0.37 |
-| VSS | 6.6 by 5.1 | 8.0 by 39.7 | 0.22 |
-| VDDOD | 20.0 by 25.9 | 8.0 by 74.7 | 0.37 |
-| VG | 0.5 by 46.7 | 1.6 by 45.7 | 5.2 |
-| VREF | 0.5 by 50.7 | 1.6 by 37.7 | 5.4 |
-| VDD | 0.5 by 66.7 | 1.6 by 32.7 | 6.9 |
+| VDDP | 3.6 by 15.5 | 8.0 by 35.7 | 0.37 |
+| VSS | 7.6 by 5.1 | 8.0 by 42.7 | 0.23 |
+| VDDOD | 20.0 by 25.9 | 8.0 by 75.7 | 0.37 |
+| VG | 0.5 by 46.7 | 1.6 by 47.7 | 5.3 |
+| FLI | 0.5 by 54.7 | 1.6 by 31.7 | 5.7 |
+| VREF | 0.5 by 50.7 | 1.6 by 38.7 | 5.5 |
+| VDD | 0.5 by 70.7 | 1.6 by 33.7 | 7.3 |
 
 The pump's supply current, about 30 mA from VDDP at 8.5 mA of load, enters at salto_core's ports,
 which are labelled on the pump's straps, so these routes carry only the feedback's currents. VG
-and VREF drive gates, and VDD only reaches the feedback's port, which no device inside uses.
+and VREF drive gates, FLI carries at most about 15 uA into the feedback's diode, and VDD only
+reaches the feedback's port, which no device inside uses.
 
 ## Ports
 
 salto_core's ports are labelled on the ports of the cell that each net comes from: on metal5 at
-the pump's straps (VDDP, VDD, VSS, CLKP, EN, VREF, VDDOD, IFLR, with the inner nets vg and vc)
+the pump's straps (VDDP, VDD, VSS, CLKP, EN, VREF, VDDOD, IFLR, with the inner nets vg, vc and fli)
 and on metal4 at the feedback's track ends (LOOP_ON, IBOTA, SENSE).
 
 ## Area

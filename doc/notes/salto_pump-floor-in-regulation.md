@@ -15,3 +15,7 @@ The follower's drain is fed through MFLE, a 160 µm NMOS from VDDP whose gate is
 ## Result
 
 In a scratch run of the loop deck at ff_cold, VF 2.8 V, 8.6 mA (schematic, 2026-12-20), VG was 1.39 to 1.49 V, VC never fell below 0.60 V, and the follower's drain stayed within 52 mV of VC. A DC sweep of MFLE alone at ff and -40 C with its gate at 1.45 V gives 12 µA with its source at 0.60 V and 0.6 µA at 0.70 V, so the floor supplies at most about 0.2% of the load at the deepest dip. With the floor gated, the ff_cold window was still refused (12 to 15 mV in 0.2 µs) while the floor and the ceiling were both idle. That remainder came from the floating transfer wells (see the well-wander note). With the well estimate added, the loop bench at ff_cold, VF 2.8 V accepted its window and gave 5.81 mA of modulation and a headroom of 0.942 to 1.009 V (schematic, 2026-12-21).
+
+MFLE was taken out again when the load step stalled where the floor hands over to the series
+device; the floor now reaches the OTA only through its current past a threshold (floor
+hand-over note).
