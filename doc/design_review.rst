@@ -254,7 +254,7 @@ The drawn core was read as a design review, its netlists, decks, post scripts, s
 layout script and extraction, with short runs at ss_cold on the capacitance-only extraction.
 The results below name their source (schematic or extracted) and their run, of 2026-12-21 and
 2026-12-22. Runs marked clean-clone are from the whole ``signoff run`` of the ``.ci/run`` named
-in the README (commit 349d7fb).
+in the README (commit db97fc2).
 
 .. list-table::
    :header-rows: 1
@@ -276,7 +276,7 @@ in the README (commit 349d7fb).
        The project's extraction carries the resistance of the eight nets, reduced to one node
        per merged device, and core.toml prints the worst port-to-device resistance of each.
      - rails bench (pump_rail rows, extracted); loop bench with the extracted pump
-     - extracted: 3.29 ohm on VDDP, 3.25 on VSS, 2.74 on VDDOD and 2.89 on VC against 2 ohm,
+     - extracted: 3.31 ohm on VDDP, 3.28 on VSS, 2.74 on VDDOD and 2.90 on VC against 2 ohm,
        T1, T2, B1 and B2 met (clean-clone run); with that resistance the loop bench at tt was
        refused, the pump's output resistance near 93 ohm against 66, and the channel keeps the
        schematic core (pending rows pump_rail and core_extracted_benches)
@@ -287,7 +287,7 @@ in the README (commit 349d7fb).
      - The final clock-averaged rail must lie within 2% of the mean anode plus 1.0 V, and
        LOOP_ON must be high at the end of the run.
      - startup bench at every corner; tests of the check
-     - met at every corner on the schematic, 1.60 us at tt and 2.04 us at ss_hot, every final
+     - met at every corner on the schematic, 1.43 us at tt and 1.82 us at ss_hot, every final
        level within 2% of its target with LOOP_ON high (clean-clone run)
    * - U3
      - The stability fit had no drift term and no settled-window check.
@@ -306,20 +306,19 @@ in the README (commit 349d7fb).
        second stage doubled so VG keeps its slew; the stability deck puts the anode at its
        operating level (2.78 V) at every corner.
      - stability and loadstep benches at every corner (schematic)
-     - stability 64.5 degrees at tt and 62.9 least (ff_cold, 2.5 mA), met; load step 1.13 us
-       worst at tt, ss_cold and ss_hot with ringing at most 0.002; at ff_cold the end window is
-       refused, the rail resting on the VC floor (listed, floor hand-over note); schematic,
-       clean-clone run; with the core extracted not measured
+     - stability 64.5 degrees at tt and 63.4 least (ff_cold), met; load step 1.25 us worst
+       (ss_hot) with ringing at most 0.0035, 0.16 us at ff_cold; schematic, clean-clone run;
+       with the core extracted not measured
    * - U5
      - salto_core placed the two cells without a wire between them.
      - hides a failure
-     - salto_feedback stands below the pump by its port straps; VG, a Kelvin VDDOD line from
+     - salto_feedback stands below the pump by its port straps; VG, FLI, a Kelvin VDDOD line from
        the pump's VDDOD port, VREF and the supplies are drawn, and salto_core is compared by
        LVS and extracted as one cell.
      - core configuration (DRC, LVS and pex of salto_core)
      - DRC clean, LVS matched and extraction accepted for salto_core (clean-clone run); the
-       routes carry 0.22 to 0.37 ohm on the supplies and VDDOD (hand figures, core-routes note);
-       salto_core covers 1.259 mm2 against 0.6 mm2 (pending row core_area)
+       routes carry 0.23 to 0.37 ohm on the supplies and VDDOD (hand figures, core-routes note);
+       salto_core covers 1.268 mm2 against 0.6 mm2 (pending row core_area)
    * - U6
      - At VDD 1.71 V and VDDP 3.6 V the clock level shifter stuck.
      - blocks the pump
@@ -331,4 +330,4 @@ in the README (commit 349d7fb).
      - blocks loadstep_recover
      - Floor ungated; its current past IFLR/4 drives CC; gate filtered.
      - loadstep bench, VF 2.75 to 2.8 V
-     - 0.16 us at ff_cold (refused before)
+     - 0.16 us at ff_cold (clean-clone run)

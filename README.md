@@ -38,7 +38,7 @@ without boosting, VDDOD rests just above the pump supply VDDP.
 ## Results
 
 The figures below are from the whole `signoff run signoff/salto.toml` of the clean-clone
-`.ci/run` of 2026-12-22 on commit 349d7fb, which exited 0 with both configurations SIGNOFF OPEN,
+`.ci/run` of 2026-12-22 on commit db97fc2, which exited 0 with both configurations SIGNOFF OPEN,
 at reltol 5e-4 with device bypass (the simulator's settings for every run of the channel's
 configuration). The channel's benches simulate every block
 from its schematic, salto_pump and salto_feedback included (core_extracted_benches in the
@@ -50,42 +50,43 @@ every row that is not met yet, with its reason.
 | Row | Limit | tt | Worst | Bench | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt (mA, VF 2.8 V, 1 Gb/s) | at least 5.4 | 5.80 | | channel | schematic | met |
-| function (mA) | at least 5.4 | 5.80 | 5.78 (ss_hot) | channel | schematic | met |
-| eye_dj (ps, 1 Gb/s) | at most 100 | 3.9 | 19.8 (ss_cold) | channel | schematic | met |
+| function (mA) | at least 5.4 | 5.80 | 5.78 (ff_cold) | channel | schematic | met |
+| eye_dj (ps, 1 Gb/s) | at most 100 | 3.9 | 19.9 (ss_cold) | channel | schematic | met |
 | eye_height (% of modulation) | at least 70 | 97.3 | 97.3 (tt) | channel | schematic | met |
 | power (mW, Itot 8 mA, VF 2.8 V) | at most 180 | 119.9 | | channel | schematic | met |
-| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 8.0 ps, 97.3% | 19.7 ps (ss_cold), 95.8% (ff_cold) | channel | schematic | met |
+| eye_dj_1g25, eye_height_1g25 (stretch) | 100 ps, 70% | 7.7 ps, 97.3% | 19.7 ps (ss_cold), 95.8% (ff_cold) | channel | schematic | met |
 | modulation (mA, VF 1.6/2.2/2.8 V) | at least 5.4 | 5.85 / 5.81 / 5.79 | 5.73 (ss_hot, 2.2 V) | loop | schematic | met |
-| headroom_min (V) | at least 0.85 | 1.66 / 1.07 / 0.951 | 0.941 (ff_cold, 2.8 V) | loop | schematic | met |
-| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.994 | 1.006 (ff_cold) | loop | schematic | met |
+| headroom_min (V) | at least 0.85 | 1.64 / 1.11 / 0.951 | 0.941 (ff_cold, 2.8 V) | loop | schematic | met |
+| headroom_max (V, VF 2.8 V) | at most 1.15 | 0.995 | 1.005 (ff_cold) | loop | schematic | met |
 | modulation_mismatch (mA, 8 samples) | at least 5.4 | 5.57 least | | loop | schematic | met |
-| headroom_min_mismatch (V) | at least 0.85 | 0.897 least | | loop | schematic | met |
-| headroom_max_mismatch (V) | at most 1.15 | 1.031 most | | loop | schematic | met |
-| startup_settle (us) | at most 5 | 1.60 | 2.04 (ss_hot) | startup | schematic | met |
-| startup_peak (V) | at most 4.5 | 3.78 | 3.78 (ff_cold) | startup | schematic | met |
-| loadstep_recover (us) | at most 2 | 0.83 | 1.13 (ss_hot); ff_cold refused, the rail still moving at the run's end | loadstep | schematic | pending: ff_cold |
-| loadstep_ringing | at most 0.2 | 0.0001 | 0.002 (ss_hot); ff_cold no value | loadstep | schematic | pending: ff_cold |
-| stability (deg) | at least 60 | 64.5 | 62.9 (ff_cold) | stability | schematic | met |
+| headroom_min_mismatch (V) | at least 0.85 | 0.927 least | | loop | schematic | met |
+| headroom_max_mismatch (V) | at most 1.15 | 1.035 most | | loop | schematic | met |
+| startup_settle (us) | at most 5 | 1.43 | 1.82 (ss_hot) | startup | schematic | met |
+| startup_peak (V) | at most 4.5 | 3.77 | 3.78 (ff_cold) | startup | schematic | met |
+| loadstep_recover (us) | at most 2 | 1.05 | 1.25 (ss_hot); 0.16 at ff_cold | loadstep | schematic | met |
+| loadstep_ringing | at most 0.2 | 0.000001 | 0.0035 (ss_cold) | loadstep | schematic | met |
+| stability (deg) | at least 60 | 64.5 | 63.4 (ff_cold) | stability | schematic | met |
 | efficiency (%, stretch) | at least 45 | 35.4 | | loop | schematic | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | | pending: not built |
 
 The rows that name the extracted core (modulation, headroom and start-up) are met on the
-schematic core only. At ff_cold the load step leaves the rail on the VC floor until 2.3 us
-after the step, so that run's end window is refused and its three rows give no value (floor
-hand-over note). The project's own rows from the same run: review_vtoi_margin 89.5 degrees
-least (tt), review_ripple 43.5 mV pp at tt and 64.8 at ff_cold, review_top_plate 0.273 V least
-(ss_hot, VF 1.6 V), review_tail 0.493 V least (ss_cold), review_sense_input 1.837 V least
-(ss_hot, VF 2.2 V), review_startup_top_plate 0.000 V least, review_loadstep_anode -9.1 to
--5.5 mV at tt, ss_cold and ss_hot, and the load step at the operating anode level 0.80 us at tt
-and 0.95 us at ss_cold, all met.
+schematic core only. The project's own rows from the same run: review_vtoi_margin 89.5 degrees
+least (tt), review_ripple 43.4 mV pp at tt and 63.8 at ff_cold, review_top_plate 0.288 V least
+(ff_cold, VF 1.6 V), review_tail 0.494 V least (ss_cold), review_sense_input 1.837 V least
+(ss_hot, VF 2.2 V), review_startup_top_plate 0.000 V least, review_loadstep_anode -9.0 to
+-5.6 mV, the load step at the operating anode level 0.91 us at tt and 0.99 us at ss_cold, and
+at ff_cold with VF 2.75 and 2.78 V, where the target lies just over the floor-held rail, 0.12
+and 0.14 us with a ring ratio of at most 0.002, all met. Below that band the step moves the rail
+up onto the floor's level at the higher code, more than 2% over where it was (pending list,
+loadstep_below_floor; floor hand-over note).
 
 The core configuration in the same CI run ended SIGNOFF OPEN: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match and the project's extraction accepted for
 salto_pump, salto_feedback and salto_core, both planted layout and circuit faults caught, and
 the V-to-I margin of the extracted salto_feedback met (feedback_vtoi_margin). Four rail rows
-miss their 2 ohm (extracted): 3.29 ohm on VDDP, 3.25 on VSS, 2.74 on VDDOD and 2.89 on VC, with
-T1, T2, B1 and B2 met. salto_core covers 1.259 mm2 against 0.6 mm2 (salto_pump 0.876 mm2,
-salto_feedback 0.082 mm2). With the rails' resistance in the extraction the pump does not
+miss their 2 ohm (extracted): 3.31 ohm on VDDP, 3.28 on VSS, 2.74 on VDDOD and 2.90 on VC, with
+T1, T2, B1 and B2 met. salto_core covers 1.268 mm2 against 0.6 mm2 (salto_pump 0.882 mm2,
+salto_feedback 0.088 mm2). With the rails' resistance in the extraction the pump does not
 regulate at its target (rail-resistance note), so the channel's benches keep the schematic
 core. The layout is `doc/plots/core_layout.png`, made by `make plots` from the script's GDS. The
 eye at the VCSEL junction in `doc/plots/eye_tt_1g.png` is from the first cut's channel run at tt
