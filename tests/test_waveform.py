@@ -285,7 +285,6 @@ def test_loadstep_post_on_a_known_step(tmp_path):
     assert peak_time > 0
 
 
-
 @pytest.mark.parametrize("shift, dominant", [(0.01, 0.07676), (-0.01, 0.038)])
 def test_loadstep_settled_takes_the_later_of_the_two_levels(tmp_path, shift, dominant):
     tau, step = 0.3e-6, 1.0e-6
