@@ -210,9 +210,22 @@ counted apart because they run side by side.
 About 98 minutes in all, under the 150. These are durations and not user time, so the budget
 row stays in the pending list until a run reads the CPU time itself.
 
-The clean-clone `.ci/run` of 2026-12-22 on commit 2f9dcc9 (the VC floor without its gate, and
+The clean-clone `.ci/run` of 2026-12-22 on commit 93d4667 (the VC floor without its gate, and
 the two load-step reviews at ff_cold run to 5.5 us) was run under `/usr/bin/time -v` on the
-same machine: 15.2 minutes of wall time, 86.7 minutes of user time and 1.3 of system time, so
-88 CPU minutes for the whole of CI, the build and both configurations included. That is within
-the 150. On a 2-core machine the same work would take about 44 minutes or more of wall time;
-no run on 2 cores has been made, so the budget row stays listed for the per-run limit.
+same machine: 18.4 minutes of wall time, 105.0 minutes of user time and 1.5 of system time, so
+106.5 CPU minutes for the whole of CI, the build and both configurations included, within the
+150. The runs' durations, taken as above from their run folders (one ngspice thread each, so a
+duration is about that run's CPU time; the machine ran both configurations side by side):
+
+| Bench or check | Runs | Minutes in all |
+|---|---|---|
+| channel | 8 | 16.1 |
+| loop | 20 | 21.2 |
+| startup | 4 | 14.4 |
+| loadstep | 8 | 25.2 |
+| stability and vtoi | 8 | 20.4 |
+| core: drc (Magic and KLayout side by side), lvs, pex, spec, faults | | 17.5 |
+
+An earlier run of commit 2f9dcc9 under the same timer took 15.2 minutes of wall time and 88 CPU
+minutes. No run on a 2-core machine has been made, so the budget row stays listed for the
+per-run limit.
