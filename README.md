@@ -117,10 +117,11 @@ up that column on metal5: VG, FLI, VDDOD (a line of its own from the pump's port
 VREF and the supplies. salto_core's ports are labelled in the top cell (core-routes note).
 
 `layout/extract.tcl` extracts each cell from its GDS with wiring capacitance and merges parallel
-fingers and units into instances with m. For salto_pump and salto_core it adds the wiring
-resistance of the pump's high-current nets and of the routes, reduced by `layout/reduce.py` to
-one node per merged device, and `layout/rails.py` prints the worst port-to-device resistance of
-each rail (rail-resistance note).
+fingers and units into instances with m. For salto_pump it adds the wiring resistance of the
+pump's high-current nets, reduced by `layout/reduce.py` to one node per merged device, and
+`layout/rails.py` prints the worst port-to-device resistance of each rail (rail-resistance
+note). salto_core is extracted with capacitance only; the routes' resistance is a hand figure
+(core-routes note) and no bench simulates it (pending list, core_extracted_benches).
 
 ## Running it
 
