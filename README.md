@@ -63,8 +63,8 @@ every row that is not met yet, with its reason.
 | headroom_max_mismatch (V) | at most 1.15 | 1.035 most | | loop | schematic | met |
 | startup_settle (us) | at most 5 | 1.43 | 1.82 (ss_hot) | startup | schematic | met |
 | startup_peak (V) | at most 4.5 | 3.77 | 3.78 (ff_cold) | startup | schematic | met |
-| loadstep_recover (us) | at most 2 | 1.05 | 1.25 (ss_hot); 0.16 at ff_cold | loadstep | schematic | met |
-| loadstep_ringing | at most 0.2 | 0.000001 | 0.0035 (ss_cold) | loadstep | schematic | met |
+| loadstep_recover (us, VF 2.8 V) | at most 2 | 1.05 | 1.25 (ss_hot); 0.16 at ff_cold | loadstep | schematic | met at VF 2.8 V; missed below the floor band (pending list, loadstep_below_floor) |
+| loadstep_ringing (VF 2.8 V) | at most 0.2 | 0.000001 | 0.0035 (ss_cold); 0.239 below the floor band (ss_cold, VF 1.9 V; floor hand-over note) | loadstep | schematic | met at VF 2.8 V; missed below the floor band (pending list, loadstep_below_floor) |
 | stability (deg) | at least 60 | 64.5 | 63.4 (ff_cold) | stability | schematic | met |
 | efficiency (%, stretch) | at least 45 | 35.4 | | loop | schematic | missed, gates nothing |
 | model_agreement, logic and flow rows | | | | | | pending: not built |
@@ -77,8 +77,9 @@ least (tt), review_ripple 43.4 mV pp at tt and 63.8 at ff_cold, review_top_plate
 -5.6 mV, the load step at the operating anode level 0.91 us at tt and 0.99 us at ss_cold, and
 at ff_cold with VF 2.75 and 2.78 V, where the target lies just over the floor-held rail, 0.12
 and 0.14 us with a ring ratio of at most 0.002, all met. Below that band the step moves the rail
-up onto the floor's level at the higher code, more than 2% over where it was (pending list,
-loadstep_below_floor; floor hand-over note).
+up onto the floor's level at the higher code, more than 2% over where it was, and at ss_cold
+with VF 1.9 to 2.2 V its overshoot gives a ring ratio of 0.203 to 0.239 (loadstep bench from
+1.8 to 6 us, schematic, 2026-12-22; pending list, loadstep_below_floor; floor hand-over note).
 
 The core configuration in the same CI run ended SIGNOFF OPEN: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match and the project's extraction accepted for
