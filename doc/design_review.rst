@@ -4,11 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who worked
 concrete cases by hand. Each fault they showed is listed below with the fix built into the
 first cut and the run that covers it. Results are from the schematic at the typical corner
-(tt, 27 C, VDD 1.8 V, VDDP 3.3 V) unless stated, from ``signoff sim`` runs of the named bench on
-2026-12-20; the block figures come from the block benches in ``benches/blocks``. Results that
-name 2026-12-21 figures at reltol 5e-4 come from the whole ``signoff run signoff/salto.toml`` of
-the last clean-clone ``.ci/run`` of that date (commit 8adcd59) unless they name another run. Every miss is listed in
-``signoff/pending``.
+(tt, 27 C, VDD 1.8 V, VDDP 3.3 V) unless stated. Results marked clean-clone come from the whole
+``signoff run signoff/salto.toml`` (or ``signoff/core.toml`` for the drawn core) of the
+clean-clone ``.ci/run`` of 2026-12-23 on commit 9d61527, which gave the same figures as the run
+of db97fc2 wherever the README quotes that run; every other result names its run or note and
+its date. Every miss is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -30,30 +30,34 @@ First review
      - The OTA's Miller capacitor has a nulling resistor that puts a left-half-plane zero
        below crossover. No feed-forward capacitor.
      - loadstep bench (ring_ratio), every corner
-     - ring_ratio 0.003 (met); 0.0007 at ss_cold, 0.0008 at ss_hot
+     - at VF 2.8 V ring_ratio 0.0035 most (ss_cold), met (clean-clone); below the floor band
+       0.203 to 0.239 at ss_cold and VF 1.9 to 2.2 V (missed, listed as loadstep_below_floor;
+       floor hand-over note, 2026-12-22)
    * - R2
      - Stepping ITOT alone moves the anode level and so the target; the loop is never tested.
      - blocks loadstep_recover
      - Data is held at zero and IMOD steps 0 to 24 with ITOT 5 to 20, so the VCSEL stays at
        2 mA while the pump load steps 2.5 to 8.5 mA.
      - loadstep bench, which also prints the shift of the mean V(OUT)
-     - mean V(OUT) moved -5.7 mV at tt and -10.1 mV at ss_cold (met), with the ITOT DAC on
-       the bias diode's own unit (ITOT and IMOD tracking note)
+     - mean V(OUT) moved -5.6 mV at tt and -9.0 mV at ss_hot, the most (met, clean-clone),
+       with the ITOT DAC on the bias diode's own unit (ITOT and IMOD tracking note)
    * - R3
      - Where VF + 1 V lies below the unboosted level, VC would have to go negative and the top
        plates forward-bias their junctions.
      - degrades margin
      - VC has a floor clamp that sources the whole load. The floor follows the load through
        IFLR (see S2 below).
-     - loop bench at VF 1.6 and 2.2 V (vc_min_v, top_min_v at least -0.3 V)
-     - least VC 0.46 V, least top plate 0.36 V at VF 1.6 V (met); 0.33 V at ff_cold and
-       ss_hot
+     - loop bench at VF 1.6, 2.2 and 2.8 V (top_min_v at least -0.3 V, project row
+       review_top_plate)
+     - least top plate 0.337 V at tt and 0.288 V at ff_cold, both at VF 1.6 V (met,
+       clean-clone)
    * - R4
      - A coupler common mode of 0.485 VDDP leaves the IMOD tail in triode at ss_cold.
      - degrades margin
      - Common mode at about 0.55 VDDP.
-     - loop bench (tail_min_v at least 0.35 V), ss_cold and ff_cold
-     - least tail 0.72 V (met); 0.49 V at ss_cold, 0.85 V at ff_cold, VF 1.6 V
+     - loop bench (tail_min_v at least 0.35 V, project row review_tail), every corner
+     - least tail 0.721 V at tt, 0.494 V at ss_cold and 0.857 V at ff_cold, VF 1.6 V (met,
+       clean-clone)
    * - R5
      - The benches started wrong: a stored rail state on the coupler, a sense node starting
        at the first bit, and a forced VDDOD that rails the OTA.
@@ -65,15 +69,14 @@ First review
      - the benches now start settled instead (T7); at reltol 5e-4 the repeat with the window
        2 us later agrees within 2.7 mV and 0.01% for the loop at VF 1.6, 2.2 and 2.8 V and
        within 1.8 ps and 0.12% for the channel at 1 and 1.25 Gb/s, at ss_hot and ff_cold (met,
-       later-window note)
+       later-window note, 2026-12-21)
    * - R6
      - The CPU estimate was 202 minutes, not 150.
      - degrades margin
      - Mismatch samples run at tt only; benches settle with idle data; minutes are taken
        from the first typical runs.
-     - wall time of a full sign-off run, recorded in the bench-time note
-     - the whole ``.ci/run`` in a fresh clone took 27.7 minutes on 8 cores and 124 CPU
-       minutes at reltol 5e-4, with both configurations (met, see the bench run-time note)
+     - CPU time of the whole ``.ci/run`` (run-time note)
+     - as T7 below
    * - R7
      - With 400 pF of load capacitance the ripple at ff_cold is 95 mV pp; the diode's average
        offset was missing from the budget.
@@ -81,7 +84,7 @@ First review
      - CL was 520 pF in the first cut and is 450 pF since the flying capacitors grew to
        120 pF (T3); the diode term is in the budget.
      - loop bench (vddod_pp_mv at most 80 mV at 8.5 mA)
-     - 43.1 mV pp at tt and 63.0 mV pp at ff_cold, VF 2.8 V (met)
+     - 43.4 mV pp at tt and 63.8 mV pp at ff_cold, VF 2.8 V (met, clean-clone)
    * - R8
      - The LA cannot give 26 dB and 1.2 GHz into the 5 V pair from 6 mA.
      - degrades margin
@@ -96,25 +99,28 @@ First review
      - VG is pulled to VDDP by default in the VDDP domain; LOOP_ON releases it 16 CLKP edges
        after the pump starts; soft start ramps I1.
      - startup bench (peak_v, settle_us)
-     - peak 3.77 V, within 2% after 1.51 us at tt and 1.82 us at ss_hot (met); with VDDP
-       up 1 us before VDD and EN strapped high, VDDOD rests at VDDP and LOOP_ON rises on the
-       16th CLKP edge after the power-on clear (review-runs note)
+     - peak 3.77 V, within 2% after 1.43 us at tt and 1.82 us at ss_hot (met, clean-clone);
+       with VDDP up 1 us before VDD and EN strapped high, VDDOD rests at VDDP and LOOP_ON
+       rises on the 16th CLKP edge after the power-on clear (met), but during the VDDP ramp a
+       driver input stands 0.38 V above its well against 0.3 V (missed, listed as
+       review_r9_sequence; sequence review deck, tt, 2026-12-22, review-runs note)
    * - R10
      - A clock stopped while enabled lets VC reach VDDP, and VDDOD heads for 6.5 V on restart.
      - degrades margin
      - A VC ceiling clamp, independent of the OTA, keeps VC + VDDP at or below 4.45 V; an
        over-voltage limiter covers an open VCSEL.
      - stop-and-restart and open-VCSEL runs at ff_cold and ss_cold (``benches/review``)
-     - clock stop: peak 3.94 V (met); each junction measured against its own well, the
-       largest forward bias is 0.27 V at ff_cold and 0.37 to 0.48 V at ss_cold at the first
-       transfer after the restart (missed, listed); open VCSEL: peak 4.46 V at ff_cold (met)
-       and 4.53 V at ss_cold (missed, listed)
+     - clock stop: peak 3.90 V at most (met); each junction measured against its own well,
+       the largest forward bias is 0.52 V at ff_cold and at ss_cold with VF 1.6 V (missed);
+       open VCSEL: peak 4.46 V at ss_cold and 4.29 V at ff_cold (met), but at ff_cold VDDOD
+       passes the hold well by 0.35 V (missed); both listed as review_r10 (review decks,
+       2026-12-22)
    * - R11
      - At VDDP 3.0 V and k = 0.8 the sense input falls below the OTA's range at VF 1.6 V.
      - degrades margin
      - Dividers at k about 0.85.
      - loop bench, least sense input (fb_min_v, project row review_sense_input)
-     - 1.836 V at ss_hot, VF 2.2 V, VDDP 3.0 V (met), on the benches of T7
+     - 1.837 V at ss_hot, VF 2.2 V, VDDP 3.0 V (met, clean-clone)
 
 Second review
 -------------
@@ -135,7 +141,7 @@ Second review
      - degrades margin (substrate injection)
      - A 5 V PMOS holds VDDOD at about VDDP while EN is low, so the pump starts from VDDP.
      - startup bench (top_min_v, at least -0.3 V)
-     - least top plate -0.37 V (missed, listed); -0.20 V at ss_cold, -0.16 V at ss_hot
+     - no top plate below 0 V at any corner since the fix of T8 below (met, clean-clone)
    * - S2
      - A fixed 0.5 V floor on VC holds VDDOD well above target at light load, so at ff_cold
        the load step never returns within 2%.
@@ -143,14 +149,17 @@ Second review
      - The floor follows the load: IFLR, a copy of Itot from the ITOT DAC, sets it near
        Iload Rout + 50 mV. Ringing is measured about the settled value after the step.
      - loadstep bench at ff_cold
-     - VDDOD rests at VDDP + 0.03 V at VF 1.6 V; the ff_cold load step is refused because the loop has not settled at light load (listed)
+     - at VF 2.8 V the ff_cold load step settles in 0.16 us (met, clean-clone; U7 below);
+       below the floor band the step moves the rail 52 to 133 mV up onto the floor's level at
+       the higher code (missed, listed as loadstep_below_floor; floor hand-over note,
+       2026-12-22)
 
 Review of the first cut
 -----------------------
 
 The first cut was read as a design review, its netlists, benches, pending list and notes. The
-results below are from the schematic unless they name the extracted layout, from ``signoff sim``
-runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
+results below are from the schematic unless they name the extracted layout, and each names its
+run.
 
 .. list-table::
    :header-rows: 1
@@ -170,11 +179,10 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        tones (1 to 8 MHz) in a settled transient run at 2.5 and 8.5 mA; its least margin is
        pm_deg. A doubled Miller capacitor was tried and reverted (regulation-margin note).
      - stability bench, every corner; scratch runs of the ceiling and limiter loops
-     - 53.8 degrees at tt, 58.0 at ss_cold and 54.1 at ss_hot on the schematic core; the 8.5 mA
-       tones at ff_cold are refused at the floor's handover (missed after four recorded
-       attempts, listed, regulation-margin note); with the core extracted, scratch runs give
-       46.7 at tt after the feedback's track order was mended; the ceiling loop settles to
-       0.4 mV pp and the limiter to 12 mV pp, no limit cycle
+     - 64.5 degrees at tt and 63.4 least (ff_cold) on the schematic core since the fix of U4
+       (met, clean-clone); with the core extracted not measured since U4; the ceiling loop
+       settled within 0.5 mV pp and the limiter within 4 to 12 mV pp, no limit cycle (scratch
+       runs, 2026-12-21, limiter-loops note)
    * - T2
      - At ff_cold the clock-averaged VDDOD wandered 6 to 10 mV pp, so every ff_cold window was
        refused.
@@ -186,24 +194,25 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        figure by more than 1.8 ps or 0.1% (bypass note).
      - loop, channel and load-step benches at every corner
      - every loop and channel window accepted at every corner, with the windows 1.1 us after
-       the data starts; a 6.3 us loop run at tt moves under 0.1 mV in 0.2 us from 0.6 us
+       the data starts (clean-clone); a 6.3 us loop run at tt moves under 0.1 mV in 0.2 us from
+       0.6 us (wander note, 2026-12-21)
    * - T3
      - The VC ceiling took its threshold from VDD and clamped regulation at ss_hot.
      - blocks headroom_min
      - The ceiling compares VC + VDDP with VREF; the flying capacitors are 120 pF and the
        switches wider, so Rout is lower.
      - loop bench at ss_hot and ss_cold, VF 2.8 V
-     - threshold 4.394 to 4.414 V over the corners; headroom_min 0.944 V at ss_hot (was 0.824 V);
-       ceiling margin 126 mV at ss_hot and 246 mV at ss_cold
+     - threshold 4.394 to 4.414 V over the corners and ceiling margin 126 mV at ss_hot and
+       246 mV at ss_cold (loop runs, 2026-12-21, VC ceiling note; headroom_min 0.824 V at
+       ss_hot before); headroom_min 0.951 V at ss_hot and VF 2.8 V (met, clean-clone)
    * - T4
      - A clock lost while EN is high let VDDOD sag to 2.25 V and forward-biased the hold
        device's source by about 1 V.
      - degrades margin (latch-up)
      - A missing-clock detector acts like EN low: the hold turns on and VG goes to VDDP.
      - scratch run at tt; clock_stop review deck at ff_cold and ss_cold
-     - tt: least top plate 0.14 V, largest forward bias 0.25 V; ff_cold and ss_cold: peak
-       3.94 V (met), forward bias against each device's own well 0.27 V at ff_cold and 0.37 to
-       0.48 V at ss_cold, at the first transfer after the restart (missed, listed)
+     - ff_cold and ss_cold as in R10 above: peak 3.90 V at most (met), largest forward bias
+       0.52 V against 0.3 V (missed, listed as review_r10; review decks, 2026-12-22)
    * - T5
      - salto_ctrl's LFSR had the lock-up state 0000 and no reset but EN.
      - blocks function with EN tied high
@@ -212,15 +221,16 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
      - Icarus test from every flop and latch state (``tests/test_ctrl.py``); R9 sequence deck
      - every state reaches LOOP_ON, and with the power-on clear (salto_por inside salto_ctrl)
        every state with a clear releases on exactly the 16th edge (2050 cases); on transistors
-       with VDDP before VDD, LOOP_ON rises on the 16th CLKP edge (met)
+       with VDDP before VDD, LOOP_ON rises on the 16th CLKP edge (met; sequence review deck,
+       tt, 2026-12-22)
    * - T6
      - The held-zero load step answered in a state the channel does not run in.
      - hides a failure
      - A second load step with the bench VCSEL at vf 2.98 V, so the anode sits at its
        operating level for VF 2.8 V (rows review_loadstep_recover_anode and _ringing_anode).
      - loadstep bench at every corner
-     - 0.74 us at tt and 0.88 us at ss_cold, ringing ratio at most 0.0005 (met); the rows run
-       at those two corners to keep the sign-off within its CPU budget
+     - 0.91 us at tt and 0.99 us at ss_cold, ringing ratio at most 0.0032 (met, clean-clone);
+       the rows run at those two corners to keep the sign-off within its CPU budget
    * - T7
      - The sign-off would not fit a 2-core machine.
      - blocks landing
@@ -228,9 +238,10 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        lost-clock detector set by .ic, and opens its window within 1 to 1.5 us; startup runs
        4 us from a supply ramp; device bypass; the two configurations run side by side.
      - run time of a whole sign-off run (bench run-time note)
-     - 139 CPU minutes for the whole ``.ci/run`` (pytest, build and both configurations),
-       longest run 7.5 minutes (the core's DRC), and 20.9 minutes of wall time on 8 cores
-       (met, bench run-time note)
+     - 106.5 CPU minutes for the whole clean-clone ``.ci/run`` of 93d4667 (pytest, build and
+       both configurations) and 18.4 minutes of wall time on 8 cores (met, run-time note); no
+       run on 2 cores has been made, so each run's time there is not measured (listed as
+       ci_budget)
    * - T8
      - Start-up from rest drove a top plate to -0.37 V at tt and -1.2 V at ff_cold.
      - degrades margin
@@ -238,14 +249,15 @@ runs of the named bench or the named scratch run on 2026-12-20 and 2026-12-21.
        stopped each bottom-plate driver follows its own top plate.
      - startup bench (review_startup_top_plate)
      - no top plate below 0 V at any corner, with the deck starting from a 50 ns supply ramp
-       (met); the operating-point start gave -0.55 V at tt and -0.71 V at ff_cold once the
-       switches' symmetric point resolved the other way (start-up top-plate note)
+       (met, clean-clone); the operating-point start gave -0.55 V at tt and -0.71 V at ff_cold
+       once the switches' symmetric point resolved the other way (start-up top-plate note,
+       2026-12-21)
    * - T9
      - The R11 row cited the load-step result.
      - minor
      - The loop bench prints the least sense input.
-     - loop bench, ss_cold, VF 2.2 V
-     - 1.836 V at ss_hot, VF 2.2 V (R11 above)
+     - loop bench, every corner, VF 2.2 V
+     - 1.837 V at ss_hot, VF 2.2 V (R11 above)
 
 Review of the drawn core
 ------------------------
@@ -253,8 +265,7 @@ Review of the drawn core
 The drawn core was read as a design review, its netlists, decks, post scripts, stability fit,
 layout script and extraction, with short runs at ss_cold on the capacitance-only extraction.
 The results below name their source (schematic or extracted) and their run, of 2026-12-21 and
-2026-12-22. Runs marked clean-clone are from the whole ``signoff run`` of the ``.ci/run`` named
-in the README (commit db97fc2).
+2026-12-22. Results marked clean-clone come from the run named at the head of this review.
 
 .. list-table::
    :header-rows: 1
